@@ -1,0 +1,35 @@
+# Rail-to-rail unity-gain buffer
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
+
+.PHONY: sim check test signoff pending clean
+
+# step response at typical, both modes
+sim: doc/step_response.png
+
+doc/step_response.png: circuit/*.spice benches/settle.sp signoff/buffer.toml tools/plot_step.py
+	$(SIGNOFF) sim signoff/buffer.toml settle --corner typical --samples 0
+	$(PYTHON) tools/plot_step.py $(SETTLE_RUNS)/typical_low_power_0/step.txt \
+		$(SETTLE_RUNS)/typical_low_power_1/step.txt $@
+
+# unit tests, every configuration, then the open items
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+* Follower loop gain by Tian's two injections
+.include circuit/buffer.spice
+.param low_power=0 cload=4p vin={vdd/2}
+
+* supplies, reference and mode
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+vlp low_power 0 {low_power*vdd}
+ib 0 ibias 5u
+
+* input through its source resistance
+vin src 0 {vin}
+rin src inp 1k
+
+* The loop is broken between out and inn. The load stays on out and the
+* input wiring on inn, so both sides keep their loads.
+xdut vdd 0 ibias enable low_power inp inn out buffer
+cl out 0 {cload}
+vprobe out inn dc 0 ac 1
+iprobe 0 out dc 0 ac 0
+
+.control
+set num_threads=1
+save v(out) i(vprobe)
+ac dec 50 1k 1g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 50 1k 1g
+
+* return ratio from the two injections
+let i_v = ac1.i(vprobe)
+let v_v = ac1.v(out)
+let i_i = ac2.i(vprobe)
+let v_i = ac2.v(out)
+let tian = 2 * (i_v * v_i - v_v * i_i) + v_v + i_i
+let loop_gain = -1 / (1 - 1 / tian)
+let loop_db = db(loop_gain)
+let loop_deg = 180 / pi * cph(loop_gain)
+settype decibel loop_db
+settype notype loop_deg
+meas ac crossover when loop_db=0 fall=1
+meas ac phase_at_crossover find loop_deg when loop_db=0 fall=1
+let crossover_mhz = crossover / 1e6
+let phase_margin_deg = 180 + phase_at_crossover
+meas ac dc_loop_db find loop_db at=1e3
+print crossover_mhz phase_margin_deg
+.endc
+.end

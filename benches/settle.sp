@@ -1,0 +1,71 @@
+* Settling of the 0.6 V to 1.8 V step and back, 4 pF
+.include circuit/buffer.spice
+.param low_power=0 cload=4p
+.param window={1u + 4u * low_power} unit_ua={5 - 4 * low_power}
+.param t_rise=100n t_fall={100n + window} t_end={100n + 2 * window}
+.csparam t_rise={t_rise}
+.csparam t_high={t_fall-2n}
+.csparam t_low={t_end-2n}
+.csparam t_fall={t_fall}
+.csparam t_end={t_end}
+.csparam unit_ua={unit_ua}
+.option method=gear
+
+* supplies, reference and mode
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+vlp low_power 0 {low_power*vdd}
+ib 0 ibias 5u
+
+* input steps through 1 kOhm with 5 ns edges
+vin src 0 pwl(0 0.6 {t_rise} 0.6 {t_rise+5n} 1.8 {t_fall} 1.8 {t_fall+5n} 0.6)
+rin src inp 1k
+
+xdut vdd 0 ibias enable low_power inp out out buffer
+cl out 0 {cload}
+
+.control
+set num_threads=1
+save v(out) v(inp) @n.xdut.xcore.xmp_cas_out.nsg13_hv_pmos[ids] @n.xdut.xcore.xmn_cas_out.nsg13_hv_nmos[ids]
+tran 0.2n $&t_end 0 1n
+
+* final values just before the next edge
+meas tran final_high find v(out) at=$&t_high
+meas tran final_low find v(out) at=$&t_low
+let error_high = abs(v(out) - final_high)
+let error_low = abs(v(out) - final_low)
+
+* last exit from the 1 mV band after each edge
+meas tran exit_high when error_high=1m cross=last from=$&t_rise to=$&t_fall
+meas tran exit_low when error_low=1m cross=last from=$&t_fall to=$&t_end
+let settle_ns = (exit_high - t_rise) * 1e9
+let fall_ns = (exit_low - t_fall) * 1e9
+
+* slew rates early and late in the rising step, and falling
+meas tran t_070 when v(out)=0.7 rise=1
+meas tran t_100 when v(out)=1.0 rise=1
+meas tran t_150 when v(out)=1.5 rise=1
+meas tran t_170 when v(out)=1.7 rise=1
+meas tran t_160f when v(out)=1.6 fall=1
+meas tran t_080f when v(out)=0.8 fall=1
+let slew_rise_early = 0.3 / (t_100 - t_070) / 1e6
+let slew_rise_late = 0.2 / (t_170 - t_150) / 1e6
+let slew_fall = 0.8 / (t_080f - t_160f) / 1e6
+
+* least current of the output-side cascodes, in bias units
+let i_pcas = abs(@n.xdut.xcore.xmp_cas_out.nsg13_hv_pmos[ids]) / (unit_ua * 1e-6)
+let i_ncas = abs(@n.xdut.xcore.xmn_cas_out.nsg13_hv_nmos[ids]) / (unit_ua * 1e-6)
+meas tran pcas_least min i_pcas from=$&t_rise to=$&t_end
+meas tran ncas_least min i_ncas from=$&t_rise to=$&t_end
+let cascode_least_units = pcas_least
+if ncas_least lt pcas_least
+  let cascode_least_units = ncas_least
+end
+print settle_ns fall_ns slew_rise_early slew_rise_late slew_fall cascode_least_units
+
+* waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(inp) v(out)
+.endc
+.end

@@ -1,0 +1,50 @@
+* Bias distribution with mode-switched reference
+
+* The reference diode is one unit in fast mode and five units in low-power
+* mode, so every mirror unit on nbias carries 5 uA or 1 uA. The extra four
+* units are switched at their gate only, so no switch carries bias current.
+* The ibias pin of the buffer is the nbias line itself.
+.subckt bias vdd vss enable low_power nbias ncas ptail psource pcas lp lpb
+
+* enable and low_power inverters, thick-oxide lengths for a 3.6 V gate
+xmen_n enb enable vss vss sg13_hv_nmos w=1u l=0.6u
+xmen_p enb enable vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmlp_n lpb low_power vss vss sg13_hv_nmos w=1u l=0.6u
+xmlp_p lpb low_power vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmlpb_n lp lpb vss vss sg13_hv_nmos w=1u l=0.6u
+xmlpb_p lp lpb vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* reference diode, one unit always on
+xmref nbias nbias vss vss sg13_hv_nmos w=20u l=2u
+
+* four more units, joined at the gate in low-power mode
+xmref4 nbias gate4 vss vss sg13_hv_nmos w=80u l=2u ng=4
+xmsw_n nbias lp gate4 vss sg13_hv_nmos w=2u l=0.6u
+xmsw_p nbias lpb gate4 vdd sg13_hv_pmos w=2u l=0.5u
+xmoff4 gate4 lpb vss vss sg13_hv_nmos w=1u l=0.6u
+
+* ptail generator, one unit
+xmgt ptail nbias vss vss sg13_hv_nmos w=20u l=2u
+xmdt ptail ptail vdd vdd sg13_hv_pmos w=20u l=1u
+
+* psource generator, one unit
+xmgs psource nbias vss vss sg13_hv_nmos w=20u l=2u
+xmds psource psource vdd vdd sg13_hv_pmos w=13u l=2u
+
+* pcas generator, one unit into a narrow diode, VSG about one source
+* saturation voltage above the cascode's own VSG
+xmgp pcas nbias vss vss sg13_hv_nmos w=20u l=2u
+xmdp pcas pcas vdd vdd sg13_hv_pmos w=2u l=2u
+
+* ncas generator, one unit from a psource unit into a narrow diode
+xmgn ncas psource vdd vdd sg13_hv_pmos w=13u l=2u
+xmdn ncas ncas ncas_low vss sg13_hv_nmos w=3u l=1u
+xmdn_low ncas_low ncas vss vss sg13_hv_nmos w=1u l=5u
+
+* power-down: lines to their off rail, reference current to vss
+xmoff_nb nbias enb vss vss sg13_hv_nmos w=2u l=0.6u
+xmoff_nc ncas enb vss vss sg13_hv_nmos w=1u l=0.6u
+xmoff_pt ptail enable vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmoff_ps psource enable vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmoff_pc pcas enable vdd vdd sg13_hv_pmos w=1u l=0.5u
+.ends bias

@@ -1,0 +1,23 @@
+* Class-A output stage with switched nulling resistor
+
+.subckt output_stage vdd vss nbias stage1 out enable lp lpb
+* PMOS driver, 100 uA at gm/ID near 12
+xmp_drv out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
+
+* NMOS sink, twenty nbias units, L of 2 um against DIBL across the output range
+xmn_sink out nbias vss vss sg13_hv_nmos w=400u l=2u ng=20
+
+* Miller capacitor, 2.3 pF, bottom plate on the low-impedance output
+xcc comp_cap out cap_cmim w=39.2u l=39.2u
+
+* nulling resistor, 2.5 kOhm in fast mode, 8.5 kOhm in low-power mode
+xrz_fast stage1 comp_mid vss rppd w=1u l=9.5u
+xrz_low comp_mid comp_cap vss rppd w=1u l=23u
+
+* bypass of the low-power section in fast mode
+xmbyp_p comp_mid lp comp_cap vdd sg13_hv_pmos w=10u l=0.5u
+xmbyp_n comp_mid lpb comp_cap vss sg13_hv_nmos w=5u l=0.6u
+
+* power-down clamp, driver off and out at high impedance
+xmclamp stage1 enable vdd vdd sg13_hv_pmos w=2u l=0.5u
+.ends output_stage
