@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
 
-.PHONY: sim check test signoff pending clean
+.PHONY: sim check test signoff pending clean hold-at-capacitor
 
 # step response at typical, both modes
 sim: doc/step_response.png
@@ -33,3 +33,8 @@ pending:
 
 clean:
 	rm -rf build
+
+# sampling-switch case with inn tied at the capacitor, which the datasheet
+# warns against; expected to miss the hold rows
+hold-at-capacitor:
+	$(SIGNOFF) sim signoff/buffer.toml hold --corner slow_cold --samples 0 --at tap=1

@@ -25,7 +25,7 @@ xmoff4 gate4 lpb vss vss sg13_hv_nmos w=1u l=0.6u
 
 * ptail generator, one unit
 xmgt ptail nbias vss vss sg13_hv_nmos w=20u l=2u
-xmdt ptail ptail vdd vdd sg13_hv_pmos w=20u l=1u
+xmdt ptail ptail vdd vdd sg13_hv_pmos w=40u l=2u
 
 * psource generator, one unit
 xmgs psource nbias vss vss sg13_hv_nmos w=20u l=2u

@@ -13,7 +13,7 @@ xmp_inp mirror_out inp tail_p tail_p sg13_hv_pmos w=48u l=1u ng=4
 xmp_inn mirror_in inn tail_p tail_p sg13_hv_pmos w=48u l=1u ng=4
 
 * PMOS tail, three ptail units at low overdrive
-xmp_tail tail_p ptail vdd vdd sg13_hv_pmos w=60u l=1u ng=3
+xmp_tail tail_p ptail vdd vdd sg13_hv_pmos w=120u l=2u ng=3
 
 * folded sources, seven psource units each (both tails plus one unit)
 xmp_src_in fold_in psource vdd vdd sg13_hv_pmos w=91u l=2u ng=7
