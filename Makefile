@@ -5,13 +5,16 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
 
-.PHONY: sim check test signoff pending clean hold-at-capacitor
+.PHONY: sim check test signoff pending clean hold-at-capacitor results
 
 # step response at typical, both modes
 sim: doc/step_response.png
 
+# sim exits non-zero when any settle row misses, which make check reports;
+# the plot needs only fresh waveforms, and the plot script rejects missing ones
 doc/step_response.png: circuit/*.spice benches/settle.sp signoff/buffer.toml tools/plot_step.py
-	$(SIGNOFF) sim signoff/buffer.toml settle --corner typical --samples 0
+	rm -f $(SETTLE_RUNS)/typical_low_power_*/step.txt
+	-$(SIGNOFF) sim signoff/buffer.toml settle --corner typical --samples 0
 	$(PYTHON) tools/plot_step.py $(SETTLE_RUNS)/typical_low_power_0/step.txt \
 		$(SETTLE_RUNS)/typical_low_power_1/step.txt $@
 
@@ -38,3 +41,7 @@ clean:
 # warns against; expected to miss the hold rows
 hold-at-capacitor:
 	$(SIGNOFF) sim signoff/buffer.toml hold --corner slow_cold --samples 0 --at tap=1
+
+# README table from the last signoff run
+results:
+	$(PYTHON) tools/results_table.py

@@ -1,7 +1,7 @@
 * Class-A output stage with switched nulling resistor
 
 .subckt output_stage vdd vss nbias stage1 out enable lp lpb
-* PMOS driver, 100 uA at gm/ID near 12
+* PMOS driver, 100 uA at gm/ID near 12, VSD,sat near 0.16 V
 xmp_drv out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
 
 * NMOS sink, twenty nbias units, L of 2 um against DIBL across the output range
@@ -10,7 +10,8 @@ xmn_sink out nbias vss vss sg13_hv_nmos w=400u l=2u ng=20
 * Miller capacitor, 2.3 pF, bottom plate on the low-impedance output
 xcc comp_cap out cap_cmim w=39.2u l=39.2u
 
-* nulling resistor, 2.5 kOhm in fast mode, 8.5 kOhm in low-power mode
+* nulling resistor, 2.5 kOhm in fast mode and 8.5 kOhm in low-power mode,
+* each above 1/gm of the driver in its mode for a left-half-plane zero
 xrz_fast stage1 comp_mid vss rppd w=1u l=9.5u
 xrz_low comp_mid comp_cap vss rppd w=1u l=23u
 

@@ -1,0 +1,136 @@
+# kisel-buffer
+
+kisel-buffer is a hard macro for IHP SG13G2: the rail-to-rail-input unity-gain
+buffer that drives the 4 pF sampling capacitor of a microcontroller's SAR ADC.
+It settles a 0.6 V to 1.8 V step to 1 mV within 400 ns, follows any input from
+0.2 V to VDD − 0.2 V, and runs from 2.7 V to 3.6 V between −40 °C and 85 °C.
+A static pin selects a low-power mode in which every branch carries one fifth
+of its fast-mode current. The circuit uses only the kit's 3.3 V MOS devices
+(sg13_hv_nmos, sg13_hv_pmos), a MIM Miller capacitor and rppd resistors.
+
+Complementary NMOS and PMOS input pairs fold into one cascoded summing stage,
+whose single-ended output drives a class-A common-source output stage. The
+5 uA reference flows into a diode of one unit in fast mode and of five units in
+low-power mode, so every mirror of the buffer carries 5 uA or 1 uA per unit.
+The mode is set by device count alone, and no switch sits in a bias or signal
+current branch. The inverting input is a pin of its own, and you tie it to out
+ahead of the ADC's sampling switch so that the loop stays closed while the ADC
+holds.
+
+## Block diagram
+
+```
+ ibias (5 uA)  enable  low_power
+      |           |        |
+ +----v-----------v--------v-----+
+ | bias: reference diode 1 or 5  |
+ | units, cascode bias, inverters|
+ +--+------+------+------+------++
+  nbias  ncas   ptail  psource pcas   (5 uA or 1 uA per unit)
+    |      |      |      |      |
+ +--v------v------v------v------v+              +-------------------------+
+ | core: NMOS pair + tail        |    stage1    | output_stage: PMOS      |
+ |       PMOS pair + tail        |------------->| driver, NMOS sink,      |---+--> out --/ --+ ADC sampling
+ |       folded-cascode summing  |              | Cc + Rz to stage1       |   |     switch    |  capacitor
+ +--^------------^---------------+              +-------------------------+   |              === 4 pF
+    inp          inn <------------------------------------------------------+
+                       tied to out ahead of the sampling switch
+```
+
+## Results
+
+Every row is simulated by `signoff run` at the four locked corners: typical
+(tt, 3.3 V, 27 °C), slow_cold (ss, 2.7 V, −40 °C, wcs passives), slow_hot
+(ss, 2.7 V, 85 °C, wcs passives) and fast_cold (ff, 3.6 V, −40 °C, bcs
+passives). The specification binds its rows on the extracted core, which is
+not drawn yet, so every figure below is from the schematic. Rows from
+fall_fast on are the project's own.
+
+<!-- results begin: written by tools/results_table.py -->
+Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the schematic netlists with estimated wire loads.
+
+| Row | Limit | Typical | Worst corner | Status | Netlist |
+|---|---|---|---|---|---|
+| function_typical | ≤ 10 mV | 0.5642 | 0.5642 at typical low_power=1 | met | schematic |
+| function | ≤ 10 mV | 0.5642 | 1.002 at fast_cold low_power=1 | met | schematic |
+| settle_fast | ≤ 400 ns | 191.2 | 220.9 at slow_hot low_power=0 | met | schematic |
+| settle_low_power | ≤ 2500 ns | 538.1 | 646.3 at slow_hot low_power=1 | met | schematic |
+| phase_margin | ≥ 55 deg | 81.21 | 76.59 at fast_cold cload=4p low_power=0 vin={vdd/2} | met | schematic |
+| startup | ≤ 20 us | 2.037 | 2.214 at slow_cold low_power=1 | met | schematic |
+| open_loop_gain | ≥ 60 dB | 96.91 | 90.89 at fast_cold low_power=1 | met | schematic |
+| cmrr | ≥ 55 dB | 64.18 | 62.14 at slow_hot low_power=1 vin=0.4 | met | schematic |
+| follower_error_yield | ≥ 0.975 |  | 1 at slow_cold low_power=0, mean of 40 samples | met | schematic |
+| supply_fast | ≤ 250 uA | 220.4 | 220.4 at typical low_power=0 | met | schematic |
+| supply_low_power | ≤ 50 uA | 45.27 | 45.27 at typical low_power=1 | met | schematic |
+| model_agreement | ≤ 20 % | | | not built | |
+| noise | ≤ 40 nV/rtHz | 48.63 | 58.26 at slow_hot low_power=0 vin=0.4 | stretch, unmet | schematic |
+| fall_fast | ≤ 400 ns | 256.3 | 290.1 at slow_hot low_power=0 | met | schematic |
+| fall_low_power | ≤ 2500 ns | 613.2 | 714.5 at slow_cold low_power=1 | met | schematic |
+| output_cascode_current | ≥ 1 units | 1.498e-18 | 5.274e-27 at slow_cold low_power=1 | pending | schematic |
+| tail_n_current | ≥ 0.8 | 0.9717 | 0.948 at slow_cold low_power=0 | met | schematic |
+| tail_p_current | ≥ 0.8 | 1.097 | 1.058 at slow_hot low_power=0 | met | schematic |
+| tail_n_saturation | ≥ 0 mV | 205.9 | 151.9 at slow_cold low_power=0 | met | schematic |
+| tail_p_saturation | ≥ 0 mV | 245.9 | 161.9 at slow_cold low_power=0 | met | schematic |
+| startup_follows | ≤ 10 mV | 0.5523 | 0.9947 at fast_cold low_power=1 | met | schematic |
+| hold_fast | ≤ 400 ns | 179.2 | 225.3 at slow_cold low_power=0 | met | schematic |
+| hold_low_power | ≤ 2500 ns | 597.9 | 858 at slow_cold low_power=1 | met | schematic |
+| mirror_pole | ≥ 34 MHz | 211.2 | 188.5 at slow_hot low_power=0 | met | schematic |
+<!-- results end -->
+
+![Step response](doc/step_response.png)
+
+The step response above is the settle bench at typical on the schematic, in
+both modes, plotted by `make sim`, which also writes this file.
+
+signoff/pending lists every row, cell and fault that is not met or not built,
+with its reason. The design review and its coverage are in
+doc/design_review.rst, and the failures met on the way in doc/failures.md.
+
+## Ports
+
+| Pin | Kind | Function |
+|---|---|---|
+| vdd | supply | 2.7 V to 3.6 V |
+| vss | supply | ground |
+| ibias | input | 5 uA from outside into the reference diode (the nbias line) |
+| enable | input | static, 0 or VDD. Low turns every branch off and leaves out at high impedance |
+| low_power | input | static, 0 or VDD. High selects low-power mode |
+| inp | input | non-inverting input, 0.2 V to VDD − 0.2 V |
+| inn | input | inverting input. Tie it to out ahead of the ADC's sampling switch |
+| out | output | drives 0.5 pF to 4 pF |
+
+You must tie inn to out on the buffer's side of the sampling switch. Feedback
+taken at the capacitor opens the loop whenever the ADC holds, the output then
+runs to a rail, and the next sample misses the settling limit (the hold
+bench with `tap=1`, run by `make hold-at-capacitor`).
+
+## Using it
+
+`make sim` simulates the follower's 0.6 V to 1.8 V step at typical in both
+modes and writes doc/step_response.png. `make check` runs the unit tests,
+`signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make results` writes the table above from the last `signoff run`.
+
+The project needs:
+
+- ngspice 45 with the kit's OSDI models,
+- the IHP SG13G2 kit under `$PDK_ROOT`,
+- signoff, the sign-off command,
+- Python 3.11 with numpy, scipy, matplotlib and pytest.
+
+signoff judges the project. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. The buffer ends SIGNOFF OPEN today, because items in
+signoff/pending are still open.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuit/bias.spice | reference diode with its mode switch, gate-line generators, inverters |
+| circuit/core.spice | input pairs, tails, folded sources, cascodes, NMOS mirror |
+| circuit/output_stage.spice | driver, sink, Cc, switched Rz, power-down clamp |
+| circuit/buffer.spice | top-level wiring and estimated wire loads |
+| benches/ | one ngspice deck for each figure group |
+| signoff/ | configuration, the locked limits and the pending list |
+| tests/ | unit tests, their cases and the planted faults |
+| tools/ | netlist reader, step plot and results table |
