@@ -17,7 +17,8 @@ xmlpb_p lp lpb vdd vdd sg13_hv_pmos w=2u l=0.5u
 * unit 20u/2u: gm/ID near 15 at 5 uA, L of 2 um against DIBL in every copy
 xmref nbias nbias vss vss sg13_hv_nmos w=20u l=2u
 
-* four more units, joined at the gate in low-power mode
+* four more units, joined at the gate in low-power mode by a small
+* transmission gate that carries no DC current
 xmref4 nbias gate4 vss vss sg13_hv_nmos w=80u l=2u ng=4
 xmsw_n nbias lp gate4 vss sg13_hv_nmos w=2u l=0.6u
 xmsw_p nbias lpb gate4 vdd sg13_hv_pmos w=2u l=0.5u
@@ -42,7 +43,8 @@ xmgn ncas psource vdd vdd sg13_hv_pmos w=13u l=2u
 xmdn ncas ncas ncas_low vss sg13_hv_nmos w=3u l=1u
 xmdn_low ncas_low ncas vss vss sg13_hv_nmos w=1u l=5u
 
-* power-down, lines to their off rail and the reference current to vss
+* power-down, lines to their off rail and the reference current to vss;
+* only xmoff_nb carries current (the 5 uA reference), at a few mV
 xmoff_nb nbias enb vss vss sg13_hv_nmos w=2u l=0.6u
 xmoff_nc ncas enb vss vss sg13_hv_nmos w=1u l=0.6u
 xmoff_pt ptail enable vdd vdd sg13_hv_pmos w=1u l=0.5u

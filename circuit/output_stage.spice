@@ -15,10 +15,11 @@ xcc comp_cap out cap_cmim w=39.2u l=39.2u
 xrz_fast stage1 comp_mid vss rppd w=1u l=9.5u
 xrz_low comp_mid comp_cap vss rppd w=1u l=23u
 
-* bypass of the low-power section in fast mode
+* bypass of the low-power section in fast mode, under 1 kOhm when on
 xmbyp_p comp_mid lp comp_cap vdd sg13_hv_pmos w=10u l=0.5u
 xmbyp_n comp_mid lpb comp_cap vss sg13_hv_nmos w=5u l=0.6u
 
-* power-down clamp, driver off and out at high impedance
+* power-down clamp, driver off and out at high impedance, sized only to
+* outrun the leakage of stage 1
 xmclamp stage1 enable vdd vdd sg13_hv_pmos w=2u l=0.5u
 .ends output_stage
