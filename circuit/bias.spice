@@ -14,7 +14,7 @@ xmlpb_n lp lpb vss vss sg13_hv_nmos w=1u l=0.6u
 xmlpb_p lp lpb vdd vdd sg13_hv_pmos w=2u l=0.5u
 
 * reference diode, one unit always on
-* unit 20u/2u: gm/ID near 15 at 5 uA, L of 2 um against DIBL in every copy
+* unit 20u/2u: gm/ID near 14 at 5 uA, L of 2 um against DIBL in every copy
 xmref nbias nbias vss vss sg13_hv_nmos w=20u l=2u
 
 * four more units, joined at the gate in low-power mode by a small
@@ -38,7 +38,7 @@ xmgp pcas nbias vss vss sg13_hv_nmos w=20u l=2u
 xmdp pcas pcas vdd vdd sg13_hv_pmos w=2u l=2u
 
 * ncas generator, one psource unit into a replica of a cascode (3u/1u per
-* unit) on a long device that sets the mirror's VDS near 0.3 V
+* unit) on a long device that sets the mirror's VDS near 0.45 V
 xmgn ncas psource vdd vdd sg13_hv_pmos w=13u l=2u
 xmdn ncas ncas ncas_low vss sg13_hv_nmos w=3u l=1u
 xmdn_low ncas_low ncas vss vss sg13_hv_nmos w=1u l=5u

@@ -8,7 +8,7 @@ xmn_inn fold_in inn tail_n vss sg13_hv_nmos w=32u l=2u ng=4
 * NMOS tail, three nbias units in one device
 xmn_tail tail_n nbias vss vss sg13_hv_nmos w=60u l=2u ng=3
 
-* PMOS pair in its own n-well tied to its common source, gm/ID near 15
+* PMOS pair in its own n-well tied to its common source, gm/ID near 14
 xmp_inp mirror_out inp tail_p tail_p sg13_hv_pmos w=48u l=1u ng=4
 xmp_inn mirror_in inn tail_p tail_p sg13_hv_pmos w=48u l=1u ng=4
 
@@ -29,7 +29,7 @@ xmp_cas_out stage1 pcas fold_out vdd sg13_hv_pmos w=60u l=0.5u ng=6
 xmn_cas_in mirror_gate ncas mirror_in vss sg13_hv_nmos w=40u l=2u ng=4
 xmn_cas_out stage1 ncas mirror_out vss sg13_hv_nmos w=40u l=2u ng=4
 
-* mirror, 27.5 uA to 42.5 uA a side at gm/ID near 8, 90 um2 for offset
+* mirror, 27.5 uA to 42.5 uA a side at gm/ID near 6.5, 90 um2 for offset
 xmn_mir_in mirror_in mirror_gate vss vss sg13_hv_nmos w=30u l=3u ng=3
 xmn_mir_out mirror_out mirror_gate vss vss sg13_hv_nmos w=30u l=3u ng=3
 .ends core

@@ -1,7 +1,7 @@
 * Class-A output stage with switched nulling resistor
 
 .subckt output_stage vdd vss nbias stage1 out enable lp lpb
-* PMOS driver, 100 uA at gm/ID near 12, VSD,sat near 0.16 V
+* PMOS driver, 100 uA at gm/ID near 12, VSD,sat near 0.14 V
 xmp_drv out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
 
 * NMOS sink, twenty nbias units, L of 2 um against DIBL across the output range
