@@ -35,11 +35,15 @@ from 1 um to 2 um, so that both sides of the mirror see the same VDS in either
 pair's range. CMRR there rose to 62.3 dB. The longer PMOS tail was kept, because
 it holds the tail current flatter across the input range.
 
-## Low-power settling not measured
+## Bench measures that did not run
 
-The settle bench first read the final value at the last time point, which the
-low-power transient did not reach exactly, so the measure failed. The final
-values are now taken 2 ns before each edge.
+Three measures failed on their first run, and each run was void until it was
+mended. The settle bench read the final value at the last time point, which the
+low-power transient did not reach exactly, so the final values are now taken
+2 ns before each edge. The noise bench used `meas` on the noise plot, which
+ngspice does not support, so it now runs a single frequency point at 100 kHz.
+The follow bench passed `{vdd-0.2}` to a control-section `dc` line, which
+ngspice cannot evaluate, so the sweep end now comes through `.csparam`.
 
 ## Output-side cascode cut off at the input edge (open)
 
