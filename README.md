@@ -74,7 +74,7 @@ Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the s
 | startup_follows | ≤ 10 mV | 0.5523 | 0.9947 at fast_cold low_power=1 | met | schematic |
 | hold_fast | ≤ 400 ns | 179.2 | 225.3 at slow_cold low_power=0 | met | schematic |
 | hold_low_power | ≤ 2500 ns | 597.9 | 858 at slow_cold low_power=1 | met | schematic |
-| mirror_pole | ≥ 34 MHz | 211.2 | 188.5 at slow_hot low_power=0 | met | schematic |
+| mirror_pole | ≥ 47 MHz | 211.2 | 188.5 at slow_hot low_power=0 | met | schematic |
 <!-- results end -->
 
 ![Step response](doc/step_response.png)
