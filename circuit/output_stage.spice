@@ -1,11 +1,11 @@
 * Class-A output stage with switched nulling resistor
 
-.subckt output_stage vdd vss nbias stage1 out enable lp lpb
+.subckt output_stage vdd vss nsink stage1 out enable lp lpb
 * PMOS driver, 100 uA at gm/ID near 12, VSD,sat near 0.14 V
-xmp_drv out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
+xmp_driver out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
 
-* NMOS sink, twenty nbias units, L of 2 um against DIBL across the output range
-xmn_sink out nbias vss vss sg13_hv_nmos w=400u l=2u ng=20
+* NMOS sink, twenty nsink units, L of 2 um against DIBL across the output range
+xmn_sink out nsink vss vss sg13_hv_nmos w=400u l=2u ng=20
 
 * Miller capacitor, 2.3 pF, bottom plate on the low-impedance output
 xcc comp_cap out cap_cmim w=39.2u l=39.2u
@@ -16,8 +16,8 @@ xrz_fast stage1 comp_mid vss rppd w=1u l=9.5u
 xrz_low comp_mid comp_cap vss rppd w=1u l=23u
 
 * bypass of the low-power section in fast mode, under 1 kOhm when on
-xmbyp_p comp_mid lp comp_cap vdd sg13_hv_pmos w=10u l=0.5u
-xmbyp_n comp_mid lpb comp_cap vss sg13_hv_nmos w=5u l=0.6u
+xmbypass_p comp_mid lp comp_cap vdd sg13_hv_pmos w=10u l=0.5u
+xmbypass_n comp_mid lpb comp_cap vss sg13_hv_nmos w=5u l=0.6u
 
 * power-down clamp, driver off and out at high impedance, sized only to
 * outrun the leakage of stage 1

@@ -64,11 +64,13 @@ def test_mos_lengths_rated_for_full_supply(cells):
     assert checked > 40
 
 
-def test_sink_and_nbias_units_are_long(cells):
-    bias_lines = {"xmref", "xmref4", "xmgt", "xmgs", "xmgp"}
-    for name in bias_lines:
-        device = next(i for i in cells["bias"].instances if i.name == name)
-        assert netlist.value(device.params["l"]) >= 2e-6
+def test_sink_and_reference_units_are_long(cells):
+    units = [i for i in cells["bias"].instances
+             if i.name.startswith(("xmref", "xmn_nsink")) or i.name.endswith("_copy")]
+    print(f"{len(units)} reference, copy and sink-line devices")
+    assert len(units) >= 10
+    for device in units:
+        assert netlist.value(device.params["l"]) >= 2e-6, device.name
     sink = next(i for i in cells["output_stage"].instances if i.name == "xmn_sink")
     assert netlist.value(sink.params["l"]) >= 2e-6
 
