@@ -53,35 +53,56 @@ xmp_ncas_cascode ncas pcas ncas_mid vdd sg13_hv_pmos w=11u l=0.5u
 xmn_ncas_diode ncas ncas ncas_low vss sg13_hv_nmos w=3u l=1u
 xmn_ncas_low ncas_low ncas vss vss sg13_hv_nmos w=1u l=5u
 
-* vswitch generator: an NMOS VGS at one unit plus the drop of a current that
-* is 2 uA in both modes across 200 kOhm. The fixed current is 0.4 psource
-* unit always on and 1.6 units joined at the gate in low-power mode.
-xmp_switch_copy switch_mid psource vdd vdd sg13_hv_pmos w=13u l=2u
-xmp_switch_cascode switch_ref pcas switch_mid vdd sg13_hv_pmos w=11u l=0.5u
-xmn_switch_diode switch_ref switch_ref vss vss sg13_hv_nmos w=20u l=2u
+* vswitch generator, an NMOS VGS at the unit density plus 2 uA through
+* 200 kOhm in both modes. The 2 uA is 0.4 unit in fast mode and 2 units in
+* low-power mode, so 0.6 unit more goes straight into the diode in fast
+* mode, and the diode doubles in low-power mode to stay at one unit per 20 um.
+* Every part of the 2 uA uses 5.2 um fingers, because a copy narrower than the
+* 13 um unit reads a few percent high and only matching fingers keep the two
+* modes equal.
 xmp_fixed_copy fixed_mid psource vdd vdd sg13_hv_pmos w=5.2u l=2u
-xmp_fixed4_copy fixed_mid fixed_gate vdd vdd sg13_hv_pmos w=20.8u l=2u ng=2
-xmp_fixed_cascode vswitch pcas fixed_mid vdd sg13_hv_pmos w=5u l=0.5u
+xmp_fixed4_copy fixed_mid fixed_gate vdd vdd sg13_hv_pmos w=20.8u l=2u ng=4
+xmp_fixed_cascode vswitch pcas fixed_mid vdd sg13_hv_pmos w=9u l=0.5u
+xmp_switch_copy switch_mid switch_gate vdd vdd sg13_hv_pmos w=7.8u l=2u
+xmp_switch_cascode switch_ref pcas switch_mid vdd sg13_hv_pmos w=6.6u l=0.5u
+xmn_switch_diode switch_ref switch_ref vss vss sg13_hv_nmos w=20u l=2u
+xmn_switch_diode2 switch_ref diode_gate vss vss sg13_hv_nmos w=20u l=2u
+xr_offset vswitch switch_ref vss rppd w=0.5u l=385u
+
+* mode selection of the vswitch parts, gate switches without DC current
 xmfixed_gate_n psource lp fixed_gate vss sg13_hv_nmos w=2u l=0.6u
 xmfixed_gate_p psource lpb fixed_gate vdd sg13_hv_pmos w=2u l=0.5u
 xmfixed_gate_off fixed_gate lp vdd vdd sg13_hv_pmos w=1u l=0.5u
-xr_offset vswitch switch_ref vss rppd w=0.5u l=385u
+xmswitch_gate_n psource lpb switch_gate vss sg13_hv_nmos w=2u l=0.6u
+xmswitch_gate_p psource lp switch_gate vdd sg13_hv_pmos w=2u l=0.5u
+xmswitch_gate_off switch_gate lpb vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmdiode_gate_n switch_ref lp diode_gate vss sg13_hv_nmos w=2u l=0.6u
+xmdiode_gate_p switch_ref lpb diode_gate vdd sg13_hv_pmos w=2u l=0.5u
+xmdiode_gate_off diode_gate lpb vss vss sg13_hv_nmos w=1u l=0.6u
 
-* decoupling of every line to its own rail
-xc_ptail ptail vdd cap_cmim w=36.5u l=36.5u
-xc_psource psource vdd cap_cmim w=36.5u l=36.5u
-xc_pcas pcas vdd cap_cmim w=36.5u l=36.5u
-xc_vswitch vswitch vdd cap_cmim w=36.5u l=36.5u
-xc_ncas ncas vss cap_cmim w=36.5u l=36.5u
-xc_nsink nsink vss cap_cmim w=36.5u l=36.5u
+* decoupling, MOS capacitors in inversion to each line's own rail
+* The switch gate moves about 0.1 pC into vswitch as the input crosses the
+* handover, so vswitch gets 6.5 pF. With 200 kOhm that is a 1.3 us time
+* constant, which lets vswitch settle within 10 us of enable and within the
+* 10 us pseudo-transient that ngspice falls back on when an op fails.
+xc_ptail vdd ptail vdd vdd sg13_hv_pmos w=40u l=10u ng=2
+xc_psource vdd psource vdd vdd sg13_hv_pmos w=25u l=10u
+xc_pcas vdd pcas vdd vdd sg13_hv_pmos w=25u l=10u
+xc_vswitch vss vswitch vss vss sg13_hv_nmos w=160u l=10u ng=8
+xc_ncas vss ncas vss vss sg13_hv_nmos w=100u l=10u ng=5
 
-* power-down, lines to their off rail and the reference current to vss;
-* only xmoff_nbias carries current (the 5 uA reference), at a few mV
+* nsink sits near threshold (0.56 V to 0.76 V), so its capacitor is only
+* partly inverted and is drawn larger for about 4 pF
+xc_nsink vss nsink vss vss sg13_hv_nmos w=140u l=10u ng=7
+
+* power-down, lines to their off rail and the reference current to vss
+* Only xmoff_nbias carries current (the 5 uA reference), at a few mV. vswitch
+* goes to vss, because a pull-up would drive 13 uA through the offset resistor.
 xmoff_nbias nbias enb vss vss sg13_hv_nmos w=2u l=0.6u
 xmoff_ncas ncas enb vss vss sg13_hv_nmos w=1u l=0.6u
 xmoff_nsink nsink enb vss vss sg13_hv_nmos w=1u l=0.6u
 xmoff_ptail ptail enable vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmoff_psource psource enable vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmoff_pcas pcas enable vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmoff_vswitch vswitch enable vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmoff_vswitch vswitch enb vss vss sg13_hv_nmos w=1u l=0.6u
 .ends bias
