@@ -47,11 +47,12 @@ xmp_nsink_cascode nsink pcas nsink_mid vdd sg13_hv_pmos w=11u l=0.5u
 xmn_nsink_diode nsink nsink vss vss sg13_hv_nmos w=20u l=2u
 
 * ncas generator, one psource unit into a replica of a cascode (3u/1u per
-* unit) on a long device that sets the mirror's VDS near 0.45 V
+* unit) on a long device that keeps the core's mirror 65 mV or more above
+* VDS,sat in low-power mode
 xmp_ncas_copy ncas_mid psource vdd vdd sg13_hv_pmos w=13u l=2u
 xmp_ncas_cascode ncas pcas ncas_mid vdd sg13_hv_pmos w=11u l=0.5u
 xmn_ncas_diode ncas ncas ncas_low vss sg13_hv_nmos w=3u l=1u
-xmn_ncas_low ncas_low ncas vss vss sg13_hv_nmos w=1u l=5u
+xmn_ncas_low ncas_low ncas vss vss sg13_hv_nmos w=1u l=7u
 
 * vswitch generator, an NMOS VGS at the unit density plus 2 uA through
 * 200 kOhm in both modes. The 2 uA is 0.4 unit in fast mode and 2 units in

@@ -1,21 +1,24 @@
 * Complementary input pairs, current switch and folded-cascode summing stage
 
 .subckt core vdd vss inp inn ncas ptail psource pcas vswitch stage1
-* PMOS tail, four ptail units
-xmp_tail tail_p ptail vdd vdd sg13_hv_pmos w=160u l=2u ng=4
+* PMOS tail, four ptail units of 40u/2u
+xmp_tail tail_p ptail vdd vdd sg13_hv_pmos w=160u l=2u ng=16
 
-* PMOS pair in its own n-well tied to the common source
-xmp_inp mirror_out inp tail_p tail_p sg13_hv_pmos w=48u l=1u ng=4
-xmp_inn mirror_in inn tail_p tail_p sg13_hv_pmos w=48u l=1u ng=4
+* PMOS pair in its own n-well tied to tail_p, 120 um2 each for offset, wide
+* enough that its gm matches the NMOS pair's within the handover budget
+xmp_inp mirror_out inp tail_p tail_p sg13_hv_pmos w=80u l=1.5u ng=8
+xmp_inn mirror_in inn tail_p tail_p sg13_hv_pmos w=80u l=1.5u ng=8
 
-* current switch, twice a pair device, so that half the tail moves at inp = vswitch
-xmp_switch switch_drain vswitch tail_p tail_p sg13_hv_pmos w=96u l=1u ng=8
+* current switch in the pair's well, twice a pair device, so that the
+* handover centre sits at inp = vswitch
+xmp_switch switch_drain vswitch tail_p tail_p sg13_hv_pmos w=160u l=1.5u ng=16
 
-* NMOS tail mirror, 1:1 and small so that it follows the switch within a few ns
-xmn_tail_in switch_drain switch_drain vss vss sg13_hv_nmos w=30u l=1u ng=2
-xmn_tail tail_n switch_drain vss vss sg13_hv_nmos w=30u l=1u ng=2
+* NMOS tail mirror, 1:1 and 30 um2 a side so that it follows the switch
+* within a few ns; L of 2 um holds the copy within 12 % up to VDD - 0.2 V
+xmn_tail_in switch_drain switch_drain vss vss sg13_hv_nmos w=15u l=2u ng=2
+xmn_tail tail_n switch_drain vss vss sg13_hv_nmos w=15u l=2u ng=2
 
-* NMOS pair
+* NMOS pair, 80 um2 each
 xmn_inp fold_out inp tail_n vss sg13_hv_nmos w=40u l=2u ng=4
 xmn_inn fold_in inn tail_n vss sg13_hv_nmos w=40u l=2u ng=4
 
@@ -27,11 +30,15 @@ xmp_src_out fold_out psource vdd vdd sg13_hv_pmos w=71.5u l=2u ng=11
 xmp_cas_in mirror_gate pcas fold_in vdd sg13_hv_pmos w=60u l=0.5u ng=6
 xmp_cas_out stage1 pcas fold_out vdd sg13_hv_pmos w=60u l=0.5u ng=6
 
-* NMOS cascodes of the low-voltage mirror
+* NMOS cascodes of the low-voltage mirror, L of 2 um so that both mirror
+* sides see the same VDS in either pair's range
 xmn_cas_in mirror_gate ncas mirror_in vss sg13_hv_nmos w=40u l=2u ng=4
 xmn_cas_out stage1 ncas mirror_out vss sg13_hv_nmos w=40u l=2u ng=4
 
-* NMOS mirror
-xmn_mir_in mirror_in mirror_gate vss vss sg13_hv_nmos w=30u l=3u ng=3
-xmn_mir_out mirror_out mirror_gate vss vss sg13_hv_nmos w=30u l=3u ng=3
+* NMOS mirror, 7.5 units a side in the PMOS pair's range. Long and narrow
+* (gm/ID near 5 in fast mode) so that its offset is referred to the input
+* by about 1.5 in low-power mode, and 120 um2 each; its diode-side pole
+* stays near 70 MHz in fast mode.
+xmn_mir_in mirror_in mirror_gate vss vss sg13_hv_nmos w=20u l=6u ng=2
+xmn_mir_out mirror_out mirror_gate vss vss sg13_hv_nmos w=20u l=6u ng=2
 .ends core
