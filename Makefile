@@ -4,8 +4,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
+CORE_GDS ?= build/extracted/core.gds
+CORE_CELL ?=
 
-.PHONY: sim check test signoff pending clean hold-at-capacitor results
+.PHONY: sim check test signoff pending clean hold-at-capacitor results rules
 
 # step response at typical, both modes
 sim: doc/step_response.png
@@ -41,6 +43,11 @@ clean:
 # warns against; expected to miss the hold rows
 hold-at-capacitor:
 	$(SIGNOFF) sim signoff/buffer.toml hold --corner slow_cold --samples 0 --at tap=1
+
+# latch-up tie distance and wide-metal spacing on the drawn core
+rules:
+	@test -f $(CORE_GDS) || { echo "rules: no $(CORE_GDS); signoff extract signoff/core.toml core writes it" >&2; exit 1; }
+	$(PYTHON) tools/rules.py $(CORE_GDS) $(if $(CORE_CELL),--cell $(CORE_CELL))
 
 # README table from the last signoff run
 results:
