@@ -134,7 +134,8 @@ def test_metal2_beside_a_wide_line(tmp_path, space, count, code):
     assert result == code
 
 
-@pytest.mark.parametrize("layer, rule", [(METAL1, "M1.f"), (METAL2, "M2.f")], ids=["metal1", "metal2"])
+@pytest.mark.parametrize("layer, rule", [(METAL1, "M1.f"), (METAL2, "M2.f")],
+                         ids=["metal1", "metal2"])
 @pytest.mark.parametrize("space, count, code", [(0.55, 1, 1), (0.65, 0, 0)])
 def test_beside_a_line_above_10_um(tmp_path, layer, rule, space, count, code):
     print(f"\n{rule}: {space} um beside a 10.5 um line over 10.5 um")
