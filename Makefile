@@ -2,10 +2,14 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
 
-.PHONY: sim check test signoff pending clean hold-at-capacitor results
+.PHONY: sim check test layout signoff pending clean hold-at-capacitor results
 
 # step response at typical, both modes
 sim: doc/step_response.png
@@ -18,8 +22,8 @@ doc/step_response.png: circuit/*.spice benches/settle.sp signoff/buffer.toml too
 	$(PYTHON) tools/plot_step.py $(SETTLE_RUNS)/typical_low_power_0/step.txt \
 		$(SETTLE_RUNS)/typical_low_power_1/step.txt $@
 
-# unit tests, every configuration, then the open items
-check: test signoff pending
+# unit tests, the drawn core, every configuration, then the open items
+check: test layout signoff pending
 
 test:
 	$(PYTHON) -m pytest -v tests
@@ -29,6 +33,22 @@ signoff:
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# core layout from its script; Magic keeps the instances of an old cell
+# on load, so the folder starts empty every time
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/core.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
+	@grep "^core.tcl" build/layout/magic.log
+	test -s build/layout/core.mag
+
+# picture of the drawn core, from the GDS that the extraction writes
+doc/core_layout.png: layout/core.tcl tools/plot_layout.py
+	$(MAKE) layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON_EXE) tools/plot_layout.py build/extracted/core.gds $@
 
 pending:
 	@echo "== signoff/pending"
