@@ -34,11 +34,14 @@ cl_open out_open 0 {cload}
 .control
 set num_threads=1
 save v(inp) v(out) v(stage1) v(stage1_open)
-dc vin 0.2 $&vstop 0.05
+
+* start two steps low and judge from 0.2 V, because the first point can
+* come from ngspice's transient fallback, which leaves it unsettled
+dc vin 0.1 $&vstop 0.05
 let gain = abs(v(stage1_open) - v(stage1)) / delta
 let gain_db_all = db(gain)
-meas dc stage1_gain_db min gain_db_all
-meas dc stage1_gain_largest_db max gain_db_all
+meas dc stage1_gain_db min gain_db_all from=0.2 to=$&vstop
+meas dc stage1_gain_largest_db max gain_db_all from=0.2 to=$&vstop
 print stage1_gain_db stage1_gain_largest_db
 .endc
 .end

@@ -11,8 +11,8 @@ set sizes {
     xmp_inp      pmos  48     1     4
     xmp_inn      pmos  48     1     4
     xmp_switch   pmos  96     1     8
-    xmn_tail_in  nmos  30     1     2
-    xmn_tail     nmos  30     1     2
+    xmn_tail_in  nmos  30     1     4
+    xmn_tail     nmos  30     1     4
     xmn_inp      nmos  40     2     4
     xmn_inn      nmos  40     2     4
     xmp_src_in   pmos  71.5   2     11
@@ -75,7 +75,7 @@ set track_pitch 0.6
 set trunk_width 0.3
 set rail_width 0.6
 set trunk_pitch 0.9
-set finger_gap 0.3
+set finger_gap 0.25
 set group_gap 1.2
 
 # Clearances between bands in um, keyed by the lower and the upper kind
@@ -155,7 +155,7 @@ proc make_unit {type width length} {
     set unit($key) [dict create \
         name $name centre [list $cx $cy] \
         stripe [expr {$kx1 - 0.08 - $cx}] \
-        diffusion [expr {$kx1 + 0.15 - $cx}] \
+        diffusion [expr {$kx1 + 0.07 - $cx}] \
         contact_low [expr {$ky0 - $cy}] contact_high [expr {$ky1 - $cy}] \
         poly_low [expr {$gy0 - 0.18 - $cy}] \
         gate_contact_low [expr {$py0 - $cy}] gate_contact_high [expr {$py1 - $cy}]]

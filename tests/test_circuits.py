@@ -101,7 +101,20 @@ def test_configuration_lists_leaf_cells_and_every_bench():
     assert needed - {"model"} <= benches
 
 
-DECKS = sorted((ROOT / "benches").glob("*.sp"))
+def benches_of(config):
+    text = (ROOT / "signoff" / config).read_text()
+    return sorted(ROOT / bench["deck"] for bench in tomllib.loads(text)["bench"] if "deck" in bench)
+
+
+DECKS = benches_of("buffer.toml")
+BLOCK_DECKS = benches_of("core.toml")
+
+
+def test_every_deck_belongs_to_a_configuration():
+    listed = set(DECKS) | set(BLOCK_DECKS)
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        print(f"checking that {deck.name} is run")
+        assert deck in listed, f"{deck.name} is in no configuration"
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=[deck.stem for deck in DECKS])
@@ -112,6 +125,18 @@ def test_bench_feeds_the_buffer_as_specified(deck):
     assert re.search(r"^ib 0 ibias 5u$", text, re.M), "5 uA into ibias from the bench"
     assert "{low_power*vdd}" in text
     assert re.search(r"^cl\w* \S+ 0 \{cload\}$", text, re.M)
+    assert re.search(r"^rin\w* \S+ \S+ 1k", text, re.M), "1 kOhm source resistance"
+    assert "set num_threads=1" in text
+
+
+@pytest.mark.parametrize("deck", BLOCK_DECKS, ids=[deck.stem for deck in BLOCK_DECKS])
+def test_block_bench_feeds_its_cell_as_the_buffer_does(deck):
+    text = deck.read_text()
+    assert text.startswith("* "), "a deck starts with its title line"
+    assert ".include circuit/buffer.spice" not in text, "the cell under test comes from signoff"
+    assert ".include circuit/bias.spice" in text
+    assert re.search(r"^ib 0 ibias 5u$", text, re.M), "5 uA into ibias from the bench"
+    assert "{low_power*vdd}" in text
     assert re.search(r"^rin\w* \S+ \S+ 1k", text, re.M), "1 kOhm source resistance"
     assert "set num_threads=1" in text
 

@@ -67,7 +67,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("output")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=800)
     arguments = parser.parse_args(argv)
     size = plot(arguments.gds, arguments.output, arguments.width)
     print(f"{arguments.output}: {size} bytes")

@@ -86,6 +86,42 @@ signoff/pending lists every row, cell and fault that is not met or not built,
 with its reason. The design review and its coverage are in
 doc/design_review.rst, and the failures met on the way in doc/failures.md.
 
+## Core layout
+
+![Core layout](doc/core_layout.png)
+
+The core is drawn in Magic by layout/core.tcl from the kit's device
+generators, and `make layout` builds build/layout/core.mag from it. Every
+finger is a cell of its own, placed in rows from the bottom up:
+
+| Row | Devices | Arrangement |
+|---|---|---|
+| mirror | xmn_mir_in, xmn_mir_out, xmn_cas_in, xmn_cas_out | mirror interleaved with a dummy at each end, cascodes in turn |
+| npair | xmn_inp, xmn_inn, xmn_tail_in, xmn_tail | pair as ABBA ABBA and tail mirror as ABBA ABBA, each between dummies |
+| ppair | xmp_inp, xmp_inn, xmp_switch | pair as ABBA ABBA between dummies, then the switch, in an n-well on tail_p |
+| source | xmp_src_in, xmp_src_out | interleaved between dummies, in the n-well on vdd |
+| tail | xmp_cas_in, xmp_cas_out, xmp_tail | in turn, in the n-well on vdd |
+
+NMOS dummies have every terminal on vss, and PMOS dummies on their well's
+net, so LVS drops them. A substrate tie runs below, between and above the
+NMOS rows, and an n-well tie along each PMOS row. Sources and drains reach
+Metal2 tracks over their row, gates reach Metal2 tracks above it, and each
+net that leaves its row has a vertical Metal3 trunk. The ports are labelled
+on their trunks at the top edge, in the order of circuit/core.spice.
+
+To change a size, edit the device's line in the table at the top of
+layout/core.tcl (total width and length as in circuit/core.spice, and the
+drawn finger count) and run `make layout`. The script stops if a finger
+width falls off the 0.005 um grid or a row's shortest finger cannot hold its
+source and drain tracks. LVS compares total widths, so the drawn finger
+count may differ from ng in the schematic: the PMOS tail is drawn as 16
+fingers of 10 um and the NMOS tail mirror as 4 fingers of 7.5 um a side.
+
+`signoff run signoff/core.toml` checks the core alone: DRC, LVS, the
+extraction and the first-stage gain with the bias block and the output stage
+around it. `make doc/core_layout.png` draws the picture above from the GDS
+that the extraction writes.
+
 ## Ports
 
 | Pin | Kind | Function |
@@ -108,12 +144,14 @@ bench with `tap=1`, run by `make hold-at-capacitor`).
 
 `make sim` simulates the follower's 0.6 V to 1.8 V step at typical in both
 modes and writes doc/step_response.png. `make check` runs the unit tests,
-`signoff run` on each configuration in signoff/, and prints signoff/pending.
+builds the core's layout, runs `signoff run` on each configuration in
+signoff/, and prints signoff/pending.
 `make results` writes the table above from the last `signoff run`.
 
 The project needs:
 
 - ngspice 45 with the kit's OSDI models,
+- Magic 8.3 for the core's layout, and KLayout's Python module for its picture,
 - the IHP SG13G2 kit under `$PDK_ROOT`,
 - signoff, the sign-off command,
 - Python 3.11 with numpy, scipy, matplotlib and pytest.
@@ -130,7 +168,8 @@ signoff/pending are still open.
 | circuit/core.spice | input pairs, tails, folded sources, cascodes, NMOS mirror |
 | circuit/output_stage.spice | driver, sink, Cc, switched Rz, power-down clamp |
 | circuit/buffer.spice | top-level wiring and estimated wire loads |
+| layout/core.tcl | the core's layout script |
 | benches/ | one ngspice deck for each figure group |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | unit tests, their cases and the planted faults |
-| tools/ | netlist reader, step plot and results table |
+| tools/ | netlist reader, step and layout plots, results table |
