@@ -189,7 +189,7 @@ proc finger_of {device} {
 # Expand a row's groups into fingers with their nets and drain side
 proc row_fingers {groups rail} {
     global device_fingers
-    set fingers {}
+    set expanded {}
     foreach group $groups {
         set style [lindex $group 0]
         set devices [lrange $group 1 end]
@@ -212,15 +212,15 @@ proc row_fingers {groups rail} {
         } else {
             error "unknown group style $style"
         }
-        lappend fingers [list group $members]
+        lappend expanded $members
     }
 
     # Alternate each device's drain between the left and the right stripe
     set result {}
     array set count {}
-    foreach entry $fingers {
+    foreach members $expanded {
         set first_of_group 1
-        foreach member [lindex $entry 1] {
+        foreach member $members {
             set device [lindex $member 0]
             if {![info exists count($device)]} {set count($device) 0}
             set side [expr {$count($device) % 2 == 0 ? "left" : "right"}]
