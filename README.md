@@ -42,9 +42,9 @@ holds.
 Every row is simulated by `signoff run` at the four locked corners: typical
 (tt, 3.3 V, 27 °C), slow_cold (ss, 2.7 V, −40 °C, wcs passives), slow_hot
 (ss, 2.7 V, 85 °C, wcs passives) and fast_cold (ff, 3.6 V, −40 °C, bcs
-passives). The specification binds its rows on the extracted core, which is
-not drawn yet, so every figure below is from the schematic. Rows from
-fall_fast on are the project's own.
+passives). The specification binds its rows on the extracted core. The
+table below is from the last run before the core was drawn, so its figures
+are from the schematic. Rows from fall_fast on are the project's own.
 
 <!-- results begin: written by tools/results_table.py -->
 Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the schematic netlists with estimated wire loads.
