@@ -388,7 +388,7 @@ proc place_label {name layer x y {port 0}} {
 }
 
 proc build_core {} {
-    global sizes terminals floorplan ports inner_nets clearance tie_height
+    global sizes terminals floorplan ports inner_nets clearance tie_height unit
     global device_unit device_nets device_fingers tracks
     global track_width trunk_width rail_width trunk_pitch
 
@@ -407,6 +407,31 @@ proc build_core {} {
     foreach name [array names device_unit] {
         if {![info exists device_nets($name)]} {
             error "$name has a size but no terminals"
+        }
+    }
+    foreach name [array names device_nets] {
+        if {![info exists device_unit($name)]} {
+            error "$name has terminals but no size"
+        }
+    }
+
+    # Every device in exactly one row
+    set placed {}
+    foreach band $floorplan {
+        if {[lindex $band 0] eq "row"} {
+            foreach group [lindex $band 2] {
+                foreach device [lrange $group 1 end] {
+                    if {[lsearch -exact $placed $device] >= 0} {
+                        error "$device is placed twice"
+                    }
+                    lappend placed $device
+                }
+            }
+        }
+    }
+    foreach name [array names device_unit] {
+        if {[lsearch -exact $placed $name] < 0} {
+            error "$name is in no row"
         }
     }
 
@@ -548,7 +573,6 @@ proc build_core {} {
     }
     puts "core.tcl: [llength $trunk_nets] trunks, top at $top um"
 
-    global unit
     set cells core
     foreach key [array names unit] {
         lappend cells [dict get $unit($key) name]
