@@ -2,12 +2,16 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
 CORE_GDS ?= build/extracted/core.gds
 CORE_CELL ?=
 
-.PHONY: sim check test signoff pending clean hold-at-capacitor results rules
+.PHONY: sim check test layout extract signoff rules pending clean hold-at-capacitor results
 
 # step response at typical, both modes
 sim: doc/step_response.png
@@ -20,17 +24,38 @@ doc/step_response.png: circuit/*.spice benches/settle.sp signoff/buffer.toml too
 	$(PYTHON) tools/plot_step.py $(SETTLE_RUNS)/typical_low_power_0/step.txt \
 		$(SETTLE_RUNS)/typical_low_power_1/step.txt $@
 
-# unit tests, every configuration, then the open items
-check: test signoff pending
+# unit tests, the drawn core, every configuration, the rules measured on the
+# core, then the open items
+check: test layout signoff extract rules pending
 
 test:
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -s tests
 
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# core layout from its script; Magic keeps the instances of an old cell
+# on load, so the folder starts empty every time
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/core.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
+	@grep "^core.tcl" build/layout/magic.log
+	test -s build/layout/core.mag
+
+# GDS and extracted netlist of the drawn core
+extract:
+	$(SIGNOFF) extract signoff/core.toml core
+	test -s $(CORE_GDS)
+
+# picture of the drawn core, from the GDS that the extraction writes
+doc/core_layout.png: layout/core.tcl tools/plot_layout.py
+	$(MAKE) layout extract
+	$(PYTHON_EXE) tools/plot_layout.py $(CORE_GDS) $@
 
 pending:
 	@echo "== signoff/pending"
