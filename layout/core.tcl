@@ -8,11 +8,11 @@ units microns
 #   name         type  w      l     fingers
 set sizes {
     xmp_tail     pmos  160    2     16
-    xmp_inp      pmos  48     1     4
-    xmp_inn      pmos  48     1     4
-    xmp_switch   pmos  96     1     8
-    xmn_tail_in  nmos  30     1     4
-    xmn_tail     nmos  30     1     4
+    xmp_inp      pmos  80     1.5   8
+    xmp_inn      pmos  80     1.5   8
+    xmp_switch   pmos  160    1.5   16
+    xmn_tail_in  nmos  15     2     2
+    xmn_tail     nmos  15     2     2
     xmn_inp      nmos  40     2     4
     xmn_inn      nmos  40     2     4
     xmp_src_in   pmos  71.5   2     11
@@ -21,8 +21,8 @@ set sizes {
     xmp_cas_out  pmos  60     0.5   6
     xmn_cas_in   nmos  40     2     4
     xmn_cas_out  nmos  40     2     4
-    xmn_mir_in   nmos  30     3     3
-    xmn_mir_out  nmos  30     3     3
+    xmn_mir_in   nmos  20     6     2
+    xmn_mir_out  nmos  20     6     2
 }
 
 # Terminals; every bulk is its row's well or the substrate
