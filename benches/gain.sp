@@ -1,8 +1,9 @@
 * Open-loop DC gain across the input range
 .include circuit/buffer.spice
-.param low_power=0 cload=4p
-.param levels={floor((vdd-0.4)/0.01+0.5)}
-.csparam levels={levels}
+.param low_power=0 cload=4p delta=2u
+.param vstop={vdd-0.2}
+.csparam vstop={vstop}
+.csparam delta={delta}
 
 * supplies, reference and mode
 vdd vdd 0 {vdd}
@@ -10,36 +11,38 @@ ven enable 0 {vdd}
 vlp low_power 0 {low_power*vdd}
 ib 0 ibias 5u
 
-* input through its source resistance
-vin src 0 dc 0.2 ac 1
+* follower copy, which sets the operating point at each input level
+vin src 0 0.2
 rin src inp 1k
-
-* loop closed at DC through 1 TH, inn held for AC by 1 F
-xdut vdd 0 ibias enable low_power inp inn out buffer
+xdut vdd 0 ibias enable low_power inp out out buffer
 cl out 0 {cload}
-lfb out inn 1T
-chold inn 0 1
+
+* Two open-loop copies on the follower's inputs, inp moved up and down by
+* delta. An AC analysis would need a fresh operating point at every level,
+* which ngspice often misses with these models, so the gain comes from one
+* DC sweep that starts each point from the last.
+ib_up 0 ibias_up 5u
+ib_down 0 ibias_down 5u
+einp inp_copy 0 inp 0 1
+vup inp_up inp_copy {delta}
+vdown inp_copy inp_down {delta}
+einn inn_open 0 out 0 1
+xup vdd 0 ibias_up enable low_power inp_up inn_open out_up buffer
+xdown vdd 0 ibias_down enable low_power inp_down inn_open out_down buffer
+cl_up out_up 0 {cload}
+cl_down out_down 0 {cload}
 
 .control
 set num_threads=1
-save v(out) v(inp)
-let step = 0
-let gain_least = 1000
-let level_least = 0
-while step le levels
-  let level = 0.2 + 0.01 * step
-  alter vin dc = level
-  ac lin 1 1 1
-  let gain_here = db(v(out) / v(inp))
-  if gain_here lt gain_least
-    let gain_least = gain_here
-    let level_least = level
-  end
-  destroy ac1
-  let step = step + 1
-end
-let gain_db = gain_least
-let gain_least_at_v = level_least
-print gain_db gain_least_at_v
+save v(inp) v(out) v(out_up) v(out_down)
+
+* start two steps low and judge from 0.2 V, because the first point can
+* come from ngspice's transient fallback
+dc vin 0.18 $&vstop 0.01
+let gain = abs(v(out_up) - v(out_down)) / (2 * delta)
+let gain_all_db = db(gain)
+meas dc gain_db min gain_all_db from=0.2 to=$&vstop
+meas dc gain_largest_db max gain_all_db from=0.2 to=$&vstop
+print gain_db gain_largest_db
 .endc
 .end
