@@ -18,6 +18,11 @@ xmp_switch switch_drain vswitch tail_p tail_p sg13_hv_pmos w=160u l=1.5u ng=16
 xmn_tail_in switch_drain switch_drain vss vss sg13_hv_nmos w=15u l=2u ng=2
 xmn_tail tail_n switch_drain vss vss sg13_hv_nmos w=15u l=2u ng=2
 
+* keep-alive current of about 1/80 unit into the tail mirror's diode, so that
+* the diode never floats while the switch is off; without it ngspice's
+* operating point fails at several corners
+xmp_keepalive switch_drain ptail vdd vdd sg13_hv_pmos w=2u l=8u
+
 * NMOS pair, 80 um2 each
 xmn_inp fold_out inp tail_n vss sg13_hv_nmos w=40u l=2u ng=4
 xmn_inn fold_in inn tail_n vss sg13_hv_nmos w=40u l=2u ng=4

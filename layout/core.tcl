@@ -8,6 +8,7 @@ units microns
 #   name         type  w      l     fingers
 set sizes {
     xmp_tail     pmos  160    2     16
+    xmp_keepalive pmos 2      8     1
     xmp_inp      pmos  80     1.5   8
     xmp_inn      pmos  80     1.5   8
     xmp_switch   pmos  160    1.5   16
@@ -29,6 +30,7 @@ set sizes {
 #   name         drain         gate          source
 set terminals {
     xmp_tail     tail_p        ptail         vdd
+    xmp_keepalive switch_drain ptail         vdd
     xmp_inp      mirror_out    inp           tail_p
     xmp_inn      mirror_in     inn           tail_p
     xmp_switch   switch_drain  vswitch       tail_p
@@ -63,6 +65,7 @@ set floorplan {
     {row source {{matched xmp_src_in xmp_src_out}}}
     {ties vdd}
     {row tail {{plain xmp_cas_in xmp_cas_out} {plain xmp_tail}}}
+    {row keep {{plain xmp_keepalive}}}
     {endwell}
 }
 
