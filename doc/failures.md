@@ -1,8 +1,10 @@
 # Design failures
 
-Each failure below was met while the first cut of the buffer was brought up.
-Figures come from `signoff sim signoff/buffer.toml BENCH` or `signoff run
-signoff/buffer.toml` on the schematic netlists, at the corner named.
+Each failure below was met while the buffer was brought up, first with each
+pair on its own tail and then with the current switch. Figures come from
+`signoff sim signoff/buffer.toml BENCH`, `signoff run signoff/buffer.toml` or
+scratch decks of the same benches on the schematic netlists, at the corner
+named.
 
 ## NMOS mirror in triode
 
@@ -74,3 +76,84 @@ loop open for AC. That response has a 3 dB shelf near 4 MHz that is not the
 mirror's pole, and the bench reported 4.1 MHz. The bench now drives a test
 current into the diode side with the follower closed and takes the 3 dB point of
 that impedance (211 MHz at typical).
+
+## Operating point lost while the switch is off
+
+With the current switch, most runs of the loop bench at fast_cold and one at
+typical failed gmin stepping and source stepping and fell back on ngspice's
+transient operating point, and one loop run at typical gave no value at all.
+The deck converged once a 1 GOhm resistor was placed from switch_drain to vss
+in a scratch copy, and not when the same resistor was placed on tail_n. With
+the input below the handover the switch carries nothing, so the diode of the
+NMOS tail mirror has no current and its node floats on leakage, which the PSP
+models cannot solve from a cold start. A keep-alive PMOS on ptail (2 um by
+8 um, about 1/80 of a unit) now feeds that diode. The loop bench then needs no
+transient fallback at any corner, and the NMOS pair's share of the tail at
+0.4 V stays under 1e-5 at every corner, because the pair itself cannot pass the
+keep-alive current there.
+
+## Open-loop gain read from unbiased operating points
+
+The gain bench ran an AC analysis at each of 291 input levels, and ngspice
+solved a fresh operating point for each. At fast_cold in fast mode 133 of them
+fell back on the transient operating point, whose 10 us cannot charge the 1 F
+that holds inn, and gain_db read −206 dB at 3.4 V. The bench now takes the gain
+from one DC sweep, in which every point starts from the last: two open-loop
+copies take inp moved up and down by 2 uV and inn from the follower's output,
+and the gain is their output difference over 4 uV.
+
+## vswitch pulled the wrong way in power-down
+
+The first vswitch generator pulled its line to vdd when disabled. That drove
+8.6 uA to 16 uA through the 200 kOhm offset resistor into the switch diode at
+every corner with enable low. vswitch is now pulled to vss, and its decoupling
+goes to vss as well, because the line is set from vss.
+
+## A slow vswitch offset
+
+An offset of 1 uA through 400 kOhm, which costs no supply current in
+low-power mode, gave the line a time constant of 2.6 us to 3.2 us with the
+decoupling that the 20 mV excursion budget needs. vswitch then arrived 15 us
+to 33 us after each event, and at slow_cold the operating point's transient
+fallback left it drifting, so the settle bench read a 170 mV excursion. The
+offset is now 2 uA through 200 kOhm (about 1.3 us).
+
+## Narrow fractional copies read high
+
+A 2.6 um wide PMOS copy for part of the fixed 2 uA read 2.5 % to 3.9 % high
+against its 13 um unit, from the narrow-width effect. Every part of that
+current now uses 5.2 um fingers, and it stays within 1 % of 2 uA.
+
+## NMOS tail mirror running high at the top of the range
+
+The first NMOS tail mirror (30 um by 1 um a side) carried 4.3 to 5.4 units at
+VDD − 0.2 V against the 4 units of the switch, because its output sits 1.5 V
+to 2.5 V above the diode's VDS. That left the output-side cascode 0.1 unit
+while slewing at fast_cold in low-power mode, and lifted the NMOS pair's gm so
+that input gm least against largest fell to 0.70. The mirror is now 15 um by
+2 um a side (the same 30 um²), which holds it at 4.07 to 4.50 units.
+
+## Input gm ratio under 0.75
+
+With the tail mirror corrected, the ratio was 0.767 to 0.78 in fast mode,
+because the PMOS pair (48 um by 1 um) gave 131 uS against up to 163 uS for
+the NMOS pair at typical. The PMOS pair is now 80 um by 1.5 um, and the switch
+160 um by 1.5 um to keep the handover centre at vswitch. The least ratio is
+0.777 (slow_hot, fast mode).
+
+## Mirror offset referred to the input by 2.2
+
+With the first circuit's NMOS mirror (30 um by 3 um) the mirror alone gave an
+offset σ of 2.3 mV at slow_cold in low-power mode over 24 samples with the
+other devices' mismatch turned off (mm_ok=0), a referral near 2.2 against a
+σ of 1.04 mV in its VT difference. At 20 um by 6 um it gives about 1.2 mV to
+1.4 mV and its diode-side pole is 73 MHz at typical in fast mode. Its larger
+VGS then left it only 26 mV above VDS,sat in low-power mode, so the ncas
+replica's long device went from 5 um to 7 um, which gives at least 67 mV.
+
+## Low-power supply over its budget
+
+The sink at 2 um length drew 16.6 % more at out = VDD − 0.2 V than at its
+diode's VDS, which put low-power supply at 45.4 uA at typical against the
+44 uA budget. The sink and its unit are now at 3 um (600 um by 3 um, unit 30 um
+by 3 um), and low-power supply is 44.1 uA.
