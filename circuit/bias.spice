@@ -47,12 +47,13 @@ xmp_nsink_cascode nsink pcas nsink_mid vdd sg13_hv_pmos w=11u l=0.5u
 xmn_nsink_diode nsink nsink vss vss sg13_hv_nmos w=30u l=3u
 
 * ncas generator, one psource unit into a replica of a cascode (3u/1u per
-* unit) on a long device that keeps the core's mirror 65 mV or more above
-* VDS,sat in low-power mode
+* unit) on a long device. Its length splits the room between the mirror's
+* VDS,sat and the diode-side cascode's, which at fast process, 85 C and 2.7 V
+* is only about 0.1 V; each keeps 45 mV or more at every corner and crossing.
 xmp_ncas_copy ncas_mid psource vdd vdd sg13_hv_pmos w=13u l=2u
 xmp_ncas_cascode ncas pcas ncas_mid vdd sg13_hv_pmos w=11u l=0.5u
 xmn_ncas_diode ncas ncas ncas_low vss sg13_hv_nmos w=3u l=1u
-xmn_ncas_low ncas_low ncas vss vss sg13_hv_nmos w=1u l=7u
+xmn_ncas_low ncas_low ncas vss vss sg13_hv_nmos w=1u l=6u
 
 * vswitch generator, an NMOS VGS at the unit density plus 2 uA through
 * 200 kOhm in both modes. The 2 uA is 0.4 unit in fast mode and 2 units in

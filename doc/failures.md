@@ -148,8 +148,13 @@ offset σ of 2.3 mV at slow_cold in low-power mode over 24 samples with the
 other devices' mismatch turned off (mm_ok=0), a referral near 2.2 against a
 σ of 1.04 mV in its VT difference. At 20 um by 6 um it gives about 1.2 mV to
 1.4 mV and its diode-side pole is 73 MHz at typical in fast mode. Its larger
-VGS then left it only 26 mV above VDS,sat in low-power mode, so the ncas
-replica's long device went from 5 um to 7 um, which gives at least 67 mV.
+VGS then left it only 26 mV above VDS,sat in low-power mode. The ncas replica's
+long device went from 5 um to 7 um, which gave at least 67 mV, but at the
+crossing of fast process, 85 °C and 2.7 V the diode-side NMOS cascode then
+fell 4 mV under VDS,sat in fast mode. The room between the two is about the
+mirror's VT less the cascode's VDS,sat, so the long device is now 6 um: the
+mirror keeps at least 46 mV (fast_cold, low-power mode) and the cascode at
+least 50 mV (that crossing, fast mode).
 
 ## Low-power supply over its budget
 
