@@ -4,8 +4,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_BENCHES := follow loop settle gain cmrr devices cascode
 
-.PHONY: sim check test signoff pending clean hold-at-capacitor results
+.PHONY: sim check test signoff pending clean hold-at-capacitor results crossings
 
 # step response at typical, both modes
 sim: doc/step_response.png
@@ -22,7 +24,7 @@ doc/step_response.png: circuit/*.spice benches/settle.sp signoff/buffer.toml too
 check: test signoff pending
 
 test:
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -s tests
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -42,6 +44,19 @@ clean:
 hold-at-capacitor:
 	$(SIGNOFF) sim signoff/buffer.toml hold --corner slow_cold --samples 0 --at tap=1
 
-# README table from the last signoff run
+# README table from the last signoff run of each configuration
 results:
-	$(PYTHON) tools/results_table.py
+	$(PYTHON) -m tools.results_table
+
+# Each bench once at every crossing outside CI, on the schematic. A run that
+# misses a row exits non-zero but still leaves its values, so the loop goes on
+# and doc/crossings.md records the miss; a run that leaves no values fails.
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@for corner in $$($(PYTHON) -m tools.crossings --list --config $(CROSSING_CONFIG)); do \
+		echo "== crossing $$corner"; \
+		$(SIGNOFF) sim -j 2 --out build/crossings/$$corner $(CROSSING_CONFIG) $(CROSSING_BENCHES) \
+			--corner $$corner --schematic --samples 0 2>&1 | tee build/crossings/$$corner.log | grep '^row ' || true; \
+	done
+	$(PYTHON) -m tools.crossings --config $(CROSSING_CONFIG) --runs build/crossings --output doc/crossings.md

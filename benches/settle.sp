@@ -1,14 +1,13 @@
 * Settling of the 0.6 V to 1.8 V step and back, 4 pF
 .include circuit/buffer.spice
 .param low_power=0 cload=4p
-.param window={1u + 4u * low_power} unit_ua={5 - 4 * low_power}
+.param window={1u + 4u * low_power}
 .param t_rise=100n t_fall={100n + window} t_end={100n + 2 * window}
 .csparam t_rise={t_rise}
 .csparam t_high={t_fall-2n}
 .csparam t_low={t_end-2n}
 .csparam t_fall={t_fall}
 .csparam t_end={t_end}
-.csparam unit_ua={unit_ua}
 .option method=gear
 
 * supplies, reference and mode
@@ -26,7 +25,7 @@ cl out 0 {cload}
 
 .control
 set num_threads=1
-save v(out) v(inp) @n.xdut.xcore.xmp_cas_out.nsg13_hv_pmos[ids] @n.xdut.xcore.xmn_cas_out.nsg13_hv_nmos[ids]
+save v(out) v(inp) v(xdut.ptail) v(xdut.psource) v(xdut.pcas) v(xdut.ncas) v(xdut.vswitch) v(xdut.nsink)
 tran 0.2n $&t_end 0 1n
 
 * final values just before the next edge
@@ -52,16 +51,26 @@ let slew_rise_early = 0.3 / (t_100 - t_070) / 1e6
 let slew_rise_late = 0.2 / (t_170 - t_150) / 1e6
 let slew_fall = 0.8 / (t_080f - t_160f) / 1e6
 
-* least current of the output-side cascodes, in bias units
-let i_pcas = abs(@n.xdut.xcore.xmp_cas_out.nsg13_hv_pmos[ids]) / (unit_ua * 1e-6)
-let i_ncas = abs(@n.xdut.xcore.xmn_cas_out.nsg13_hv_nmos[ids]) / (unit_ua * 1e-6)
-meas tran pcas_least min i_pcas from=$&t_rise to=$&t_end
-meas tran ncas_least min i_ncas from=$&t_rise to=$&t_end
-let cascode_least_units = pcas_least
-if ncas_least lt pcas_least
-  let cascode_least_units = ncas_least
+* largest excursion of each bias line from its value just before each edge
+let bias_kick_mv = 0
+foreach line ptail psource pcas ncas vswitch nsink
+  meas tran before_rise find v(xdut.$line) at=$&t_rise
+  meas tran before_fall find v(xdut.$line) at=$&t_fall
+  let away_rise = abs(v(xdut.$line) - before_rise)
+  let away_fall = abs(v(xdut.$line) - before_fall)
+  meas tran kick_rise max away_rise from=$&t_rise to=$&t_fall
+  meas tran kick_fall max away_fall from=$&t_fall to=$&t_end
+  let kick = 1000 * kick_rise
+  if kick_fall gt kick_rise
+    let kick = 1000 * kick_fall
+  end
+  let {$line}_kick_mv = kick
+  if kick gt bias_kick_mv
+    let bias_kick_mv = kick
+  end
 end
-print settle_ns fall_ns slew_rise_early slew_rise_late slew_fall cascode_least_units
+print settle_ns fall_ns slew_rise_early slew_rise_late slew_fall
+print ptail_kick_mv psource_kick_mv pcas_kick_mv ncas_kick_mv vswitch_kick_mv nsink_kick_mv bias_kick_mv
 
 * waveform for the datasheet plot
 set wr_singlescale

@@ -2,18 +2,25 @@
 .include circuit/buffer.spice
 .param low_power=0 cload=4p
 .param v_low=0.4 v_high={vdd-0.4}
+.param t_ramp=10u t_off=51u t_move=53u t_on=56u t_hold=40.5u
+.param t_final_ramp={t_ramp+t_hold} t_final_on={t_on+t_hold} t_end={t_final_on+0.5u}
 .csparam v_low={v_low}
 .csparam v_high={v_high}
+.csparam t_ramp={t_ramp}
+.csparam t_on={t_on}
+.csparam t_final_ramp={t_final_ramp}
+.csparam t_final_on={t_final_on}
+.csparam t_end={t_end}
 .option method=gear
 
-* supply ramp of 10 us with enable high, enable low from 25 us to 30 us
-vdd vdd 0 pwl(0 0 10u {vdd})
-ven enable 0 pwl(0 0 10u {vdd} 25u {vdd} 25.005u 0 30u 0 30.005u {vdd})
-vlp low_power 0 pwl(0 0 10u {low_power*vdd})
+* supply ramp of 10 us with enable high, then enable low and high again
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+ven enable 0 pwl(0 0 {t_ramp} {vdd} {t_off} {vdd} {t_off+5n} 0 {t_on} 0 {t_on+5n} {vdd})
+vlp low_power 0 pwl(0 0 {t_ramp} {low_power*vdd})
 ib 0 ibias 5u
 
 * input moves from 0.4 V to VDD - 0.4 V while enable is low
-vin src 0 pwl(0 {v_low} 27u {v_low} 27.005u {v_high})
+vin src 0 pwl(0 {v_low} {t_move} {v_low} {t_move+5n} {v_high})
 rin src inp 1k
 
 xdut vdd 0 ibias enable low_power inp out out buffer
@@ -22,21 +29,22 @@ cl out 0 {cload}
 .control
 set num_threads=1
 save v(out) v(inp)
-tran 2n 50u 0 10n
+tran 2n $&t_end 0 10n
+rusage time
 
 * final values, and each against the input it must follow
-meas tran final_ramp find v(out) at=24.99u
-meas tran final_enable find v(out) at=49.99u
+meas tran final_ramp find v(out) at=$&t_final_ramp
+meas tran final_enable find v(out) at=$&t_final_on
 let error_ramp = abs(v(out) - final_ramp)
 let error_enable = abs(v(out) - final_enable)
 let miss_ramp_mv = 1000 * abs(final_ramp - v_low)
 let miss_enable_mv = 1000 * abs(final_enable - v_high)
 
 * last exit from 1 mV of the final value
-meas tran exit_ramp when error_ramp=1m cross=last from=10u to=24.99u
-meas tran exit_enable when error_enable=1m cross=last from=30u to=49.99u
-let ramp_us = (exit_ramp - 10u) * 1e6
-let enable_us = (exit_enable - 30u) * 1e6
+meas tran exit_ramp when error_ramp=1m cross=last from=$&t_ramp to=$&t_final_ramp
+meas tran exit_enable when error_enable=1m cross=last from=$&t_on to=$&t_final_on
+let ramp_us = (exit_ramp - t_ramp) * 1e6
+let enable_us = (exit_enable - t_on) * 1e6
 let settle_us = ramp_us
 if enable_us gt ramp_us
   let settle_us = enable_us

@@ -91,14 +91,91 @@ def test_every_corner_is_locked():
     assert corners["slow_hot"]["temp"] == 85 and corners["fast_cold"]["vdd"] == 3.6
 
 
+def read_toml(path):
+    return tomllib.loads((ROOT / path).read_text())
+
+
+def bench_decks(config):
+    return {bench["name"]: ROOT / bench["deck"] for bench in config["bench"]}
+
+
 def test_configuration_lists_leaf_cells_and_every_bench():
-    config = tomllib.loads((ROOT / "signoff" / "buffer.toml").read_text())
+    config = read_toml("signoff/buffer.toml")
     assert config["library"]["cells"] == LEAF_CELLS
     benches = {bench["name"] for bench in config["bench"]}
-    limits = tomllib.loads((ROOT / "signoff" / "buffer.limits.toml").read_text())
+    limits = read_toml("signoff/buffer.limits.toml")
     needed = {row["figure"].split(".")[0] for row in limits["spec"] + config["spec"]}
     print("benches:", ", ".join(sorted(benches)))
     assert needed - {"model"} <= benches
+
+
+def test_buffer_benches_read_nodes_and_sources_only():
+    # The extracted core's devices are renumbered, and one failed device
+    # probe voids every figure of its run.
+    for name, deck in bench_decks(read_toml("signoff/buffer.toml")).items():
+        print(f"checking {name} for device probes")
+        code = [line for line in deck.read_text().splitlines() if not line.startswith("*")]
+        assert not any("@" in line for line in code), f"{name} reads a device"
+
+
+def test_devices_configuration_matches_the_buffer():
+    devices = read_toml("signoff/devices.toml")
+    buffer = read_toml("signoff/buffer.toml")
+    limits = read_toml("signoff/buffer.limits.toml")
+    assert devices["kind"] == limits["kind"] == "models"
+    assert devices["kit"] == limits["kit"]
+    assert devices["library"] == {"cells": LEAF_CELLS, "schematic": buffer["library"]["schematic"]}
+    assert "layout" not in devices["library"], "device figures are judged on the schematic"
+    assert devices["corner"] == limits["corner"]
+    assert devices["spice"] == buffer["spice"]
+    benches = bench_decks(devices)
+    assert set(benches) == {"devices", "cascode"}
+    for row in devices["spec"]:
+        print(f"checking row {row['name']}")
+        assert row["figure"].split(".")[0] in benches
+        assert row["at"] == {"low_power": [0, 1]}, "both modes"
+        assert "corners" not in row and "samples" not in row, "every corner, nominal"
+
+
+def test_devices_rows_restate_the_device_rows():
+    rows = {row["name"]: row for row in read_toml("signoff/devices.toml")["spec"]}
+    buffer_rows = {row["name"] for row in read_toml("signoff/buffer.toml")["spec"]}
+    assert {"tail_p_saturation", "tail_n_saturation", "output_cascode_current"} <= set(rows)
+    assert not set(rows) & buffer_rows
+    assert rows["tail_p_saturation"]["min"] == rows["tail_n_saturation"]["min"] == 50
+    assert rows["tail_n_off_share"]["max"] == rows["tail_p_off_share"]["max"] == 0.01
+    assert rows["input_gm_flatness"]["min"] == 0.75
+    assert rows["generator_current"]["max"] == 3
+    assert (rows["line_ratio"]["min"], rows["line_ratio"]["max"]) == (4.85, 5.15)
+    assert rows["output_cascode_current"]["min"] == 1
+
+
+def test_own_buffer_rows():
+    rows = {row["name"]: row for row in read_toml("signoff/buffer.toml")["spec"]}
+    kick = rows["bias_kick"]
+    assert (kick["figure"], kick["max"], kick["at"]) == ("settle.bias_kick_mv", 20, {"low_power": [0, 1]})
+    assert "corners" not in kick
+    cmrr = rows["cmrr_mismatch"]
+    assert (cmrr["figure"], cmrr["min"], cmrr["samples"]) == ("cmrr.cmrr_db", 55, 40)
+    assert "statistic" not in cmrr, "every sample must hold"
+    assert cmrr["corners"] == ["typical", "slow_hot"] and cmrr["reason"]
+    assert cmrr["at"] == {"low_power": [0, 1], "vin": ["0.4", "{vdd-0.4}"]}
+
+
+def test_crossings_stay_out_of_ci():
+    crossings = read_toml("crossings/crossings.toml")
+    assert not (ROOT / "signoff" / "crossings.toml").exists()
+    assert crossings["include"] == ["signoff/buffer.toml", "signoff/devices.toml"]
+    found = {(c["process"], c["vdd"], c["temp"], c.get("res"), c.get("cap")) for c in crossings["corner"]}
+    print(f"{len(found)} crossings")
+    assert found == {
+        ("ff", 2.7, 85, "wcs", "wcs"), ("ff", 2.7, 85, "bcs", "bcs"),
+        ("ss", 3.6, -40, "bcs", "bcs"),
+        ("tt", 3.3, 27, "wcs", "wcs"), ("tt", 3.3, 27, "bcs", "bcs"),
+        ("sf", 2.7, -40, None, None), ("sf", 2.7, 85, None, None),
+        ("fs", 2.7, -40, None, None), ("fs", 2.7, 85, None, None)}
+    locked = {corner["name"] for corner in read_toml("signoff/buffer.limits.toml")["corner"]}
+    assert not locked & {corner["name"] for corner in crossings["corner"]}
 
 
 DECKS = sorted((ROOT / "benches").glob("*.sp"))
@@ -109,7 +186,12 @@ def test_bench_feeds_the_buffer_as_specified(deck):
     text = deck.read_text()
     assert text.startswith("* "), "a deck starts with its title line"
     assert ".include circuit/buffer.spice" in text
-    assert re.search(r"^ib 0 ibias 5u$", text, re.M), "5 uA into ibias from the bench"
+    copies = re.findall(r"^x\w+ vdd 0 (\w+) enable low_power \w+ \w+ \w+ buffer$", text, re.M)
+    references = re.findall(r"^ib\w* 0 (\w+) 5u$", text, re.M)
+    print(f"{deck.stem}: {len(copies)} buffer copies, references into {', '.join(references)}")
+    assert copies, "the deck instantiates the buffer"
+    assert sorted(copies) == sorted(references), "5 uA from the bench into each copy's own ibias"
+    assert len(set(references)) == len(references)
     assert "{low_power*vdd}" in text
     assert re.search(r"^cl\w* \S+ 0 \{cload\}$", text, re.M)
     assert re.search(r"^rin\w* \S+ \S+ 1k", text, re.M), "1 kOhm source resistance"
@@ -118,15 +200,55 @@ def test_bench_feeds_the_buffer_as_specified(deck):
 
 def test_cmrr_drives_both_inputs():
     text = (ROOT / "benches" / "cmrr.sp").read_text()
-    assert re.search(r"^chold_cm inn_cm cm_ac 1$", text, re.M)
-    assert re.search(r"^vcm_ac cm_ac 0 dc 0 ac 1$", text, re.M)
-    assert re.search(r"^vin_cm src_cm 0 dc \{vin\} ac 1$", text, re.M)
+    assert re.search(r"^vin_cm src_cm 0 dc \{vin\} ac 1$", text, re.M), "1 V on inp"
+    assert re.search(r"^vinject_cm inn_cm out_cm dc 0 ac 1$", text, re.M), "1 V on inn above out"
+    assert re.search(r"^vin_dm src_dm 0 dc \{vin\} ac 0$", text, re.M)
+    assert re.search(r"^vinject_dm inn_dm out_dm dc 0 ac 1$", text, re.M)
+    assert "let gain_dm = -v(out_dm) / v(inn_dm)" in text
+    assert "let gain_cm = v(out_cm) * (1 + gain_dm)" in text
+    assert "ac lin 1 10 10" in text
+
+
+def test_settle_watches_every_bias_line():
+    text = (ROOT / "benches" / "settle.sp").read_text()
+    lines = ["ptail", "psource", "pcas", "ncas", "vswitch", "nsink"]
+    assert re.search(r"^foreach line " + " ".join(lines) + "$", text, re.M)
+    for line in lines:
+        assert f"v(xdut.{line})" in text.split("foreach")[0], f"{line} is saved"
+    assert "at=$&t_rise" in text and "at=$&t_fall" in text
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def deck_params(text):
+    """Evaluate the .param lines of a deck that hold numbers and sums of earlier ones."""
+    params = {"vdd": 3.3, "low_power": 0}
+    for line in re.findall(r"^\.param (.*)$", text, re.M):
+        for name, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
+            expression = re.sub(r"(\d+(?:\.\d+)?)([fpnum])\b",
+                                lambda m: f"({m.group(1)}*{SUFFIX[m.group(2)]})", value.strip("{}"))
+            params[name] = eval(expression, {}, dict(params))
+    return params
 
 
 def test_step_edges_are_5ns():
     settle = (ROOT / "benches" / "settle.sp").read_text()
     assert "{t_rise} 0.6 {t_rise+5n} 1.8" in settle
     assert "{t_fall} 1.8 {t_fall+5n} 0.6" in settle
-    startup = (ROOT / "benches" / "startup.sp").read_text()
-    assert "27u {v_low} 27.005u {v_high}" in startup
-    assert "25u {vdd} 25.005u 0 30u 0 30.005u {vdd}" in startup
+
+
+def test_startup_waits_40us_after_each_event():
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    times = deck_params(text)
+    print({name: value for name, value in times.items() if name.startswith("t_")})
+    assert "pwl(0 0 {t_ramp} {vdd})" in text
+    assert times["t_ramp"] == pytest.approx(10e-6)
+    assert "{t_off} {vdd} {t_off+5n} 0 {t_on} 0 {t_on+5n} {vdd}" in text
+    assert "{t_move} {v_low} {t_move+5n} {v_high}" in text
+    assert times["t_final_ramp"] - times["t_ramp"] >= 40e-6
+    assert times["t_final_on"] - times["t_on"] >= 40e-6
+    assert times["t_final_ramp"] < times["t_off"] < times["t_move"] < times["t_on"]
+    assert times["t_final_on"] < times["t_end"]
+    assert "find v(out) at=$&t_final_ramp" in text and "find v(out) at=$&t_final_on" in text
+    assert re.search(r"^tran \S+ \$&t_end 0 10n$", text, re.M), "step limit of 10 ns"

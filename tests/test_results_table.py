@@ -1,5 +1,7 @@
 """Worst-case picking and bad input for the results table."""
 
+import os
+from datetime import datetime, timezone
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,7 @@ from tools import results_table
 CASES = Path(__file__).resolve().parent / "cases"
 MAX_ROW = {"name": "settle_fast", "max": 400}
 MIN_ROW = {"name": "cmrr", "min": 55}
+RANGE_ROW = {"name": "line_ratio", "min": 4.85, "max": 5.15}
 
 
 def test_worst_of_a_max_row_in_both_orders():
@@ -25,18 +28,98 @@ def test_worst_of_a_min_row_in_both_orders():
     assert results_table.worst(MIN_ROW, [low, high]) == ("slow_hot", 54.0)
 
 
+def test_worst_of_a_range_row_in_both_orders():
+    near = ("typical", 5.1, "schematic")
+    far = ("slow_cold", 4.8, "schematic")
+    assert results_table.worst(RANGE_ROW, [near, far]) == ("slow_cold", 4.8)
+    assert results_table.worst(RANGE_ROW, [far, near]) == ("slow_cold", 4.8)
+    high = ("fast_cold", 5.3, "schematic")
+    low = ("slow_hot", 4.9, "schematic")
+    assert results_table.worst(RANGE_ROW, [high, low]) == ("fast_cold", 5.3)
+    assert results_table.worst(RANGE_ROW, [low, high]) == ("fast_cold", 5.3)
+    assert results_table.meets(RANGE_ROW, 5.0) and not results_table.meets(RANGE_ROW, 4.8)
+
+
 def test_known_table():
     rows = results_table.load_rows([CASES / "rows.toml"])
     values = results_table.load_values(CASES / "values.csv")
-    text = results_table.table(rows, values, pending={"cmrr"})
+    text = results_table.table(rows, values, pending={"cmrr"},
+                               runs={"settle_fast": "buffer, 2026-12-25", "cmrr": "buffer, 2026-12-25"})
     lines = text.splitlines()
     print(text)
+    assert lines[0] == "| Row | Limit | Typical | Worst corner | Status | Netlist | Run |"
     assert lines[2] == ("| settle_fast | ≤ 400 ns | 190 | 260 at slow_hot low_power=0 "
-                        "| met | schematic |")
+                        "| met | schematic | buffer, 2026-12-25 |")
     assert lines[3] == ("| cmrr | ≥ 55 dB | 70 | 54 at slow_hot low_power=1 vin=0.4 "
-                        "| pending | schematic |")
+                        "| pending | schematic | buffer, 2026-12-25 |")
     assert "| stretch, unmet |" in lines[4]
-    assert lines[5] == "| model_agreement | ≤ 20 | | | not built | |"
+    assert lines[5] == "| model_agreement | ≤ 20 | | | not built | | |"
+
+
+def test_included_rows_come_first():
+    rows = results_table.load_rows(["own_rows.toml"], root=CASES)
+    names = [row["name"] for row in rows]
+    print(names)
+    assert names == ["settle_fast", "cmrr", "noise", "model_agreement", "line_ratio"]
+
+
+def test_wording_follows_the_netlist_column():
+    assert "schematic netlists" in results_table.netlist_wording(["schematic"])
+    mixed = results_table.netlist_wording(["extracted", "schematic"])
+    print(mixed)
+    assert "schematic" not in mixed and "Netlist column" in mixed
+    with pytest.raises(results_table.ResultsError):
+        results_table.netlist_wording([])
+
+
+def dated_copy(source, folder, day):
+    copy = folder / source.name
+    copy.write_bytes(source.read_bytes())
+    stamp = datetime(2026, 1, day, 12, tzinfo=timezone.utc).timestamp()
+    os.utime(copy, (stamp, stamp))
+    return copy
+
+
+def test_each_row_names_its_run_and_netlist(tmp_path):
+    extracted = dated_copy(CASES / "values_extracted.csv", tmp_path, 2)
+    devices = dated_copy(CASES / "own_values.csv", tmp_path, 3)
+    rows, values, made_by, heads = results_table.collect(
+        [(CASES / "rows.toml", extracted), (CASES / "devices_rows.toml", devices)])
+    print(heads, made_by)
+    assert made_by == {"settle_fast": "rows, 2026-01-02", "cmrr": "rows, 2026-01-02",
+                       "line_ratio": "devices_rows, 2026-01-03"}
+    assert "2026-01-02" in heads[0] and "schematic netlists" not in heads[0]
+    assert "2026-01-03" in heads[1] and "schematic netlists" in heads[1]
+    lines = results_table.table(rows, values, pending=set(), runs=made_by).splitlines()
+    assert lines[2] == ("| settle_fast | ≤ 400 ns | 205 | 270 at slow_hot low_power=0 "
+                        "| met | extracted | rows, 2026-01-02 |")
+    assert lines[6] == ("| line_ratio | 4.85 to 5.15 | 5.01 | 4.8 at slow_cold low_power=0 "
+                        "| unmet | schematic | devices_rows, 2026-01-03 |")
+
+
+def test_row_in_two_runs_fails():
+    with pytest.raises(results_table.ResultsError):
+        results_table.collect([(CASES / "rows.toml", CASES / "values.csv"),
+                               (CASES / "own_rows.toml", CASES / "own_values.csv")], root=CASES)
+
+
+def test_value_that_is_not_a_number_fails():
+    with pytest.raises(results_table.ResultsError):
+        results_table.load_values(CASES / "values_nan.csv")
+
+
+def test_value_without_netlist_fails():
+    with pytest.raises(results_table.ResultsError):
+        results_table.load_values(CASES / "values_no_netlist.csv")
+
+
+def test_missing_run_fails_the_command(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{results_table.BEGIN}\n{results_table.END}\n")
+    status = results_table.main(["--run", str(CASES / "rows.toml"), str(CASES / "absent.csv"),
+                                 "--readme", str(readme)])
+    assert status == 1
+    assert readme.read_text() == f"{results_table.BEGIN}\n{results_table.END}\n"
 
 
 def test_unlisted_miss_is_unmet():

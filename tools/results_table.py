@@ -1,7 +1,8 @@
-"""Results table of the README, from the values that a signoff run leaves."""
+"""Results table of the README, from the values that signoff runs leave."""
 
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -10,23 +11,50 @@ from pathlib import Path
 
 BEGIN = "<!-- results begin: written by tools/results_table.py -->"
 END = "<!-- results end -->"
+DEFAULT_RUNS = [("signoff/buffer.toml", "build/signoff/buffer/spec/values.csv"),
+                ("signoff/devices.toml", "build/signoff/devices/spec/values.csv")]
 
 
 class ResultsError(ValueError):
     pass
 
 
-def load_rows(paths):
-    """Return every [[spec]] row of the given configuration files, in order."""
-    rows = []
+def read_config(path, root=None):
+    """Return a configuration with its included files' corners and rows before its own.
+
+    Paths, the included ones too, are taken from the project's root, as signoff takes them.
+    """
+    root = Path(root) if root is not None else Path.cwd()
+    path = root / path
+    if not path.is_file():
+        raise ResultsError(f"no configuration at {path}")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ResultsError(f"{path}: {error}") from None
+    included = config.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    corners, rows = [], []
+    for name in included:
+        inner = read_config(name, root)
+        corners += inner["corner"]
+        rows += inner["spec"]
+    corners += config.get("corner", [])
+    rows += config.get("spec", [])
+    return {"corner": corners, "spec": rows}
+
+
+def load_rows(paths, root=None):
+    """Return every [[spec]] row of the given configurations and what they include, in order."""
+    rows, seen = [], set()
     for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise ResultsError(f"no configuration at {path}")
-        rows += tomllib.loads(path.read_text()).get("spec", [])
-    for row in rows:
-        if "min" not in row and "max" not in row:
-            raise ResultsError(f"row {row.get('name')} has no limit")
+        for row in read_config(path, root)["spec"]:
+            if "min" not in row and "max" not in row:
+                raise ResultsError(f"row {row.get('name')} has no limit")
+            if row["name"] not in seen:
+                seen.add(row["name"])
+                rows.append(row)
     return rows
 
 
@@ -41,10 +69,14 @@ def load_values(path):
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise ResultsError(f"{path} lacks the columns row, where, value, netlist")
         for record in reader:
+            if not record["where"] or not record["netlist"]:
+                raise ResultsError(f"{path}: {record['row']} has an empty field")
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise ResultsError(f"{path}: {record['row']} has value {record['value']!r}") from None
+            if not math.isfinite(value):
+                raise ResultsError(f"{path}: {record['row']} has value {record['value']!r}")
             values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
     if not values:
         raise ResultsError(f"{path} holds no values")
@@ -55,8 +87,13 @@ def worst(row, measured):
     """Return the (where, value) that lies furthest on the failing side of the row's limit."""
     if not measured:
         raise ResultsError(f"row {row['name']} has no values")
-    pick = min if "min" in row else max
-    where, value, _ = pick(measured, key=lambda item: item[1])
+    if "min" in row and "max" in row:
+        middle = (row["min"] + row["max"]) / 2
+        where, value, _ = max(measured, key=lambda item: abs(item[1] - middle))
+    elif "min" in row:
+        where, value, _ = min(measured, key=lambda item: item[1])
+    else:
+        where, value, _ = max(measured, key=lambda item: item[1])
     return where, value
 
 
@@ -65,7 +102,7 @@ def meets(row, value):
 
 
 def pending_rows(path):
-    """Return the names of the rows that signoff/pending lists for this configuration."""
+    """Return the names of the rows that signoff/pending lists."""
     path = Path(path)
     if not path.is_file():
         return set()
@@ -86,29 +123,69 @@ def limit_text(row):
     return f"≤ {row['max']:g}{unit}"
 
 
-def table(rows, values, pending):
-    lines = ["| Row | Limit | Typical | Worst corner | Status | Netlist |",
-             "|---|---|---|---|---|---|"]
+def netlist_wording(netlists):
+    """Return how the figures were simulated, from the netlist column of the values."""
+    if not netlists:
+        raise ResultsError("no netlist is named in the values")
+    if set(netlists) == {"schematic"}:
+        return "simulated on the schematic netlists with estimated wire loads"
+    return "simulated on the netlists that the Netlist column names for each row"
+
+
+def status_of(row, value, pending):
+    if meets(row, value):
+        return "met"
+    if row.get("stretch"):
+        return "stretch, unmet"
+    if row["name"] in pending:
+        return "pending"
+    return "unmet"
+
+
+def table(rows, values, pending, runs=None):
+    """Return the Markdown table of the rows. runs maps a row name to the run that made it."""
+    runs = runs or {}
+    lines = ["| Row | Limit | Typical | Worst corner | Status | Netlist | Run |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
         measured = values.get(row["name"], [])
         if not measured:
-            lines.append(f"| {row['name']} | {limit_text(row)} | | | not built | |")
+            lines.append(f"| {row['name']} | {limit_text(row)} | | | not built | | |")
             continue
         at_typical = [item for item in measured if item[0].split()[0] == "typical"]
         typical = f"{worst(row, at_typical)[1]:.4g}" if at_typical else ""
         where, value = worst(row, measured)
-        if meets(row, value):
-            status = "met"
-        elif row.get("stretch"):
-            status = "stretch, unmet"
-        elif row["name"] in pending:
-            status = "pending"
-        else:
-            status = "unmet"
         netlists = sorted({item[2] for item in measured})
         lines.append(f"| {row['name']} | {limit_text(row)} | {typical} | {value:.4g} at {where} "
-                     f"| {status} | {', '.join(netlists)} |")
+                     f"| {status_of(row, value, pending)} | {', '.join(netlists)} "
+                     f"| {runs.get(row['name'], '')} |")
     return "\n".join(lines)
+
+
+def run_name(config, values_path):
+    """Return the configuration and date of the run that left values_path."""
+    made = datetime.fromtimestamp(Path(values_path).stat().st_mtime, timezone.utc)
+    return f"{Path(config).stem}, {made:%Y-%m-%d}"
+
+
+def collect(runs, root=None):
+    """Read each (configuration, values.csv) pair, and return rows, values, and each row's run."""
+    rows, values, made_by, heads = [], {}, {}, []
+    for config, values_path in runs:
+        own_rows = load_rows([config], root)
+        own_values = load_values(values_path)
+        name = run_name(config, values_path)
+        for row in own_rows:
+            if any(row["name"] == other["name"] for other in rows):
+                raise ResultsError(f"row {row['name']} is in two runs")
+            rows.append(row)
+            if row["name"] in own_values:
+                values[row["name"]] = own_values[row["name"]]
+                made_by[row["name"]] = name
+        netlists = sorted({item[2] for measured in own_values.values() for item in measured})
+        made = name.split(", ")[1]
+        heads.append(f"`signoff run {config}` on {made}, {netlist_wording(netlists)}")
+    return rows, values, made_by, heads
 
 
 def update(readme, text):
@@ -123,24 +200,22 @@ def update(readme, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", default="build/signoff/buffer/spec/values.csv")
-    parser.add_argument("--config", nargs="+",
-                        default=["signoff/buffer.limits.toml", "signoff/buffer.toml"])
+    parser.add_argument("--run", nargs=2, action="append", metavar=("CONFIG", "VALUES"),
+                        help="a configuration and the values.csv of its run, once for each run")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
+    runs = args.run or DEFAULT_RUNS
     try:
-        rows = load_rows(args.config)
-        values = load_values(args.values)
-        made = datetime.fromtimestamp(Path(args.values).stat().st_mtime, timezone.utc)
-        text = (f"Figures from `signoff run signoff/buffer.toml` on {made:%Y-%m-%d}, "
-                "simulated on the schematic netlists with estimated wire loads.\n\n"
-                + table(rows, values, pending_rows(args.pending)))
+        print("reading " + ", ".join(values for _, values in runs))
+        rows, values, made_by, heads = collect(runs)
+        text = ("Figures from " + ", and from ".join(heads) + ".\n\n"
+                + table(rows, values, pending_rows(args.pending), made_by))
         update(args.readme, text)
     except ResultsError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
-    print(f"wrote the results table into {args.readme}")
+    print(f"wrote the results table of {len(rows)} rows into {args.readme}")
     return 0
 
 

@@ -1,0 +1,7 @@
+include = "rows.toml"
+
+[[spec]]
+name = "line_ratio"
+figure = "devices.ratio_worst"
+min = 4.85
+max = 5.15
