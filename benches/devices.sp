@@ -15,7 +15,7 @@ vlp low_power 0 {low_power*vdd}
 ib 0 ibias 5u
 
 * input through its source resistance
-vin src 0 {vdd/2}
+vin src 0 0.2
 rin src inp 1k
 
 xdut vdd 0 ibias enable low_power inp out out buffer
