@@ -24,7 +24,9 @@ cl out 0 {cload}
 .control
 set num_threads=1
 
-* generator currents in both modes, nominal 5 uA and 1 uA a unit
+* generator currents in both modes, nominal 5 uA and 1 uA a unit. The
+* vswitch line is read at its first diode, which runs at one unit in either
+* mode; its copy carries 0.6 unit in fast mode and nothing in low power.
 let unit = vector(2)
 let unit[0] = 5e-6
 let unit[1] = 1e-6
@@ -45,7 +47,7 @@ while mode lt 2
   let i_pcas[mode] = abs(@n.xdut.xbias.xmn_pcas_cascode.nsg13_hv_nmos[ids])
   let i_nsink[mode] = abs(@n.xdut.xbias.xmp_nsink_cascode.nsg13_hv_pmos[ids])
   let i_ncas[mode] = abs(@n.xdut.xbias.xmp_ncas_cascode.nsg13_hv_pmos[ids])
-  let i_switch_ref[mode] = abs(@n.xdut.xbias.xmp_switch_cascode.nsg13_hv_pmos[ids])
+  let i_switch_ref[mode] = abs(@n.xdut.xbias.xmn_switch_diode.nsg13_hv_nmos[ids])
   let i_fixed[mode] = abs(@n.xdut.xbias.xmp_fixed_cascode.nsg13_hv_pmos[ids])
   destroy
   let mode = mode + 1
