@@ -9,9 +9,10 @@ xmp_tail tail_p ptail vdd vdd sg13_hv_pmos w=160u l=2u ng=16
 xmp_inp mirror_out inp tail_p tail_p sg13_hv_pmos w=80u l=1.5u ng=8
 xmp_inn mirror_in inn tail_p tail_p sg13_hv_pmos w=80u l=1.5u ng=8
 
-* current switch in the pair's well, twice a pair device, so that the
-* handover centre sits at inp = vswitch
-xmp_switch switch_drain vswitch tail_p tail_p sg13_hv_pmos w=160u l=1.5u ng=16
+* current switch in the pair's well, half a pair device in W/L. Its gate
+* charge follows tail_p through every step and kicks vswitch, so it is kept
+* small; that puts the handover centre 25 mV to 55 mV above vswitch.
+xmp_switch switch_drain vswitch tail_p tail_p sg13_hv_pmos w=40u l=1u ng=4
 
 * NMOS tail mirror, 1:1 and 30 um2 a side so that it follows the switch
 * within a few ns; L of 2 um holds the copy within 12 % up to VDD - 0.2 V

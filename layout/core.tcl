@@ -11,7 +11,7 @@ set sizes {
     xmp_keepalive pmos 2      8     1
     xmp_inp      pmos  80     1.5   8
     xmp_inn      pmos  80     1.5   8
-    xmp_switch   pmos  160    1.5   16
+    xmp_switch   pmos  40     1     4
     xmn_tail_in  nmos  15     2     2
     xmn_tail     nmos  15     2     2
     xmn_inp      nmos  40     2     4

@@ -137,9 +137,8 @@ that input gm least against largest fell to 0.70. The mirror is now 15 um by
 
 With the tail mirror corrected, the ratio was 0.767 to 0.78 in fast mode,
 because the PMOS pair (48 um by 1 um) gave 131 uS against up to 163 uS for
-the NMOS pair at typical. The PMOS pair is now 80 um by 1.5 um, and the switch
-160 um by 1.5 um to keep the handover centre at vswitch. The least ratio is
-0.777 (slow_hot, fast mode).
+the NMOS pair at typical. The PMOS pair is now 80 um by 1.5 um. The least
+ratio is 0.776 (slow_hot, fast mode).
 
 ## Mirror offset referred to the input by 2.2
 
@@ -162,3 +161,14 @@ The sink at 2 um length drew 16.6 % more at out = VDD − 0.2 V than at its
 diode's VDS, which put low-power supply at 45.4 uA at typical against the
 44 uA budget. The sink and its unit are now at 3 um (600 um by 3 um, unit 30 um
 by 3 um), and low-power supply is 44.1 uA.
+
+## vswitch kicked by the switch's gate
+
+After the switch was widened to 160 um by 1.5 um with the PMOS pair, vswitch
+moved 27 mV at typical and 37 mV at slow_cold in fast mode during the 1.2 V
+step, against the 20 mV of the bias_kick row, on the schematic and on the
+extracted core alike. The switch's gate-source capacitance ties vswitch to
+tail_p, which follows the input through the whole step. The switch is now
+40 um by 1 um, a sixth of that gate area, and vswitch moves at most 8 mV.
+The largest excursion is now on nsink (11.4 mV at typical), and the handover
+centre sits 25 mV to 55 mV above vswitch.
