@@ -34,7 +34,7 @@ def test_missing_column_fails():
 
 
 def test_writes_png(tmp_path):
-    waves = plot_step.read_waveform(CASES / "step_wave.txt")
+    waves = exponential_steps(20e-9)
     output = tmp_path / "step.png"
     plot_step.plot(waves, waves, output)
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -43,3 +43,39 @@ def test_writes_png(tmp_path):
 def test_command_fails_on_missing_input(tmp_path):
     assert plot_step.main([str(CASES / "absent.txt"), str(CASES / "step_wave.txt"),
                            str(tmp_path / "step.png")]) == 1
+
+
+def exponential_steps(tau, window=1e-6, points=4001):
+    """Input steps at 100 ns and 100 ns + window, output settling as exp(-t/tau)."""
+    time = np.linspace(0, 100e-9 + 2 * window, points)
+    rise, fall = 100e-9, 100e-9 + window
+    inp = np.where((time >= rise) & (time < fall), 1.8, 0.6)
+    out = np.full_like(time, 0.6)
+    up = (time >= rise) & (time < fall)
+    out[up] = 1.8 - 1.2 * np.exp(-(time[up] - rise) / tau)
+    down = time >= fall
+    out[down] = 0.6 + 1.2 * np.exp(-(time[down] - fall) / (2 * tau))
+    return {"time": time, "v(inp)": inp, "v(out)": out}
+
+
+def test_settling_error_known_time_constant():
+    tau = 20e-9
+    waves = exponential_steps(tau)
+    rise, fall = plot_step.edges(waves)
+    print(f"edges at {rise * 1e9:.1f} ns and {fall * 1e9:.1f} ns")
+    assert rise == pytest.approx(100e-9, abs=1e-9)
+    assert fall == pytest.approx(1100e-9, abs=1e-9)
+    (since_up, error_up), (since_down, error_down) = plot_step.settling_error(waves)
+    expected_up = tau * np.log(1.2 / 1e-3)
+    inside_up = since_up[np.flatnonzero(error_up > 1e-3)[-1]]
+    inside_down = since_down[np.flatnonzero(error_down > 1e-3)[-1]]
+    print(f"rise within 1 mV after {inside_up * 1e9:.1f} ns, fall after {inside_down * 1e9:.1f} ns")
+    assert inside_up == pytest.approx(expected_up, rel=0.02)
+    assert inside_down == pytest.approx(2 * expected_up, rel=0.02)
+
+
+def test_input_without_both_edges_fails():
+    waves = exponential_steps(20e-9)
+    waves["v(inp)"] = np.full_like(waves["time"], 0.6)
+    with pytest.raises(plot_step.WaveformError):
+        plot_step.settling_error(waves)

@@ -34,20 +34,60 @@ def read_waveform(path, columns=("time", "v(inp)", "v(out)")):
     return {name: table[:, header.index(name)] for name in columns}
 
 
+def edges(waves, level=1.2):
+    """Return the times at which inp first rises and then falls through level."""
+    time, inp = waves["time"], waves["v(inp)"]
+    above = inp > level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    rises = [i for i in change if above[i + 1]]
+    falls = [i for i in change if not above[i + 1]]
+    if not rises or not falls or falls[0] < rises[0]:
+        raise WaveformError("the input has no rising edge followed by a falling one")
+    return time[rises[0] + 1], time[falls[0] + 1]
+
+
+def settling_error(waves):
+    """Return (time since the edge, distance from the final value) for the rise and the fall.
+
+    The final value of each step is the output's last sample before the next edge.
+    """
+    time, out = waves["time"], waves["v(out)"]
+    rise, fall = edges(waves)
+    steps = []
+    for start, stop in ((rise, fall), (fall, time[-1] + 1.0)):
+        inside = (time >= start) & (time < stop)
+        if np.count_nonzero(inside) < 2:
+            raise WaveformError("a step holds fewer than two samples")
+        final = out[inside][-1]
+        steps.append((time[inside] - start, np.abs(out[inside] - final)))
+    return steps
+
+
 def plot(fast, low_power, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
-    for axis, waves, title in ((axes[0], fast, "fast mode"), (axes[1], low_power, "low-power mode")):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.5), dpi=100)
+    for column, (waves, title) in enumerate(((fast, "fast mode"), (low_power, "low-power mode"))):
+        axis = axes[0, column]
         axis.plot(waves["time"] * 1e6, waves["v(inp)"], color="0.6", label="inp")
         axis.plot(waves["time"] * 1e6, waves["v(out)"], color="C0", label="out")
         axis.set_title(f"{title}, typical, 4 pF")
         axis.set_xlabel("time (us)")
         axis.set_ylabel("voltage (V)")
         axis.grid(alpha=0.3)
-    axes[0].legend(loc="center right")
+
+        axis = axes[1, column]
+        for (since, error), name, colour in zip(settling_error(waves), ("0.6 V to 1.8 V", "1.8 V to 0.6 V"), ("C0", "C1")):
+            axis.semilogy(since * 1e9, np.maximum(error, 1e-6), color=colour, label=name)
+        axis.axhline(1e-3, color="0.3", linestyle="--", linewidth=1, label="1 mV")
+        axis.set_ylim(1e-5, 2)
+        axis.set_xlabel("time after the edge (ns)")
+        axis.set_ylabel("|out - final| (V)")
+        axis.grid(alpha=0.3, which="both")
+    axes[0, 0].legend(loc="center right")
+    axes[1, 0].legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -63,10 +103,10 @@ def main(argv=None):
     try:
         fast = read_waveform(args.fast)
         low_power = read_waveform(args.low_power)
+        plot(fast, low_power, args.output)
     except WaveformError as error:
         print(f"plot_step: {error}", file=sys.stderr)
         return 1
-    plot(fast, low_power, args.output)
     print(f"wrote {args.output}")
     return 0
 

@@ -6,35 +6,46 @@ It settles a 0.6 V to 1.8 V step to 1 mV within 400 ns, follows any input from
 0.2 V to VDD − 0.2 V, and runs from 2.7 V to 3.6 V between −40 °C and 85 °C.
 A static pin selects a low-power mode in which every branch carries one fifth
 of its fast-mode current. The circuit uses only the kit's 3.3 V MOS devices
-(sg13_hv_nmos, sg13_hv_pmos), a MIM Miller capacitor and rppd resistors.
+(sg13_hv_nmos, sg13_hv_pmos), MIM and MOS capacitors and rppd resistors.
 
 Complementary NMOS and PMOS input pairs fold into one cascoded summing stage,
-whose single-ended output drives a class-A common-source output stage. The
-5 uA reference flows into a diode of one unit in fast mode and of five units in
-low-power mode, so every mirror of the buffer carries 5 uA or 1 uA per unit.
+whose single-ended output drives a class-A common-source output stage. One
+PMOS tail of four units feeds the PMOS pair. As the input rises, a PMOS current
+switch takes that tail away from the pair and hands it through a 1:1 NMOS
+mirror to the NMOS pair, so one pair conducts near each end of the range and
+the input gm stays within 25 % of its largest value across the handover. The
+switch's gate line vswitch is one NMOS VGS plus an offset that is the same in
+both modes. The 5 uA reference flows into a stacked diode of one unit in fast
+mode and of five units in low-power mode, and every bias line is made by a
+cascoded copy of it, so each line carries 5 uA or 1 uA per unit within 1 %.
 The mode is set by device count alone, and no switch sits in a bias or signal
-current branch. The inverting input is a pin of its own, and you tie it to out
-ahead of the ADC's sampling switch so that the loop stays closed while the ADC
-holds.
+current branch. Every line is decoupled to its own rail. The inverting input
+is a pin of its own, and you tie it to out ahead of the ADC's sampling switch
+so that the loop stays closed while the ADC holds.
+
+The buffer has no synthesised logic. enable and low_power are decoded by
+transistor inverters inside the bias block, so there is no reset test or
+digital flow.
 
 ## Block diagram
 
 ```
  ibias (5 uA)  enable  low_power
       |           |        |
- +----v-----------v--------v-----+
- | bias: reference diode 1 or 5  |
- | units, cascode bias, inverters|
- +--+------+------+------+------++
-  nbias  ncas   ptail  psource pcas   (5 uA or 1 uA per unit)
-    |      |      |      |      |
- +--v------v------v------v------v+              +-------------------------+
- | core: NMOS pair + tail        |    stage1    | output_stage: PMOS      |
- |       PMOS pair + tail        |------------->| driver, NMOS sink,      |---+--> out --/ --+ ADC sampling
- |       folded-cascode summing  |              | Cc + Rz to stage1       |   |     switch    |  capacitor
- +--^------------^---------------+              +-------------------------+   |              === 4 pF
+ +----v-----------v--------v-----------------+
+ | bias: stacked reference 1 or 5 units,     |
+ | cascoded generators, decoupling, inverters|
+ +--+------+------+------+-------+-------+---+
+  ncas   ptail  psource pcas  vswitch  nsink     (5 uA or 1 uA per unit)
+    |      |      |      |       |       |
+ +--v------v------v------v-------v-+     |     +-------------------------+
+ | core: PMOS tail, current switch |     +---->| output_stage: PMOS      |
+ |       NMOS pair + switched tail |  stage1   | driver, NMOS sink,      |---+--> out --/ --+ ADC sampling
+ |       PMOS pair                 |---------->| Cc + Rz to stage1       |   |     switch    |  capacitor
+ |       folded-cascode summing    |           +-------------------------+   |              === 4 pF
+ +--^------------^-----------------+                                         |
     inp          inn <------------------------------------------------------+
-                       tied to out ahead of the sampling switch
+                      tied to out ahead of the sampling switch
 ```
 
 ## Results
@@ -42,9 +53,20 @@ holds.
 Every row is simulated by `signoff run` at the four locked corners: typical
 (tt, 3.3 V, 27 °C), slow_cold (ss, 2.7 V, −40 °C, wcs passives), slow_hot
 (ss, 2.7 V, 85 °C, wcs passives) and fast_cold (ff, 3.6 V, −40 °C, bcs
-passives). The specification binds its rows on the extracted core. The
-table below is from the last run before the core was drawn, so its figures
-are from the schematic. Rows from fall_fast on are the project's own.
+passives). Two configurations judge the buffer:
+
+| Configuration | Netlist | Rows |
+|---|---|---|
+| signoff/buffer.toml | extracted core (capacitance), schematic bias and output stage | the specification's rows, and the project's rows on settling, bias-line excursion, CMRR with mismatch, start-up, hold and the mirror's pole |
+| signoff/devices.toml | schematic | device operating points: the tails at the handover centre, the off pair's share, input gm flatness, generator currents and mode ratio, the output-side cascode current |
+
+The benches of signoff/buffer.toml read node voltages and source currents
+only, because the extracted core's devices are renumbered. A capacitance-only
+extraction leaves every DC operating point unchanged, so the device figures
+are judged on the schematic. The core alone is signed off by
+signoff/core.toml (DRC, LVS, extraction and its first-stage gain). The
+crossings of the ranges that the locked corners leave out are recorded in
+doc/crossings.md.
 
 <!-- results begin: written by tools/results_table.py -->
 Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the schematic netlists with estimated wire loads.
@@ -79,8 +101,10 @@ Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the s
 
 ![Step response](doc/step_response.png)
 
-The step response above is the settle bench at typical on the schematic, in
-both modes, plotted by `make sim`, which also writes this file.
+The step response above is the settle bench at typical on the extracted core,
+in both modes, plotted by `make sim`, which also writes this file. The lower
+panels show the distance from the final value on a log scale against the
+1 mV band.
 
 signoff/pending lists every row, cell and fault that is not met or not built,
 with its reason. The design review and its coverage are in
