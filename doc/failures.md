@@ -88,9 +88,9 @@ the input below the handover the switch carries nothing, so the diode of the
 NMOS tail mirror has no current and its node floats on leakage, which the PSP
 models cannot solve from a cold start. A keep-alive PMOS on ptail (2 um by
 8 um, about 1/80 of a unit) now feeds that diode. The loop bench then needs no
-transient fallback at any corner, and the NMOS pair's share of the tail at
-0.4 V stays under 1e-5 at every corner, because the pair itself cannot pass the
-keep-alive current there.
+transient fallback at any corner. At 0.4 V the NMOS pair passes part of the
+keep-alive current, and its share of the tail there is at most 0.26 % (slow_hot,
+low-power mode) against the 1 % limit.
 
 ## Open-loop gain read from unbiased operating points
 
