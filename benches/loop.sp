@@ -19,6 +19,11 @@ cl out 0 {cload}
 vprobe out inn dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
+* Every node gets 10 GOhm to ground, so that source stepping finds the cold
+* operating point where ngspice would otherwise fall back on a transient one,
+* which failed at typical in fast mode at VDD/2.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 save v(out) i(vprobe)
