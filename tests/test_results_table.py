@@ -97,6 +97,17 @@ def test_each_row_names_its_run_and_netlist(tmp_path):
                         "| unmet | schematic | devices_rows, 2026-01-03 |")
 
 
+def test_drawn_cell_named_where_signoff_says_schematic(tmp_path):
+    values = dated_copy(CASES / "values.csv", tmp_path, 4)
+    rows, measured, made_by, heads = results_table.collect([("drawn_rows.toml", values)], root=CASES)
+    print(heads)
+    assert "core extracted from the layout" in heads[0]
+    netlists = {item[2] for row in measured.values() for item in row}
+    assert netlists == {"core extracted, rest schematic"}
+    plain = results_table.collect([("rows.toml", values)], root=CASES)[1]
+    assert {item[2] for row in plain.values() for item in row} == {"schematic"}
+
+
 def test_row_in_two_runs_fails():
     with pytest.raises(results_table.ResultsError):
         results_table.collect([(CASES / "rows.toml", CASES / "values.csv"),

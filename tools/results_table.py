@@ -20,7 +20,7 @@ class ResultsError(ValueError):
 
 
 def read_config(path, root=None):
-    """Return a configuration with its included files' corners and rows before its own.
+    """Return a configuration with its included files' corners, rows and drawn cells.
 
     Paths, the included ones too, are taken from the project's root, as signoff takes them.
     """
@@ -35,14 +35,26 @@ def read_config(path, root=None):
     included = config.get("include", [])
     if isinstance(included, str):
         included = [included]
-    corners, rows = [], []
+    corners, rows, drawn = [], [], []
     for name in included:
         inner = read_config(name, root)
         corners += inner["corner"]
         rows += inner["spec"]
+        drawn += inner["drawn"]
     corners += config.get("corner", [])
     rows += config.get("spec", [])
-    return {"corner": corners, "spec": rows}
+    library = config.get("library", {})
+    if library.get("layout"):
+        drawn += library.get("cells", [])
+    drawn += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return {"corner": corners, "spec": rows, "drawn": sorted(set(drawn))}
+
+
+def drawn_label(netlist, drawn):
+    """Return the Netlist column's text: signoff calls a run with some cells drawn schematic."""
+    if netlist == "schematic" and drawn:
+        return f"{', '.join(drawn)} extracted, rest schematic"
+    return netlist
 
 
 def load_rows(paths, root=None):
@@ -123,10 +135,13 @@ def limit_text(row):
     return f"≤ {row['max']:g}{unit}"
 
 
-def netlist_wording(netlists):
+def netlist_wording(netlists, drawn=()):
     """Return how the figures were simulated, from the netlist column of the values."""
     if not netlists:
         raise ResultsError("no netlist is named in the values")
+    if set(netlists) == {"schematic"} and drawn:
+        return (f"simulated with {', '.join(drawn)} extracted from the layout (capacitance) "
+                "and the other cells as schematics with estimated wire loads")
     if set(netlists) == {"schematic"}:
         return "simulated on the schematic netlists with estimated wire loads"
     return "simulated on the netlists that the Netlist column names for each row"
@@ -173,7 +188,9 @@ def collect(runs, root=None):
     rows, values, made_by, heads = [], {}, {}, []
     for config, values_path in runs:
         own_rows = load_rows([config], root)
-        own_values = load_values(values_path)
+        drawn = read_config(config, root)["drawn"]
+        own_values = {row: [(where, value, drawn_label(netlist, drawn)) for where, value, netlist in measured]
+                      for row, measured in load_values(values_path).items()}
         name = run_name(config, values_path)
         for row in own_rows:
             if any(row["name"] == other["name"] for other in rows):
@@ -182,9 +199,10 @@ def collect(runs, root=None):
             if row["name"] in own_values:
                 values[row["name"]] = own_values[row["name"]]
                 made_by[row["name"]] = name
-        netlists = sorted({item[2] for measured in own_values.values() for item in measured})
+        netlists = sorted({netlist for measured in load_values(values_path).values()
+                           for _, _, netlist in measured})
         made = name.split(", ")[1]
-        heads.append(f"`signoff run {config}` on {made}, {netlist_wording(netlists)}")
+        heads.append(f"`signoff run {config}` on {made}, {netlist_wording(netlists, drawn)}")
     return rows, values, made_by, heads
 
 

@@ -1,0 +1,5 @@
+include = "rows.toml"
+
+[[cell]]
+name = "core"
+layout = "build/layout/core.mag"

@@ -69,34 +69,39 @@ crossings of the ranges that the locked corners leave out are recorded in
 doc/crossings.md.
 
 <!-- results begin: written by tools/results_table.py -->
-Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the schematic netlists with estimated wire loads.
+Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated with core extracted from the layout (capacitance) and the other cells as schematics with estimated wire loads, and from `signoff run signoff/devices.toml` on 2026-12-25, simulated on the schematic netlists with estimated wire loads.
 
-| Row | Limit | Typical | Worst corner | Status | Netlist |
-|---|---|---|---|---|---|
-| function_typical | ≤ 10 mV | 0.5642 | 0.5642 at typical low_power=1 | met | schematic |
-| function | ≤ 10 mV | 0.5642 | 1.002 at fast_cold low_power=1 | met | schematic |
-| settle_fast | ≤ 400 ns | 191.2 | 220.9 at slow_hot low_power=0 | met | schematic |
-| settle_low_power | ≤ 2500 ns | 538.1 | 646.3 at slow_hot low_power=1 | met | schematic |
-| phase_margin | ≥ 55 deg | 81.21 | 76.59 at fast_cold cload=4p low_power=0 vin={vdd/2} | met | schematic |
-| startup | ≤ 20 us | 2.037 | 2.214 at slow_cold low_power=1 | met | schematic |
-| open_loop_gain | ≥ 60 dB | 96.91 | 90.89 at fast_cold low_power=1 | met | schematic |
-| cmrr | ≥ 55 dB | 64.18 | 62.14 at slow_hot low_power=1 vin=0.4 | met | schematic |
-| follower_error_yield | ≥ 0.975 |  | 1 at slow_cold low_power=0, mean of 40 samples | met | schematic |
-| supply_fast | ≤ 250 uA | 220.4 | 220.4 at typical low_power=0 | met | schematic |
-| supply_low_power | ≤ 50 uA | 45.27 | 45.27 at typical low_power=1 | met | schematic |
-| model_agreement | ≤ 20 % | | | not built | |
-| noise | ≤ 40 nV/rtHz | 48.63 | 58.26 at slow_hot low_power=0 vin=0.4 | stretch, unmet | schematic |
-| fall_fast | ≤ 400 ns | 256.3 | 290.1 at slow_hot low_power=0 | met | schematic |
-| fall_low_power | ≤ 2500 ns | 613.2 | 714.5 at slow_cold low_power=1 | met | schematic |
-| output_cascode_current | ≥ 1 units | 1.498e-18 | 5.274e-27 at slow_cold low_power=1 | pending | schematic |
-| tail_n_current | ≥ 0.8 | 0.9717 | 0.948 at slow_cold low_power=0 | met | schematic |
-| tail_p_current | ≥ 0.8 | 1.097 | 1.058 at slow_hot low_power=0 | met | schematic |
-| tail_n_saturation | ≥ 0 mV | 205.9 | 151.9 at slow_cold low_power=0 | met | schematic |
-| tail_p_saturation | ≥ 0 mV | 245.9 | 161.9 at slow_cold low_power=0 | met | schematic |
-| startup_follows | ≤ 10 mV | 0.5523 | 0.9947 at fast_cold low_power=1 | met | schematic |
-| hold_fast | ≤ 400 ns | 179.2 | 225.3 at slow_cold low_power=0 | met | schematic |
-| hold_low_power | ≤ 2500 ns | 597.9 | 858 at slow_cold low_power=1 | met | schematic |
-| mirror_pole | ≥ 47 MHz | 211.2 | 188.5 at slow_hot low_power=0 | met | schematic |
+| Row | Limit | Typical | Worst corner | Status | Netlist | Run |
+|---|---|---|---|---|---|---|
+| function_typical | ≤ 10 mV | 0.2979 | 0.2979 at typical low_power=1 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| function | ≤ 10 mV | 0.2979 | 0.5441 at fast_cold low_power=1 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| settle_fast | ≤ 400 ns | 229.9 | 229.9 at typical low_power=0 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| settle_low_power | ≤ 2500 ns | 892.5 | 1087 at slow_hot low_power=1 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| phase_margin | ≥ 55 deg | 72.03 | 65.79 at fast_cold cload=4p low_power=0 vin={vdd-0.4} | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| startup | ≤ 20 us | 3.966 | 4.512 at slow_cold low_power=1 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| open_loop_gain | ≥ 60 dB | 102.6 | 96.82 at fast_cold low_power=1 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| cmrr | ≥ 55 dB | 98.09 | 92.21 at fast_cold low_power=1 vin=0.4 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| follower_error_yield | ≥ 0.975 |  | 1 at slow_cold low_power=0, mean of 40 samples | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| supply_fast | ≤ 250 uA | 213.8 | 213.8 at typical low_power=0 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| supply_low_power | ≤ 50 uA | 44.1 | 44.1 at typical low_power=1 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| model_agreement | ≤ 20 % | | | not built | | |
+| noise | ≤ 40 nV/rtHz | 32.08 | 38.46 at slow_hot low_power=0 vin=0.4 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| fall_fast | ≤ 400 ns | 262.6 | 313.8 at slow_hot low_power=0 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| fall_low_power | ≤ 2500 ns | 1122 | 1327 at slow_hot low_power=1 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| bias_kick | ≤ 20 mV | 11.39 | 11.39 at typical low_power=0 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| cmrr_mismatch | ≥ 55 dB | 72.81 | 72.81 at typical low_power=0 vin=0.4 sample 30 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| startup_follows | ≤ 10 mV | 0.295 | 0.5405 at fast_cold low_power=1 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| hold_fast | ≤ 400 ns | 153.6 | 186.7 at slow_hot low_power=0 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| hold_low_power | ≤ 2500 ns | 569.2 | 652.9 at slow_hot low_power=1 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| mirror_pole | ≥ 47 MHz | 66.5 | 60 at slow_hot low_power=0 | met | core extracted, rest schematic | buffer, 2026-12-25 |
+| tail_p_saturation | ≥ 50 mV | 1359 | 536.1 at slow_cold low_power=0 | met | schematic | devices, 2026-12-25 |
+| tail_n_saturation | ≥ 50 mV | 212 | 194.6 at fast_cold low_power=0 | met | schematic | devices, 2026-12-25 |
+| tail_n_off_share | ≤ 0.01 | 0.002166 | 0.002632 at slow_hot low_power=1 | met | schematic | devices, 2026-12-25 |
+| tail_p_off_share | ≤ 0.01 | 3.221e-07 | 6.365e-06 at fast_cold low_power=1 | met | schematic | devices, 2026-12-25 |
+| input_gm_flatness | ≥ 0.75 | 0.7787 | 0.7755 at slow_hot low_power=0 | met | schematic | devices, 2026-12-25 |
+| generator_current | ≤ 3 % | 0.6879 | 0.9906 at fast_cold low_power=0 | met | schematic | devices, 2026-12-25 |
+| line_ratio | 4.85 to 5.15 | 5.016 | 5.035 at slow_hot low_power=0 | met | schematic | devices, 2026-12-25 |
+| output_cascode_current | ≥ 1 units | 2.096 | 1.792 at fast_cold low_power=1 | met | schematic | devices, 2026-12-25 |
 <!-- results end -->
 
 ![Step response](doc/step_response.png)
