@@ -49,12 +49,14 @@ def edges(waves, level=1.2):
 def settling_error(waves):
     """Return (time since the edge, distance from the final value) for the rise and the fall.
 
-    The final value of each step is the output's last sample before the next edge.
+    The final value of each step is the output's last sample before the next
+    edge begins. Edges are found where inp crosses mid-scale, half of a 5 ns
+    edge after they begin, so each step ends 5 ns before that crossing.
     """
     time, out = waves["time"], waves["v(out)"]
     rise, fall = edges(waves)
     steps = []
-    for start, stop in ((rise, fall), (fall, time[-1] + 1.0)):
+    for start, stop in ((rise, fall - 5e-9), (fall, time[-1] + 1.0)):
         inside = (time >= start) & (time < stop)
         if np.count_nonzero(inside) < 2:
             raise WaveformError("a step holds fewer than two samples")
