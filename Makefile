@@ -12,6 +12,7 @@ CORE_GDS ?= build/extracted/core.gds
 CORE_CELL ?=
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_BENCHES := follow loop settle gain cmrr devices cascode
+JOBS ?= 2
 
 .PHONY: sim check test layout extract signoff rules pending clean hold-at-capacitor results crossings
 
@@ -88,7 +89,7 @@ crossings:
 	mkdir -p build/crossings
 	@for corner in $$($(PYTHON) -m tools.crossings --list --config $(CROSSING_CONFIG)); do \
 		echo "== crossing $$corner"; \
-		$(SIGNOFF) sim -j 2 --out build/crossings/$$corner $(CROSSING_CONFIG) $(CROSSING_BENCHES) \
+		$(SIGNOFF) sim -j $(JOBS) --out build/crossings/$$corner $(CROSSING_CONFIG) $(CROSSING_BENCHES) \
 			--corner $$corner --schematic --samples 0 2>&1 | tee build/crossings/$$corner.log | grep '^row ' || true; \
 	done
 	$(PYTHON) -m tools.crossings --config $(CROSSING_CONFIG) --runs build/crossings --output doc/crossings.md
