@@ -125,11 +125,12 @@ finger is a cell of its own, placed in rows from the bottom up:
 
 | Row | Devices | Arrangement |
 |---|---|---|
-| mirror | xmn_mir_in, xmn_mir_out, xmn_cas_in, xmn_cas_out | mirror interleaved with a dummy at each end, cascodes in turn |
-| npair | xmn_inp, xmn_inn, xmn_tail_in, xmn_tail | pair as ABBA ABBA and tail mirror as ABBA ABBA, each between dummies |
-| ppair | xmp_inp, xmp_inn, xmp_switch | pair as ABBA ABBA between dummies, then the switch, in an n-well on tail_p |
+| mirror | xmn_mir_in, xmn_mir_out, xmn_cas_in, xmn_cas_out | mirror as ABBA between dummies, cascodes in turn |
+| npair | xmn_inp, xmn_inn, xmn_tail_in, xmn_tail | pair as ABBA ABBA and tail mirror as ABBA, each between dummies |
+| ppair | xmp_inp, xmp_inn, xmp_switch | pair as ABBA ABBA ABBA ABBA between dummies, then the switch, in an n-well on tail_p |
 | source | xmp_src_in, xmp_src_out | interleaved between dummies, in the n-well on vdd |
 | tail | xmp_cas_in, xmp_cas_out, xmp_tail | in turn, in the n-well on vdd |
+| keep | xmp_keepalive | alone, in the n-well on vdd |
 
 NMOS dummies have every terminal on vss, and PMOS dummies on their well's
 net, so LVS drops them. A substrate tie runs below, between and above the
@@ -143,8 +144,13 @@ layout/core.tcl (total width and length as in circuit/core.spice, and the
 drawn finger count) and run `make layout`. The script stops if a finger
 width falls off the 0.005 um grid or a row's shortest finger cannot hold its
 source and drain tracks. LVS compares total widths, so the drawn finger
-count may differ from ng in the schematic: the PMOS tail is drawn as 16
-fingers of 10 um and the NMOS tail mirror as 4 fingers of 7.5 um a side.
+count may differ from ng in the schematic; today they agree.
+
+The drawn core is 70 um by 78 um, and `signoff run signoff/core.toml` on
+2026-12-25 gives core.area_um2 = 5598 with DRC clean and LVS matched. The
+project's rules script measured the same core's GDS on that day: the farthest
+N+ point lies 7.1 um from a substrate tie (LU.b, at most 20 um), and no
+wide-metal spacing rule applies or is violated.
 
 `signoff run signoff/core.toml` checks the core alone: DRC, LVS, the
 extraction and the first-stage gain with the bias block and the output stage
@@ -157,7 +163,7 @@ that the extraction writes.
 |---|---|---|
 | vdd | supply | 2.7 V to 3.6 V |
 | vss | supply | ground |
-| ibias | input | 5 uA from outside into the reference diode (the nbias line) |
+| ibias | input | 5 uA from outside into the stacked reference diode (the cascode gate). No gate whose drain swings with out hangs on this pin |
 | enable | input | static, 0 or VDD. Low turns every branch off and leaves out at high impedance |
 | low_power | input | static, 0 or VDD. High selects low-power mode |
 | inp | input | non-inverting input, 0.2 V to VDD − 0.2 V |
@@ -171,34 +177,45 @@ bench with `tap=1`, run by `make hold-at-capacitor`).
 
 ## Using it
 
-`make sim` simulates the follower's 0.6 V to 1.8 V step at typical in both
-modes and writes doc/step_response.png. `make check` runs the unit tests,
-builds the core's layout, runs `signoff run` on each configuration in
-signoff/, and prints signoff/pending.
-`make results` writes the table above from the last `signoff run`.
+`make check` runs what CI runs: the unit tests, the core's layout from its
+script, `signoff run` on each configuration in signoff/, the extraction of the
+core, the project's own measurement of the latch-up tie distance (LU.b) and
+the wide-metal spacing rules on the core's GDS (`make rules`), and then prints
+signoff/pending. `make sim` simulates the follower's 0.6 V to 1.8 V step at
+typical in both modes and writes doc/step_response.png. `make results` writes
+the table above from the last runs. `make crossings` runs the follow, loop,
+settle, gain, cmrr, devices and cascode benches once at each crossing of the
+specification's ranges that the locked corners leave out, on the schematic,
+and writes doc/crossings.md (about 20 minutes with `JOBS=2`).
 
 The project needs:
 
 - ngspice 45 with the kit's OSDI models,
-- Magic 8.3 for the core's layout, and KLayout's Python module for its picture,
+- Magic 8.3 for the core's layout, and KLayout's Python module for the rules
+  script and the layout picture,
 - the IHP SG13G2 kit under `$PDK_ROOT`,
 - signoff, the sign-off command,
-- Python 3.11 with numpy, scipy, matplotlib and pytest.
+- Python 3.11 with numpy, scipy, matplotlib, pytest and klayout.
 
 signoff judges the project. Its last line is the verdict, and only SIGNOFF
-PASS is signed off. The buffer ends SIGNOFF OPEN today, because items in
-signoff/pending are still open.
+PASS is signed off. signoff/core.toml and signoff/devices.toml end PASS.
+signoff/buffer.toml ends SIGNOFF OPEN, because the model's agreement row is
+not built yet and stands in signoff/pending. Note that signoff calls a run in
+which only the core is extracted a run "on the schematic"; the table above
+names the drawn core in its Netlist column.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| circuit/bias.spice | reference diode with its mode switch, gate-line generators, inverters |
-| circuit/core.spice | input pairs, tails, folded sources, cascodes, NMOS mirror |
+| circuit/bias.spice | stacked reference with its mode switch, cascoded generators, vswitch offset, decoupling, inverters |
+| circuit/core.spice | PMOS tail, current switch and NMOS tail mirror, input pairs, folded sources, cascodes, NMOS mirror |
 | circuit/output_stage.spice | driver, sink, Cc, switched Rz, power-down clamp |
-| circuit/buffer.spice | top-level wiring and estimated wire loads |
+| circuit/buffer.spice | top-level wiring and estimated wire loads between the blocks |
 | layout/core.tcl | the core's layout script |
 | benches/ | one ngspice deck for each figure group |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | configurations, the locked limits and the pending list |
+| crossings/ | the crossings' configuration, run by `make crossings` only |
 | tests/ | unit tests, their cases and the planted faults |
-| tools/ | netlist reader, step and layout plots, results table |
+| tools/ | netlist reader, step and layout plots, results table, crossings record, rules script |
+| doc/ | design review, failures, crossings, plots |
