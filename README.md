@@ -146,7 +146,7 @@ width falls off the 0.005 um grid or a row's shortest finger cannot hold its
 source and drain tracks. LVS compares total widths, so the drawn finger
 count may differ from ng in the schematic; today they agree.
 
-The drawn core is 70 um by 78 um, and `signoff run signoff/core.toml` on
+The drawn core is about 70 um by 80 um, and `signoff run signoff/core.toml` on
 2026-12-25 gives core.area_um2 = 5598 with DRC clean and LVS matched. The
 project's rules script measured the same core's GDS on that day: the farthest
 N+ point lies 7.1 um from a substrate tie (LU.b, at most 20 um), and no
