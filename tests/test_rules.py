@@ -104,13 +104,15 @@ def test_nplus_inside_an_nwell_is_not_measured(tmp_path):
 
 # wide-metal spacing
 
-@pytest.mark.parametrize("space, count, code", [(0.21, 1, 1), (0.23, 0, 0)])
-def test_metal1_beside_a_wide_line(tmp_path, space, count, code):
-    print(f"\nMetal1 at {space} um beside a 0.35 um line over 1.1 um")
-    boxes = line_and_neighbour(METAL1, 0.35, space, 1.1, 0.2)
-    result, rows = run(draw(tmp_path / "m1_e.gds", boxes))
-    assert figure(rows, "M1.e") == pytest.approx(space, abs=1e-6)
-    assert violations(rows, "M1.e") == count
+@pytest.mark.parametrize("layer, rule, width, space, count, code", [
+    (METAL1, "M1.e", 0.35, 0.21, 1, 1), (METAL1, "M1.e", 0.35, 0.23, 0, 0),
+    (METAL2, "M2.e", 0.4, 0.23, 1, 1), (METAL2, "M2.e", 0.4, 0.25, 0, 0)])
+def test_beside_a_wide_line(tmp_path, layer, rule, width, space, count, code):
+    print(f"\n{rule}: {space} um beside a {width} um line over 1.1 um")
+    boxes = line_and_neighbour(layer, width, space, 1.1, 0.2)
+    result, rows = run(draw(tmp_path / "wide.gds", boxes))
+    assert figure(rows, rule) == pytest.approx(space, abs=1e-6)
+    assert violations(rows, rule) == count
     assert result == code
 
 
@@ -122,16 +124,6 @@ def test_metal1_short_run_is_not_a_wide_space(tmp_path, space):
     assert rows["M1.e"][2].startswith(">")
     assert violations(rows, "M1.e") == 0
     assert code == 0
-
-
-@pytest.mark.parametrize("space, count, code", [(0.23, 1, 1), (0.25, 0, 0)])
-def test_metal2_beside_a_wide_line(tmp_path, space, count, code):
-    print(f"\nMetal2 at {space} um beside a 0.4 um line over 1.1 um")
-    boxes = line_and_neighbour(METAL2, 0.4, space, 1.1, 0.2)
-    result, rows = run(draw(tmp_path / "m2_e.gds", boxes))
-    assert figure(rows, "M2.e") == pytest.approx(space, abs=1e-6)
-    assert violations(rows, "M2.e") == count
-    assert result == code
 
 
 @pytest.mark.parametrize("layer, rule", [(METAL1, "M1.f"), (METAL2, "M2.f")],
