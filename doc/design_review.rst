@@ -69,8 +69,11 @@ First circuit and its plan
        wide short PMOS cascodes.
      - The devices bench prints source_margin_mv and cascode_margin_mv over
        the whole range; row open_loop_gain least 96.8 dB (fast_cold,
-       low-power mode). At the crossing itself the output-side PMOS cascode
-       keeps a few mV (doc/crossings.md). Covered.
+       low-power mode). In ``make crossings`` the least cascode margin at
+       the crossing (fast process, 85 °C, 2.7 V) is 3.3 mV in fast mode near
+       1.3 V, while the folded sources keep 195 mV, and open_loop_gain there
+       is 100 dB (doc/crossings.md). Covered, with little margin at that
+       crossing.
    * - DR5
      - slow_cold, low power, 40 samples: loads referred to the input give
        σ of 2.3 mV to 3 mV and a 12 % chance of two misses.
@@ -177,8 +180,9 @@ Second step: current switch and cascoded bias
        in both modes. The handover is judged per corner and mode.
      - Devices rows at every corner, both modes: NMOS tail 194.6 mV and PMOS
        tail 536 mV at the centre (limit 50 mV), off pair at most 0.26 % of
-       the tail (limit 1 %). Centre 0.97 V to 1.24 V. The crossings keep every
-       row. Covered.
+       the tail (limit 1 %). Centre 0.97 V to 1.24 V. At the crossings every
+       row that ran holds, and one loop run (fs_cold, 4 pF, fast mode,
+       VDD − 0.4 V) found no operating point (doc/crossings.md). Covered.
    * - DR12
      - The first circuit's mirror (30 um by 3 um) is referred to the input by
        1.73 and 1.98 at slow_cold, σ ≈ 2.4 mV with the pair and sources.

@@ -172,3 +172,13 @@ tail_p, which follows the input through the whole step. The switch is now
 40 um by 1 um, a sixth of that gate area, and vswitch moves at most 8 mV.
 The largest excursion is now on nsink (11.4 mV at typical), and the handover
 centre sits 25 mV to 55 mV above vswitch.
+
+## Operating point at one crossing
+
+In `make crossings`, one loop run at the crossing of fs process, −40 °C
+and 2.7 V (4 pF, fast mode, VDD − 0.4 V) still found no operating point after
+gmin and source stepping, and ngspice's transient fallback stopped on a time
+step too small. The same deck converged with a 1 GOhm resistor from fold_in to
+vss in a scratch copy, and not with it on any of eleven other nodes, so no
+floating node was found. The run is listed as failed in doc/crossings.md, and
+the 107 other loop runs of the crossings give a least phase margin of 68.2°.
