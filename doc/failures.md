@@ -179,6 +179,6 @@ In `make crossings`, one loop run at the crossing of fs process, −40 °C
 and 2.7 V (4 pF, fast mode, VDD − 0.4 V) still found no operating point after
 gmin and source stepping, and ngspice's transient fallback stopped on a time
 step too small. The same deck converged with a 1 GOhm resistor from fold_in to
-vss in a scratch copy, and not with it on any of eleven other nodes, so no
+vss in a scratch copy, and not with it on any of thirteen other nodes, so no
 floating node was found. The run is listed as failed in doc/crossings.md, and
 the 107 other loop runs of the crossings give a least phase margin of 68.2°.
