@@ -11,7 +11,8 @@ xbias vdd vss ibias enable low_power ncas ptail psource pcas vswitch nsink lp lp
 xcore vdd vss inp inn ncas ptail psource pcas vswitch stage1 core
 xout vdd vss nsink stage1 out enable lp lpb output_stage
 
-* estimated wire loads
+* estimated wire loads between the blocks; the core's own wiring comes from
+* its extraction once its layout is set
 xw_ibias ibias vss cparasitic c=20f
 xw_ncas ncas vss cparasitic c=20f
 xw_ptail ptail vss cparasitic c=20f
