@@ -15,7 +15,7 @@ xmp_inn mirror_in inn tail_p tail_p sg13_hv_pmos w=80u l=1.5u ng=8
 xmp_switch switch_drain vswitch tail_p tail_p sg13_hv_pmos w=40u l=1u ng=4
 
 * NMOS tail mirror, 1:1 and 30 um2 a side so that it follows the switch
-* within a few ns; L of 2 um holds the copy within 12 % up to VDD - 0.2 V
+* within a few ns; L of 2 um holds the copy within 13 % up to VDD - 0.2 V
 xmn_tail_in switch_drain switch_drain vss vss sg13_hv_nmos w=15u l=2u ng=2
 xmn_tail tail_n switch_drain vss vss sg13_hv_nmos w=15u l=2u ng=2
 
