@@ -148,7 +148,8 @@ def loop_at(level, core, output, lines, diodes, roles, sink_devices, wires):
     """Loop parameters with the core at input level and the output stage at the same output level."""
     k = core.levels.index(level)
     j = output.levels.index(level)
-    frequency, transconductance = core.transconductance[k]
+    # the loop closes through inn, whose signal passes the NMOS mirror
+    frequency, _, transconductance = core.transconductance[k]
     zero, pole_a, pole_b = fit_rolloff(frequency, transconductance)
     gm = transconductance[0].real
 
@@ -242,12 +243,16 @@ def evaluate(corner, low_power, coefficients, wires, with_noise):
         order = np.argsort(levels_on_ramp)
         still = np.interp(levels_on_ramp, *sorted_pair(slew.static_levels, slew.static_currents))
         tail = (slew.ramp_currents[steered] - still) / slew.rate
-        steps[name] = dataclasses.replace(loop, edge_times=slew.edge_times, edge_currents=slew.edge_currents,
+        # what the edge adds beyond the steering that the model itself gives
+        start_limit = abs(np.interp(start, *sorted_pair(slew.static_levels, slew.static_currents)))
+        edge_currents = slew.edge_stage1 - model.steered_current(slew.edge_times, slew.edge_inputs, loop, start_limit)
+        steps[name] = dataclasses.replace(loop, edge_times=slew.edge_times, edge_currents=edge_currents,
+                                          edge_feedthrough=slew.edge_feedthrough,
                                           slew_levels=levels_on_ramp[order] - end,
                                           slew_currents=np.abs(still[order]), slew_capacitances=tail[order])
         figures[f"block_slew_{name}{suffix}_ua"] = float(np.mean(np.abs(still))) * 1e6
         figures[f"block_tail_capacitance_{name}{suffix}_pf"] = float(np.mean(tail)) * 1e12
-        figures[f"block_edge_{name}{suffix}_pc"] = float(np.trapezoid(slew.edge_currents, slew.edge_times)) * 1e12
+        figures[f"block_edge_{name}{suffix}_pc"] = float(np.trapezoid(edge_currents, slew.edge_times)) * 1e12
     rise_loop, fall_loop = steps["rise"], steps["fall"]
     times, rising = model.step_response(rise_loop, start=0.6 - 1.8, end=0.0, duration=(1 + 4 * low_power) * 1e-6)
     figures[f"model_settle{suffix}_ns"] = model.settling_time(times, rising, BAND) * 1e9

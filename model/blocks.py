@@ -244,11 +244,13 @@ def run_core(corner, low_power, levels, noise_levels, delta=10e-6, delta_cm=10e-
         stage1 = np.interp(level, sweep["v(inp)"], sweep["v(stage1)"])
         runs += [f"alter vheld_p dc={level:.6g}",
                  f"alter vheld_n dc={out:.9g}", f"alter vhold_gm dc={stage1:.9g}",
+                 f"alter vheld_np dc={level:.6g}", f"alter vheld_nn dc={out:.9g}", f"alter vhold_gn dc={stage1:.9g}",
                  f"alter vheld_yp dc={level:.6g}", f"alter vheld_yn dc={out:.9g}", f"alter vhold_y dc={stage1:.9g}",
                  "ac dec 20 10k 1g",
                  "let gm_re = -real(i(vhold_gm))", "let gm_im = -imag(i(vhold_gm))",
+                 "let gn_re = real(i(vhold_gn))", "let gn_im = imag(i(vhold_gn))",
                  "let y_re = -real(i(vhold_y))", "let y_im = -imag(i(vhold_y))",
-                 f"wrdata core_ac_{index}.txt gm_re gm_im y_re y_im"]
+                 f"wrdata core_ac_{index}.txt gm_re gm_im gn_re gn_im y_re y_im"]
         if level in noise_levels:
             runs += ["noise v(held_current) vheld_p lin 1 100k 100k",
                      f"let held_noise_{index} = inoise_spectrum", f"print held_noise_{index}"]
@@ -261,8 +263,8 @@ def run_core(corner, low_power, levels, noise_levels, delta=10e-6, delta_cm=10e-
                          for quantity in QUANTITIES}
     transconductance, admittance, noise = [], [], {}
     for index, level in enumerate(levels):
-        ac = table(folder / f"core_ac_{index}.txt", ["frequency", "gm_re", "gm_im", "y_re", "y_im"])
-        transconductance.append((ac["frequency"], ac["gm_re"] + 1j * ac["gm_im"]))
+        ac = table(folder / f"core_ac_{index}.txt", ["frequency", "gm_re", "gm_im", "gn_re", "gn_im", "y_re", "y_im"])
+        transconductance.append((ac["frequency"], ac["gm_re"] + 1j * ac["gm_im"], ac["gn_re"] + 1j * ac["gn_im"]))
         admittance.append((ac["frequency"], ac["y_re"] + 1j * ac["y_im"]))
         if level in noise_levels:
             noise[level] = values(output, [f"held_noise_{index}"])[f"held_noise_{index}"]
@@ -346,11 +348,15 @@ class SlewRun:
     static_levels: np.ndarray
     static_currents: np.ndarray
     edge_times: np.ndarray
-    edge_currents: np.ndarray
+    edge_inputs: np.ndarray
+    edge_stage1: np.ndarray
+    edge_feedthrough: np.ndarray
 
 
 def run_core_slew(corner, low_power, level_from, level_to, stage1_level, slew_rate, name):
-    """Current into stage1 while inp steps and inn follows at the slew rate, and with inn held at each level."""
+    """Current into stage1 while inp steps and inn follows at the slew rate, and with inn held at each level.
+
+    While inn waits, the current that the edge pushes out of inn is what it would push into out."""
     ramp_start = 60e-9
     ramp_end = ramp_start + abs(level_to - level_from) / slew_rate
     parameters = {"low_power": low_power, "level_from": level_from, "level_to": level_to,
@@ -358,23 +364,23 @@ def run_core_slew(corner, low_power, level_from, level_to, stage1_level, slew_ra
     step = 0.01 if level_to > level_from else -0.01
     control = [f"dc vstatic_n {level_from} {level_to} {step}",
                f"wrdata {name}_static.txt v(inn_static) i(vhold_static)",
-               "save i(vhold_step) v(inn_step)", f"tran 0.1n {ramp_end + 20e-9:.6g} 0 0.2n",
+               "save i(vhold_step) v(inn_step) v(inp_step) i(vstep_n)", f"tran 0.1n {ramp_end + 20e-9:.6g} 0 0.2n",
                "let into_stage1 = i(vhold_step)",
-               f"meas tran waiting find into_stage1 at={ramp_start - 1e-9:.6g}",
-               "print waiting",
-               f"wrdata {name}.txt v(inn_step) into_stage1"]
+               "let out_of_inn = i(vstep_n)",
+               f"wrdata {name}.txt v(inn_step) v(inp_step) into_stage1 out_of_inn"]
     folder = corner.folder / f"core_{low_power}"
     output = simulate(folder, name, deck("core_slew.sp", corner.header, corner.cells, parameters, control))
-    waiting = values(output, ["waiting"])["waiting"]
     static = table(folder / f"{name}_static.txt", ["v(inn_static)", "i(vhold_static)"])
-    ramp = table(folder / f"{name}.txt", ["time", "v(inn_step)", "into_stage1"])
+    ramp = table(folder / f"{name}.txt", ["time", "v(inn_step)", "v(inp_step)", "into_stage1", "out_of_inn"])
     inside = (ramp["time"] > ramp_start + 0.05 * (ramp_end - ramp_start)) & (ramp["time"] < ramp_end)
     if np.count_nonzero(inside) < 10:
         raise BlockError(f"{name}: too few points on the ramp")
 
-    # current that the edge adds above the steered current, from the edge's start
+    # the edge, from its start until inn starts to move
     burst = (ramp["time"] >= 10e-9) & (ramp["time"] < ramp_start - 1e-9)
     return SlewRun(rate=np.sign(level_to - level_from) * slew_rate,
                    ramp_levels=ramp["v(inn_step)"][inside], ramp_currents=ramp["into_stage1"][inside],
                    static_levels=static["v(inn_static)"], static_currents=static["i(vhold_static)"],
-                   edge_times=ramp["time"][burst] - 10e-9, edge_currents=ramp["into_stage1"][burst] - waiting)
+                   edge_times=ramp["time"][burst] - 10e-9,
+                   edge_inputs=ramp["v(inp_step)"][burst] - ramp["v(inn_step)"][burst],
+                   edge_stage1=ramp["into_stage1"][burst], edge_feedthrough=ramp["out_of_inn"][burst])

@@ -136,6 +136,7 @@ class Loop:
     sink: float
     edge_times: tuple = ()
     edge_currents: tuple = ()
+    edge_feedthrough: tuple = ()
     slew_levels: tuple = ()
     slew_currents: tuple = ()
     slew_capacitances: tuple = ()
@@ -187,12 +188,26 @@ def slew_rate(current_limit, miller):
     return current_limit / miller
 
 
-def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001):
+def steered_current(times, error, loop, limit):
+    """First-stage current for a given input error, limited and then rolled off, as the step model has it."""
+    from scipy.signal import lsim
+    product = loop.pole_a * loop.pole_b
+    # lsim needs evenly spaced times, which a transient's output is not
+    uniform = np.linspace(times[0], times[-1], 4 * len(times))
+    limited = -limit * np.tanh(loop.transconductance * np.interp(uniform, times, error) / limit)
+    numerator = [product / loop.zero, product]
+    denominator = [1, loop.pole_a + loop.pole_b, product]
+    _, current, _ = lsim((numerator, denominator), limited, uniform)
+    return np.interp(times, uniform, current)
+
+
+def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001, states=False):
     """Output of the follower after an input step, with the first stage limited to its slewing current.
 
     Where the loop carries a table of slewing current against the output level, the limit follows it,
     and so does the capacitance through which the moving tails draw on that current.
-    The current that the input edge adds in the pairs' tails, measured on the core alone, is added as it came.
+    The currents that the input edge adds into stage1 and out through the pairs, measured on the core
+    alone, are added as they came.
     Voltages are taken about the final operating point, so the output ends near 0 V."""
     rise = start - end
     product = loop.pole_a * loop.pole_b
@@ -203,10 +218,10 @@ def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001):
     def source(time):
         return end + rise * max(0.0, 1 - time / edge)
 
-    def feedthrough(time):
-        if not len(loop.edge_times) or time > loop.edge_times[-1]:
+    def edge_current(time, currents):
+        if not len(currents) or time > loop.edge_times[-1]:
             return 0.0
-        return np.interp(time, loop.edge_times, loop.edge_currents)
+        return np.interp(time, loop.edge_times, currents)
 
     def derivative(time, state):
         v1, vx, vo, line, x1, x2 = state
@@ -216,12 +231,12 @@ def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001):
             limit = np.interp(vo, loop.slew_levels, loop.slew_currents)
             tail = np.interp(vo, loop.slew_levels, loop.slew_capacitances)
         steering = np.tanh(loop.transconductance * error / limit)
-        stage_current = product * (x1 + x2 / loop.zero) + feedthrough(time)
+        stage_current = product * (x1 + x2 / loop.zero) + edge_current(time, loop.edge_currents)
         driver = max(-loop.driver * v1, -loop.sink)
         into_line = (vo - line) / loop.line_resistance
         currents = np.array([stage_current - v1 / loop.resistance_1 - (v1 - vx) / loop.nulling,
                              (v1 - vx) / loop.nulling,
-                             driver - loop.conductance_2 * vo - into_line])
+                             driver - loop.conductance_2 * vo - into_line + edge_current(time, loop.edge_feedthrough)])
         # while the pairs are steered, the tails' own capacitance takes part of
         # the current as the output moves, which couples out into stage1
         capacitance[0, 2] = -loop.drain_gate - tail * steering ** 2
@@ -238,7 +253,7 @@ def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001):
                        max_step=edge / 5, rtol=1e-8, atol=1e-10)
     if not solved.success:
         raise RuntimeError(f"step response did not solve: {solved.message}")
-    return solved.t, solved.y[2]
+    return (solved.t, solved.y) if states else (solved.t, solved.y[2])
 
 
 def settling_time(times, output, band, final=None):
