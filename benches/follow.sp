@@ -28,5 +28,10 @@ meas dc error_max max error
 let error_mv = error_max * 1000
 let within = error_mv le 10
 print error_mv within
+
+* follower curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata follow.txt v(inp) v(out)
 .endc
 .end

@@ -44,5 +44,10 @@ let gain_all_db = db(gain)
 meas dc gain_db min gain_all_db from=0.2 to=$&vstop
 meas dc gain_largest_db max gain_all_db from=0.2 to=$&vstop
 print gain_db gain_largest_db
+
+* gain curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt v(inp) gain_all_db
 .endc
 .end

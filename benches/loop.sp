@@ -44,5 +44,10 @@ let crossover_mhz = crossover / 1e6
 let phase_margin_deg = 180 + phase_at_crossover
 meas ac dc_loop_db find loop_db at=1e3
 print crossover_mhz phase_margin_deg
+
+* loop gain curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_db loop_deg
 .endc
 .end

@@ -21,5 +21,13 @@ noise v(out) vin lin 1 100k 100k
 setplot noise1
 let density_nv = inoise_spectrum * 1e9
 print density_nv
+
+* Sweep the density for the datasheet plot. The figure above keeps its own
+* single-point analysis, so this sweep feeds only the plot.
+noise v(out) vin dec 10 100 100meg
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end
