@@ -6,12 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from tools import results_table
+from tools import model_figures, results_table
 
 CASES = Path(__file__).resolve().parent / "cases"
 MAX_ROW = {"name": "settle_fast", "max": 400}
 MIN_ROW = {"name": "cmrr", "min": 55}
 RANGE_ROW = {"name": "line_ratio", "min": 4.85, "max": 5.15}
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold"]
 
 
 def test_worst_of_a_max_row_in_both_orders():
@@ -47,13 +48,13 @@ def test_known_table():
                                runs={"settle_fast": "buffer, 2026-12-25", "cmrr": "buffer, 2026-12-25"})
     lines = text.splitlines()
     print(text)
-    assert lines[0] == "| Row | Limit | Typical | Worst corner | Status | Netlist | Run |"
+    assert lines[0] == "| Row | Limit | Typical | Worst corner | Model | Status | Netlist | Run |"
     assert lines[2] == ("| settle_fast | ≤ 400 ns | 190 | 260 at slow_hot low_power=0 "
-                        "| met | schematic | buffer, 2026-12-25 |")
+                        "| | met | schematic | buffer, 2026-12-25 |")
     assert lines[3] == ("| cmrr | ≥ 55 dB | 70 | 54 at slow_hot low_power=1 vin=0.4 "
-                        "| pending | schematic | buffer, 2026-12-25 |")
+                        "| | pending | schematic | buffer, 2026-12-25 |")
     assert "| stretch, unmet |" in lines[4]
-    assert lines[5] == "| model_agreement | ≤ 20 | | | not built | | |"
+    assert lines[5] == "| model_agreement | ≤ 20 | | | | not built | | |"
 
 
 def test_included_rows_come_first():
@@ -92,9 +93,9 @@ def test_each_row_names_its_run_and_netlist(tmp_path):
     assert "2026-01-03" in heads[1] and "schematic netlists" in heads[1]
     lines = results_table.table(rows, values, pending=set(), runs=made_by).splitlines()
     assert lines[2] == ("| settle_fast | ≤ 400 ns | 205 | 270 at slow_hot low_power=0 "
-                        "| met | extracted | rows, 2026-01-02 |")
+                        "| | met | extracted | rows, 2026-01-02 |")
     assert lines[6] == ("| line_ratio | 4.85 to 5.15 | 5.01 | 4.8 at slow_cold low_power=0 "
-                        "| unmet | schematic | devices_rows, 2026-01-03 |")
+                        "| | unmet | schematic | devices_rows, 2026-01-03 |")
 
 
 def test_drawn_cell_named_where_signoff_says_schematic(tmp_path):
@@ -103,7 +104,7 @@ def test_drawn_cell_named_where_signoff_says_schematic(tmp_path):
     print(heads)
     assert "core extracted from the layout" in heads[0]
     netlists = {item[2] for row in measured.values() for item in row}
-    assert netlists == {"core extracted, rest schematic"}
+    assert netlists == {"extracted core, rest schematic"}
     plain = results_table.collect([("rows.toml", values)], root=CASES)[1]
     assert {item[2] for row in plain.values() for item in row} == {"schematic"}
 
@@ -161,3 +162,70 @@ def test_update_replaces_only_the_table(tmp_path):
     readme.write_text(f"head\n{results_table.BEGIN}\nold\n{results_table.END}\ntail\n")
     results_table.update(readme, "new")
     assert readme.read_text() == f"head\n{results_table.BEGIN}\nnew\n{results_table.END}\ntail\n"
+
+
+def model_figures_of(corners):
+    return model_figures.read_figures(CASES / "model", corners)
+
+
+def test_model_column_takes_the_worst_corner_for_each_row():
+    rows = results_table.load_rows(["buffer_rows.toml"], root=CASES)
+    column = results_table.model_column(rows, model_figures_of(CORNERS))
+    print(column)
+    assert set(column) == set(model_figures.ROW_FIGURES)
+    assert column["settle_fast"] == ("slow_hot", 252.0)
+    assert column["phase_margin"] == ("fast_cold", 63.0)
+    assert column["open_loop_gain"] == ("fast_cold", 88.2)
+    assert column["follower_error_yield"] == ("slow_hot", 0.9975)
+    assert column["noise"] == ("slow_hot", 37.2)
+
+
+def test_model_column_in_both_orders():
+    rows = results_table.load_rows(["buffer_rows.toml"], root=CASES)
+    figures = model_figures_of(CORNERS)
+    backwards = dict(reversed(list(figures.items())))
+    assert results_table.model_column(rows, figures) == results_table.model_column(rows, backwards)
+
+
+def test_model_figure_without_its_row_fails():
+    rows = results_table.load_rows([CASES / "rows.toml"])
+    with pytest.raises(results_table.ResultsError):
+        results_table.model_column(rows, model_figures_of(CORNERS))
+
+
+def test_table_shows_the_model_beside_its_row():
+    rows = results_table.load_rows(["buffer_rows.toml"], root=CASES)
+    values = results_table.load_values(CASES / "buffer_values.csv")
+    model = results_table.model_column(rows, model_figures_of(CORNERS))
+    lines = results_table.table(rows, values, pending=set(), model=model).splitlines()
+    print("\n".join(lines))
+    assert lines[2] == ("| settle_fast | ≤ 400 ns | 230 | 230 at typical low_power=0 "
+                        "| 252 at slow_hot | met | schematic | |")
+    assert "| 63 at fast_cold | met |" in lines[4]
+    cmrr_mismatch = next(line for line in lines if line.startswith("| cmrr_mismatch "))
+    assert "| | met |" in cmrr_mismatch
+
+
+def write_readme(folder):
+    readme = folder / "README.md"
+    readme.write_text(f"{results_table.BEGIN}\n{results_table.END}\n")
+    return readme
+
+
+def test_command_writes_the_model_column(tmp_path):
+    readme = write_readme(tmp_path)
+    status = results_table.main(["--run", str(CASES / "buffer_rows.toml"), str(CASES / "buffer_values.csv"),
+                                 "--readme", str(readme), "--model", str(CASES / "model"),
+                                 "--pending", str(CASES / "absent")])
+    text = readme.read_text()
+    print(text)
+    assert status == 0
+    assert "| Model |" in text and "| 1320 at slow_hot |" in text
+
+
+def test_command_without_the_model_fails(tmp_path):
+    readme = write_readme(tmp_path)
+    status = results_table.main(["--run", str(CASES / "buffer_rows.toml"), str(CASES / "buffer_values.csv"),
+                                 "--readme", str(readme), "--model", str(tmp_path / "absent")])
+    assert status == 1
+    assert readme.read_text() == f"{results_table.BEGIN}\n{results_table.END}\n"

@@ -9,6 +9,8 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
+from tools import model_figures
+
 BEGIN = "<!-- results begin: written by tools/results_table.py -->"
 END = "<!-- results end -->"
 DEFAULT_RUNS = [("signoff/buffer.toml", "build/signoff/buffer/spec/values.csv"),
@@ -53,7 +55,7 @@ def read_config(path, root=None):
 def drawn_label(netlist, drawn):
     """Return the Netlist column's text: signoff calls a run with some cells drawn schematic."""
     if netlist == "schematic" and drawn:
-        return f"{', '.join(drawn)} extracted, rest schematic"
+        return f"extracted {', '.join(drawn)}, rest schematic"
     return netlist
 
 
@@ -157,40 +159,72 @@ def status_of(row, value, pending):
     return "unmet"
 
 
-def table(rows, values, pending, runs=None):
-    """Return the Markdown table of the rows. runs maps a row name to the run that made it."""
+def model_column(rows, figures):
+    """Return row name -> (corner, value), the model's worst over the corners, for the rows that have a model figure."""
+    names = {row["name"]: row for row in rows}
+    column = {}
+    for row_name, figure in model_figures.ROW_FIGURES.items():
+        if row_name not in names:
+            raise ResultsError(f"model figure {figure} belongs to row {row_name}, which no configuration has")
+        measured = [(corner, own[figure], "model") for corner, own in figures.items()]
+        column[row_name] = worst(names[row_name], measured)
+    return column
+
+
+def table_line(cells):
+    """Return one Markdown table line, with an empty cell as a single space."""
+    return "|" + "|".join(f" {cell} " if cell != "" else " " for cell in cells) + "|"
+
+
+def table(rows, values, pending, runs=None, model=None):
+    """Return the Markdown table of the rows.
+
+    runs maps a row name to the run that made it, and model a row name to the model's (corner, value).
+    """
     runs = runs or {}
-    lines = ["| Row | Limit | Typical | Worst corner | Status | Netlist | Run |",
-             "|---|---|---|---|---|---|---|"]
+    model = model or {}
+    lines = [table_line(["Row", "Limit", "Typical", "Worst corner", "Model", "Status", "Netlist", "Run"]),
+             table_line(["---"] * 8)]
     for row in rows:
         measured = values.get(row["name"], [])
+        modelled = f"{model[row['name']][1]:.4g} at {model[row['name']][0]}" if row["name"] in model else ""
         if not measured:
-            lines.append(f"| {row['name']} | {limit_text(row)} | | | not built | | |")
+            lines.append(table_line([row["name"], limit_text(row), "", "", modelled, "not built", "", ""]))
             continue
         at_typical = [item for item in measured if item[0].split()[0] == "typical"]
         typical = f"{worst(row, at_typical)[1]:.4g}" if at_typical else ""
         where, value = worst(row, measured)
         netlists = sorted({item[2] for item in measured})
-        lines.append(f"| {row['name']} | {limit_text(row)} | {typical} | {value:.4g} at {where} "
-                     f"| {status_of(row, value, pending)} | {', '.join(netlists)} "
-                     f"| {runs.get(row['name'], '')} |")
+        lines.append(table_line([row["name"], limit_text(row), typical, f"{value:.4g} at {where}", modelled,
+                                 status_of(row, value, pending), ", ".join(netlists), runs.get(row["name"], "")]))
     return "\n".join(lines)
+
+
+def run_date(path):
+    """Return the day, in UTC, on which a run left path."""
+    return f"{datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc):%Y-%m-%d}"
 
 
 def run_name(config, values_path):
     """Return the configuration and date of the run that left values_path."""
-    made = datetime.fromtimestamp(Path(values_path).stat().st_mtime, timezone.utc)
-    return f"{Path(config).stem}, {made:%Y-%m-%d}"
+    return f"{Path(config).stem}, {run_date(values_path)}"
+
+
+def read_run(config, values_path, root=None):
+    """Return one run's rows and its values, each named with its netlist as the table shows it."""
+    own_rows = load_rows([config], root)
+    drawn = read_config(config, root)["drawn"]
+    own_values = {row: [(where, value, drawn_label(netlist, drawn)) for where, value, netlist in measured]
+                  for row, measured in load_values(values_path).items()}
+    return own_rows, own_values
 
 
 def collect(runs, root=None):
     """Read each (configuration, values.csv) pair, and return rows, values, and each row's run."""
     rows, values, made_by, heads = [], {}, {}, []
     for config, values_path in runs:
-        own_rows = load_rows([config], root)
+        own_rows, own_values = read_run(config, values_path, root)
         drawn = read_config(config, root)["drawn"]
-        own_values = {row: [(where, value, drawn_label(netlist, drawn)) for where, value, netlist in measured]
-                      for row, measured in load_values(values_path).items()}
         name = run_name(config, values_path)
         for row in own_rows:
             if any(row["name"] == other["name"] for other in rows):
@@ -201,19 +235,26 @@ def collect(runs, root=None):
                 made_by[row["name"]] = name
         netlists = sorted({netlist for measured in load_values(values_path).values()
                            for _, _, netlist in measured})
-        made = name.split(", ")[1]
-        heads.append(f"`signoff run {config}` on {made}, {netlist_wording(netlists, drawn)}")
+        heads.append(f"`signoff run {config}` on {run_date(values_path)}, {netlist_wording(netlists, drawn)}")
     return rows, values, made_by, heads
 
 
-def update(readme, text):
-    """Replace the part of the README between the result markers."""
-    content = Path(readme).read_text()
-    if BEGIN not in content or END not in content:
-        raise ResultsError(f"{readme} has no result markers")
-    head, _, rest = content.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    Path(readme).write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+def update(document, text, begin=BEGIN, end=END):
+    """Replace the part of a document between two markers."""
+    content = Path(document).read_text()
+    if content.count(begin) != 1 or content.count(end) != 1 or content.index(begin) > content.index(end):
+        raise ResultsError(f"{document} does not hold the markers {begin} and {end} once each, in order")
+    head, _, rest = content.partition(begin)
+    _, _, tail = rest.partition(end)
+    Path(document).write_text(f"{head}{begin}\n{text}\n{end}{tail}")
+
+
+def model_corners(config, root=None):
+    """Return the corner names of the configuration whose model bench writes the figures."""
+    corners = [corner["name"] for corner in read_config(config, root)["corner"]]
+    if not corners:
+        raise ResultsError(f"{config} has no corners")
+    return corners
 
 
 def main(argv=None):
@@ -222,15 +263,22 @@ def main(argv=None):
                         help="a configuration and the values.csv of its run, once for each run")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--model", default=model_figures.DEFAULT_FOLDER,
+                        help="folder of the model's runs, one folder for each corner of the first configuration")
     args = parser.parse_args(argv)
     runs = args.run or DEFAULT_RUNS
     try:
         print("reading " + ", ".join(values for _, values in runs))
         rows, values, made_by, heads = collect(runs)
-        text = ("Figures from " + ", and from ".join(heads) + ".\n\n"
-                + table(rows, values, pending_rows(args.pending), made_by))
+        corners = model_corners(runs[0][0])
+        print(f"reading the model's figures in {args.model} at {', '.join(corners)}")
+        model = model_column(rows, model_figures.read_figures(args.model, corners))
+        made = run_date(model_figures.newest(args.model, corners))
+        text = ("Figures from " + ", and from ".join(heads) + ". The Model column holds the model's "
+                f"worst over the corners, from its figures of {made} in the run of {runs[0][0]}.\n\n"
+                + table(rows, values, pending_rows(args.pending), made_by, model))
         update(args.readme, text)
-    except ResultsError as error:
+    except (ResultsError, model_figures.ModelError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
     print(f"wrote the results table of {len(rows)} rows into {args.readme}")
