@@ -22,7 +22,7 @@ class ResultsError(ValueError):
 
 
 def read_config(path, root=None):
-    """Return a configuration with its included files' corners, rows and drawn cells.
+    """Return a configuration with its included files' corners, rows, cells and drawn cells.
 
     Paths, the included ones too, are taken from the project's root, as signoff takes them.
     """
@@ -37,19 +37,21 @@ def read_config(path, root=None):
     included = config.get("include", [])
     if isinstance(included, str):
         included = [included]
-    corners, rows, drawn = [], [], []
+    corners, rows, drawn, cells = [], [], [], []
     for name in included:
         inner = read_config(name, root)
         corners += inner["corner"]
         rows += inner["spec"]
         drawn += inner["drawn"]
+        cells += inner["cells"]
     corners += config.get("corner", [])
     rows += config.get("spec", [])
     library = config.get("library", {})
+    cells += library.get("cells", [])
     if library.get("layout"):
         drawn += library.get("cells", [])
     drawn += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-    return {"corner": corners, "spec": rows, "drawn": sorted(set(drawn))}
+    return {"corner": corners, "spec": rows, "drawn": sorted(set(drawn)), "cells": cells}
 
 
 def drawn_label(netlist, drawn):

@@ -115,3 +115,7 @@ figure = "settle.fall_ns"
 max = 2500
 unit = "ns"
 at = {low_power = 1}
+
+[library]
+cells = ["bias", "core", "output_stage"]
+schematic = "circuit/{cell}.spice"

@@ -1,0 +1,258 @@
+"""Known answers and bad input for the datasheet tables."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tools import datasheet, model_figures, netlist
+from tools.results_table import ResultsError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold"]
+MAX_ROW = {"name": "settle_fast", "max": 400, "unit": "ns", "at": {"low_power": 0},
+           "about": "Fast-mode settling, 0.6 V to 1.8 V step, 4 pF, 1 mV"}
+MIN_ROW = {"name": "cmrr_mismatch", "min": 55, "unit": "dB", "samples": 40,
+           "at": {"low_power": [0, 1], "vin": ["0.4", "{vdd-0.4}"]}, "corners": ["typical", "slow_hot"],
+           "about": "CMRR at 10 Hz in every one of 40 mismatch samples, inputs 0.4 V and VDD - 0.4 V"}
+
+
+def cells(line):
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def test_spread_over_corners_in_both_orders():
+    measured = [("typical low_power=0", 230.0, "schematic"), ("slow_hot low_power=0", 314.0, "schematic"),
+                ("fast_cold low_power=0", 182.0, "schematic"), ("slow_cold low_power=0", 240.0, "schematic")]
+    print(datasheet.spread(MAX_ROW, measured))
+    assert datasheet.spread(MAX_ROW, measured) == (182.0, 230.0, 314.0)
+    assert datasheet.spread(MAX_ROW, measured[::-1]) == (182.0, 230.0, 314.0)
+
+
+def test_typical_of_several_samples_is_the_one_nearest_the_limit():
+    measured = [("typical low_power=0 vin=0.4 sample 1", 95.0, "schematic"),
+                ("typical low_power=0 vin=0.4 sample 2", 73.0, "schematic"),
+                ("typical low_power=0 vin={vdd-0.4} sample 1", 120.0, "schematic"),
+                ("slow_hot low_power=0 vin=0.4 sample 1", 66.0, "schematic")]
+    assert datasheet.spread(MIN_ROW, measured) == (66.0, 73.0, 120.0)
+    assert datasheet.spread(MIN_ROW, measured[::-1]) == (66.0, 73.0, 120.0)
+    maximum = dict(MIN_ROW, max=200)
+    del maximum["min"]
+    assert datasheet.spread(maximum, measured) == (66.0, 120.0, 120.0)
+
+
+def test_row_without_typical_has_no_typ():
+    row = {"name": "follower_error_yield", "min": 0.975, "corners": ["slow_cold"]}
+    assert datasheet.spread(row, [("slow_cold low_power=0, mean of 40 samples", 1.0, "schematic")]) == (1.0, None, 1.0)
+
+
+def test_description_states_the_mode_and_corners():
+    assert datasheet.describe(MAX_ROW, "0") == ("Fast-mode settling (`settle_fast`)",
+                                                  "fast mode, 0.6 V to 1.8 V step, 4 pF, 1 mV")
+    parameter, conditions = datasheet.describe(MIN_ROW, "1")
+    print(parameter, "/", conditions)
+    assert parameter == "CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`)"
+    assert conditions == "low-power mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot"
+    both = {"name": "phase_margin", "about": "Phase margin, both modes, 0.5 pF and 4 pF"}
+    assert datasheet.describe(both, "0")[1] == "fast mode, 0.5 pF and 4 pF"
+    typical = {"name": "function_typical", "about": "Follower error, 0.2 V to VDD - 0.2 V, typical corner alone",
+               "corners": ["typical"]}
+    assert datasheet.describe(typical, "1")[1] == "low-power mode, 0.2 V to VDD − 0.2 V, at typical"
+
+
+def test_row_splits_by_mode():
+    measured = [(f"{corner} vin=0.4 low_power={mode} sample {sample}", 60.0 + 10 * mode + sample, "schematic")
+                for corner in ("typical", "slow_hot") for mode in (0, 1) for sample in (1, 2)]
+    lines = datasheet.row_lines(MIN_ROW, measured, CORNERS, "run")
+    print("\n".join(lines))
+    assert len(lines) == 2
+    assert cells(lines[0])[1].startswith("fast mode")
+    assert cells(lines[0])[2:5] == ["61", "61", "62"]
+    assert cells(lines[1])[1].startswith("low-power mode")
+    assert cells(lines[1])[2:5] == ["71", "71", "72"]
+
+
+def test_missing_corner_or_mode_fails():
+    measured = [(f"{corner} low_power=0", 200.0, "schematic") for corner in CORNERS[:3]]
+    with pytest.raises(ResultsError, match="fast_cold"):
+        datasheet.row_lines(MAX_ROW, measured, CORNERS, "run")
+    only_fast = [(f"{corner} vin=0.4 low_power=0 sample 1", 70.0, "schematic") for corner in ("typical", "slow_hot")]
+    with pytest.raises(ResultsError, match="low-power mode"):
+        datasheet.row_lines(MIN_ROW, only_fast, CORNERS, "run")
+
+
+def test_characteristics_of_known_runs():
+    figures = model_figures.read_figures(CASES / "model", CORNERS)
+    text, left_out = datasheet.characteristics([(CASES / "buffer_rows.toml", CASES / "buffer_values.csv")],
+                                               figures, "model run")
+    print(text)
+    lines = text.splitlines()
+    assert left_out == ["model_agreement"]
+    assert cells(lines[0]) == ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source", "Run"]
+    settle = cells(lines[2])
+    assert settle[0] == "Fast-mode settling (`settle_fast`)"
+    assert settle[2:7] == ["182", "230", "230", "ns", "extracted core, rest schematic"]
+    assert settle[7].startswith(f"`signoff run {CASES / 'buffer_rows.toml'}`, ")
+    margin = [cells(line) for line in lines if "(`phase_margin`)" in line]
+    assert [line[2:5] for line in margin] == [["65.8", "72", "96"], ["71", "71", "86"]]
+    model = next(cells(line) for line in lines if "(`model_phase_margin_deg`)" in line)
+    assert model[2:8] == ["63", "70", "84", "deg", "model", "model run"]
+    assert "not listed: model_agreement" in text
+
+
+def test_area_of_two_cells():
+    schematic = netlist.read(CASES / "area_cells.spice")
+    assert datasheet.device_area(schematic, "drawn") == pytest.approx(20)
+    assert datasheet.device_area(schematic, "estimated") == pytest.approx(130)
+    assert datasheet.device_area(schematic, "nested") == pytest.approx(30)
+    area = datasheet.estimate_area({"drawn": 80.0}, ["estimated"], schematic)
+    print(area)
+    assert area["factor"] == pytest.approx(4)
+    assert area["blocks"] == {"drawn": 80.0, "estimated": pytest.approx(520)}
+    assert area["total"] == pytest.approx(600)
+    text = datasheet.area_text(area, {"drawn": 80.0}, "2026-01-01")
+    print(text)
+    assert "| macro, ESTIMATE | 600 |" in text and "packing factor 4" in text
+
+
+def test_area_of_an_unknown_device_fails():
+    schematic = netlist.parse(".subckt odd a b\nxq a b a npn13g2 w=1u l=1u\n.ends odd\n")
+    with pytest.raises(ResultsError, match="npn13g2"):
+        datasheet.device_area(schematic, "odd")
+    repeated = netlist.parse(".subckt odd a b\nxm a b a a sg13_hv_nmos w=1u l=1u m=2\n.ends odd\n")
+    with pytest.raises(ResultsError, match="m="):
+        datasheet.device_area(repeated, "odd")
+
+
+def test_drawn_area_from_a_report():
+    assert datasheet.drawn_area(CASES / "core_report.json", "core") == pytest.approx(5000)
+    with pytest.raises(ResultsError):
+        datasheet.drawn_area(CASES / "core_report_garbled.json", "core")
+    with pytest.raises(ResultsError):
+        datasheet.drawn_area(CASES / "absent.json", "core")
+    with pytest.raises(ResultsError):
+        datasheet.drawn_area(CASES / "core_report.json", "bias")
+
+
+def test_conditions_from_the_configuration_and_benches():
+    text = datasheet.conditions_text(CASES / "buffer_rows.toml", follow=ROOT / "benches" / "follow.sp",
+                                     settle=ROOT / "benches" / "settle.sp")
+    print(text)
+    lines = [cells(line) for line in text.splitlines()]
+    assert lines[2][:5] == ["Supply, vdd to vss", "2.7", "3.3", "3.6", "V"]
+    assert lines[3][:5] == ["Temperature", "−40", "27", "85", "°C"]
+    assert lines[4][:5] == ["Input level, inp", "0.2", "", "VDD − 0.2", "V"]
+    assert lines[5][:5] == ["Load on out", "0.5", "4", "4", "pF"]
+    assert lines[6][:5] == ["Reference current into ibias", "", "5", "", "uA"]
+    assert ["fast_cold", "ff", "3.6", "−40", "bcs", "bcs"] in lines
+
+
+def test_bench_without_the_setting_fails(tmp_path):
+    deck = tmp_path / "follow.sp"
+    deck.write_text("* Follower DC sweep\ndc vin 0 3 0.01\n")
+    with pytest.raises(ResultsError):
+        datasheet.deck_setting(deck, r"^\s*dc\s+vin\s+(\S+)\s+\$&vstop")
+
+
+def skeleton(folder):
+    path = folder / "datasheet.md"
+    blocks = [f"{begin}\nstale text\n{end}" for begin, end in map(datasheet.markers, datasheet.BLOCKS)]
+    path.write_text("# Datasheet\n\n" + "\n\n".join(blocks) + "\n")
+    return path
+
+
+def command(path, model=CASES / "model", values=CASES / "buffer_values.csv", report=CASES / "core_report.json"):
+    return ["--run", str(CASES / "buffer_rows.toml"), str(values), "--model", str(model),
+            "--core-report", str(report), "--datasheet", str(path)]
+
+
+def test_command_writes_every_block(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = skeleton(tmp_path)
+    assert datasheet.main(command(path)) == 0
+    text = path.read_text()
+    assert "stale text" not in text and text.startswith("# Datasheet\n")
+    assert "| macro, ESTIMATE |" in text and "| Supply, vdd to vss |" in text
+    assert "(`model_yield_follow`)" in text
+
+
+def test_check_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = skeleton(tmp_path)
+    before = path.read_text()
+    assert datasheet.main(command(path) + ["--check"]) == 0
+    assert path.read_text() == before
+
+
+def garbled_model(folder, change):
+    model = folder / "model"
+    shutil.copytree(CASES / "model", model)
+    change(model / "slow_hot" / "figures.json")
+    return model
+
+
+def drop_figure(path):
+    content = json.loads(path.read_text())
+    del content["figures"]["model_noise_nv"]
+    path.write_text(json.dumps(content))
+
+
+def wrong_corner(path):
+    content = json.loads(path.read_text())
+    content["corner"] = "typical"
+    path.write_text(json.dumps(content))
+
+
+def text_for_number(path):
+    content = json.loads(path.read_text())
+    content["figures"]["model_settle_ns"] = "252 ns"
+    path.write_text(json.dumps(content))
+
+
+def share_above_one(path):
+    content = json.loads(path.read_text())
+    content["figures"]["model_yield_follow"] = 40
+    path.write_text(json.dumps(content))
+
+
+@pytest.mark.parametrize("change", [
+    lambda path: path.unlink(),
+    lambda path: path.write_text('{"corner": "slow_hot", "figures": {'),
+    drop_figure, wrong_corner, text_for_number, share_above_one,
+])
+def test_bad_model_figures_fail_the_command(tmp_path, monkeypatch, change):
+    monkeypatch.chdir(ROOT)
+    path = skeleton(tmp_path)
+    before = path.read_text()
+    assert datasheet.main(command(path, model=garbled_model(tmp_path, change))) == 1
+    assert path.read_text() == before
+
+
+@pytest.mark.parametrize("values,report", [
+    (CASES / "absent.csv", CASES / "core_report.json"),
+    (CASES / "values_garbled.csv", CASES / "core_report.json"),
+    (CASES / "buffer_values.csv", CASES / "absent.json"),
+    (CASES / "buffer_values.csv", CASES / "core_report_garbled.json"),
+])
+def test_bad_values_or_report_fail_the_command(tmp_path, monkeypatch, values, report):
+    monkeypatch.chdir(ROOT)
+    path = skeleton(tmp_path)
+    before = path.read_text()
+    assert datasheet.main(command(path, values=values, report=report)) == 1
+    assert path.read_text() == before
+
+
+def test_datasheet_without_markers_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = tmp_path / "datasheet.md"
+    path.write_text("# Datasheet\n")
+    assert datasheet.main(command(path)) == 1
+    assert datasheet.main(command(path) + ["--check"]) == 1
+
+
+def test_project_datasheet_holds_every_marker():
+    text = (ROOT / datasheet.DATASHEET).read_text()
+    for begin, end in map(datasheet.markers, datasheet.BLOCKS):
+        assert text.count(begin) == 1 and text.count(end) == 1

@@ -1,0 +1,327 @@
+"""Datasheet tables from the signoff runs and the model."""
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from tools import model_figures, netlist, results_table
+from tools.results_table import ResultsError, table_line, worst
+
+DATASHEET = "doc/datasheet.md"
+CORE_CONFIG = "signoff/core.toml"
+CORE_REPORT = "build/signoff/core/report.json"
+SCHEMATIC = "circuit/{cell}.spice"
+FOLLOW_BENCH = "benches/follow.sp"
+SETTLE_BENCH = "benches/settle.sp"
+LOAD_ROW = "phase_margin"
+BLOCKS = ("conditions", "characteristics", "area")
+
+MODES = {"0": "fast mode", "1": "low-power mode"}
+MODE_PHRASES = {"both modes", "fast mode", "low-power mode"}
+CORNER_PHRASES = {"every corner", "typical corner alone"}
+DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd"}
+
+
+def markers(block):
+    return (f"<!-- {block} begin: written by tools/datasheet.py -->", f"<!-- {block} end -->")
+
+
+def number(value):
+    """Return a figure to four significant digits, or whole where it has more before the point."""
+    if value is None:
+        return ""
+    text = f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+    return text.replace("-", "−")
+
+
+def corner_of(where):
+    return where.split()[0]
+
+
+def mode_of(where):
+    match = re.search(r"\blow_power=(\w+)", where)
+    return match.group(1) if match else None
+
+
+def row_modes(row):
+    """Return the low_power settings that a row runs at, or [None] for a row that sets none."""
+    setting = row.get("at", {}).get("low_power")
+    if setting is None:
+        return [None]
+    return [str(value) for value in (setting if isinstance(setting, list) else [setting])]
+
+
+def describe(row, mode):
+    """Return (parameter, conditions) of one line, from the row's about text."""
+    about = row.get("about", row["name"]).replace(" - ", " − ")
+    head, *clauses = about.split(", ")
+    clauses = [clause for clause in clauses if clause.lower() not in MODE_PHRASES | CORNER_PHRASES]
+    if mode is not None:
+        clauses.insert(0, MODES.get(mode, f"low_power={mode}"))
+    if row.get("corners"):
+        clauses.append("at " + " and ".join(row["corners"]))
+    return f"{head} (`{row['name']}`)", ", ".join(clauses)
+
+
+def spread(row, measured):
+    """Return (least, typical, largest) of a line's values.
+
+    Typical is the typical corner's value, the one nearest the limit where
+    that corner has several (levels, loads or mismatch samples).
+    """
+    values = [value for _, value, _ in measured]
+    at_typical = [item for item in measured if corner_of(item[0]) == "typical"]
+    typical = worst(row, at_typical)[1] if at_typical else None
+    return min(values), typical, max(values)
+
+
+def row_lines(row, measured, corners, run):
+    """Return the table lines of one row, one for each mode it runs in."""
+    lines = []
+    for mode in row_modes(row):
+        own = [item for item in measured if mode is None or mode_of(item[0]) == mode]
+        expected = row.get("corners") or corners
+        missing = [corner for corner in expected if not any(corner_of(item[0]) == corner for item in own)]
+        if missing:
+            label = f" in {MODES.get(mode, mode)}" if mode is not None else ""
+            raise ResultsError(f"row {row['name']}{label} has no value at {', '.join(missing)}")
+        parameter, conditions = describe(row, mode)
+        least, typical, largest = spread(row, own)
+        source = ", ".join(sorted({item[2] for item in own}))
+        lines.append(table_line([parameter, conditions, number(least), number(typical), number(largest),
+                                 row.get("unit", ""), source, run]))
+    return lines
+
+
+def model_lines(figures, run):
+    lines = []
+    for name, (parameter, conditions, unit) in model_figures.FIGURES.items():
+        values = [own[name] for own in figures.values()]
+        typical = figures["typical"][name] if "typical" in figures else None
+        lines.append(table_line([f"{parameter} (`{name}`)", conditions, number(min(values)), number(typical),
+                                 number(max(values)), unit, "model", run]))
+    return lines
+
+
+def characteristics(runs, figures, model_run, root=None):
+    """Return the electrical characteristics' text and the rows that have no values."""
+    lines = [table_line(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source", "Run"]),
+             table_line(["---"] * 8)]
+    left_out = []
+    for config, values_path in runs:
+        rows, values = results_table.read_run(config, values_path, root)
+        corners = [corner["name"] for corner in results_table.read_config(config, root)["corner"]]
+        run = f"`signoff run {config}`, {results_table.run_date(values_path)}"
+        for row in rows:
+            if row["name"] not in values:
+                left_out.append(row["name"])
+                continue
+            lines += row_lines(row, values[row["name"]], corners, run)
+    lines += model_lines(figures, model_run)
+    text = "\n".join(lines)
+    if left_out:
+        text += f"\n\nRows without values in these runs, so not listed: {', '.join(left_out)}."
+    return text, left_out
+
+
+def device_area(cells, name):
+    """Return the summed device area of a subcircuit in um2: W*L of each MOS, w*l of each capacitor and resistor."""
+    if name not in cells:
+        raise ResultsError(f"no subcircuit {name}")
+    cell = cells[name]
+    if cell.primitives:
+        raise ResultsError(f"{name} holds a device that is not a kit subcircuit (line {cell.primitives[0][0]})")
+    total = 0.0
+    for instance in cell.instances:
+        if instance.cell in cells:
+            total += device_area(cells, instance.cell)
+            continue
+        if instance.cell not in DEVICES:
+            raise ResultsError(f"{name}: {instance.name} is a {instance.cell}, whose area is not known")
+        if "m" in instance.params:
+            raise ResultsError(f"{name}: {instance.name} has m=, which the area would miss")
+        try:
+            width = netlist.value(instance.params["w"])
+            length = netlist.value(instance.params["l"])
+        except KeyError:
+            raise ResultsError(f"{name}: {instance.name} lacks w or l") from None
+        except netlist.NetlistError as error:
+            raise ResultsError(f"{name}: {instance.name}: {error}") from None
+        total += width * length * 1e12
+    return total
+
+
+def drawn_area(report, cell):
+    """Return the drawn area of a cell in um2 from a signoff report."""
+    report = Path(report)
+    if not report.is_file():
+        raise ResultsError(f"no report at {report}")
+    try:
+        figures = json.loads(report.read_text())["figures"]
+        area = figures[f"{cell}.area_um2"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise ResultsError(f"{report} has no figure {cell}.area_um2") from None
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+        raise ResultsError(f"{report}: {cell}.area_um2 is {area!r}")
+    return float(area)
+
+
+def estimate_area(drawn, estimated, cells):
+    """Return the area of each block and of the macro.
+
+    drawn maps a drawn block to its drawn area. Every other block's device
+    area is scaled by the drawn blocks' packing factor, their drawn area over
+    their own device area.
+    """
+    if not drawn:
+        raise ResultsError("no drawn block to take a packing factor from")
+    devices = {name: device_area(cells, name) for name in list(drawn) + list(estimated)}
+    drawn_devices = sum(devices[name] for name in drawn)
+    if drawn_devices <= 0:
+        raise ResultsError("the drawn blocks hold no device area")
+    factor = sum(drawn.values()) / drawn_devices
+    blocks = {name: drawn[name] for name in drawn}
+    blocks.update({name: devices[name] * factor for name in estimated})
+    return {"blocks": blocks, "devices": devices, "factor": factor, "total": sum(blocks.values())}
+
+
+def area_text(area, drawn, made):
+    lines = [table_line(["Block", "Area (um²)", "How it is found"]), table_line(["---"] * 3)]
+    for name, value in area["blocks"].items():
+        if name in drawn:
+            how = (f"drawn, {name}.area_um2 of `signoff run {CORE_CONFIG}`, {made}, "
+                   f"holding {number(area['devices'][name])} um² of devices")
+        else:
+            how = (f"estimate, {number(area['devices'][name])} um² of devices times the packing "
+                   f"factor {area['factor']:.3g}")
+        lines.append(table_line([name, number(value), how]))
+    lines.append(table_line(["macro, ESTIMATE", number(area["total"]),
+                             f"drawn {' and '.join(drawn)} plus the estimates above"]))
+    return ("\n".join(lines) + f"\n\nThe packing factor {area['factor']:.3g} is the drawn area of "
+            f"{' and '.join(drawn)} over its own device area.")
+
+
+def deck_setting(path, pattern):
+    """Return the first group of pattern in a testbench deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"no testbench at {path}")
+    match = re.search(pattern, path.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ResultsError(f"{path} has no line that matches {pattern}")
+    try:
+        return netlist.value(match.group(1))
+    except netlist.NetlistError as error:
+        raise ResultsError(f"{path}: {error}") from None
+
+
+def conditions_text(config, root=None, follow=FOLLOW_BENCH, settle=SETTLE_BENCH):
+    """Return the operating conditions and the corners, from the configuration and the testbenches."""
+    settings = results_table.read_config(config, root)
+    corners = settings["corner"]
+    if not corners:
+        raise ResultsError(f"{config} has no corners")
+    typical = next((corner for corner in corners if corner["name"] == "typical"), None)
+    if typical is None:
+        raise ResultsError(f"{config} has no typical corner")
+    supplies = [corner["vdd"] for corner in corners]
+    temperatures = [corner["temp"] for corner in corners]
+    loads = next((row.get("at", {}).get("cload") for row in settings["spec"] if row["name"] == LOAD_ROW), None)
+    if not loads:
+        raise ResultsError(f"{config} has no row {LOAD_ROW} with loads")
+    loads = [netlist.value(load) * 1e12 for load in (loads if isinstance(loads, list) else [loads])]
+    lowest = deck_setting(follow, r"^\s*dc\s+vin\s+(\S+)\s+\$&vstop")
+    headroom = deck_setting(follow, r"vstop=\{vdd-([0-9.]+)\}")
+    sampling = deck_setting(settle, r"^\.param\b.*\bcload=(\S+)") * 1e12
+    reference = deck_setting(settle, r"^\s*ib\s+0\s+ibias\s+(\S+)") * 1e6
+    lines = [table_line(["Parameter", "Min", "Typ", "Max", "Unit", "Set by"]), table_line(["---"] * 6),
+             table_line(["Supply, vdd to vss", number(min(supplies)), number(typical["vdd"]),
+                         number(max(supplies)), "V", "the locked corners"]),
+             table_line(["Temperature", number(min(temperatures)), number(typical["temp"]),
+                         number(max(temperatures)), "°C", "the locked corners"]),
+             table_line(["Input level, inp", number(lowest), "", f"VDD − {number(headroom)}", "V",
+                         "the follower sweep"]),
+             table_line(["Load on out", number(min(loads)), number(sampling), number(max(loads)), "pF",
+                         f"the loads of `{LOAD_ROW}`, the sampling capacitor of the settling testbench"]),
+             table_line(["Reference current into ibias", "", number(reference), "", "uA",
+                         "the reference source of every testbench"])]
+    lines += ["", table_line(["Corner", "Process", "VDD (V)", "Temperature (°C)", "Resistors", "Capacitors"]),
+              table_line(["---"] * 6)]
+    for corner in corners:
+        lines.append(table_line([corner["name"], corner["process"], number(corner["vdd"]), number(corner["temp"]),
+                                 corner.get("res", "typical"), corner.get("cap", "typical")]))
+    return "\n".join(lines)
+
+
+def build(runs, model_folder, core_report, root=None):
+    """Return block name -> text for every generated part of the datasheet."""
+    config = runs[0][0]
+    corners = results_table.model_corners(config, root)
+    print(f"reading the model's figures in {model_folder} at {', '.join(corners)}")
+    figures = model_figures.read_figures(model_folder, corners)
+    model_run = f"`signoff run {config}`, {results_table.run_date(model_figures.newest(model_folder, corners))}"
+    print("reading " + ", ".join(str(values) for _, values in runs))
+    characteristics_text, left_out = characteristics(runs, figures, model_run, root)
+    if left_out:
+        print(f"rows without values, left out: {', '.join(left_out)}")
+
+    settings = results_table.read_config(config, root)
+    drawn_cells, cells = settings["drawn"], settings["cells"]
+    print(f"reading {core_report} and the schematics of {', '.join(cells)}")
+    schematics = {}
+    for cell in cells:
+        path = Path(root or ".") / SCHEMATIC.format(cell=cell)
+        try:
+            schematics.update(netlist.read(path))
+        except netlist.NetlistError as error:
+            raise ResultsError(str(error)) from None
+    drawn = {cell: drawn_area(core_report, cell) for cell in drawn_cells}
+    estimated = [cell for cell in cells if cell not in drawn]
+    area = estimate_area(drawn, estimated, schematics)
+    root_path = Path(root or ".")
+    return {"conditions": conditions_text(config, root, root_path / FOLLOW_BENCH, root_path / SETTLE_BENCH),
+            "characteristics": characteristics_text,
+            "area": area_text(area, drawn, results_table.run_date(core_report))}
+
+
+def write(datasheet, texts, check=False):
+    """Write each block between its markers, or with check only confirm that the markers are there."""
+    content = Path(datasheet).read_text() if Path(datasheet).is_file() else None
+    if content is None:
+        raise ResultsError(f"no datasheet at {datasheet}")
+    for block in BLOCKS:
+        begin, end = markers(block)
+        if content.count(begin) != 1 or content.count(end) != 1:
+            raise ResultsError(f"{datasheet} does not hold the {block} markers once each")
+    if check:
+        return
+    for block in BLOCKS:
+        results_table.update(datasheet, texts[block], *markers(block))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", nargs=2, action="append", metavar=("CONFIG", "VALUES"),
+                        help="a configuration and the values.csv of its run, the buffer's first")
+    parser.add_argument("--model", default=model_figures.DEFAULT_FOLDER)
+    parser.add_argument("--core-report", default=CORE_REPORT)
+    parser.add_argument("--datasheet", default=DATASHEET)
+    parser.add_argument("--check", action="store_true", help="read every input and write nothing")
+    args = parser.parse_args(argv)
+    runs = args.run or results_table.DEFAULT_RUNS
+    try:
+        texts = build(runs, args.model, args.core_report)
+        write(args.datasheet, texts, args.check)
+    except (ResultsError, model_figures.ModelError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    lines = texts["characteristics"].count("\n| ") - 1
+    print(f"{'checked' if args.check else 'wrote'} {lines} lines of characteristics into {args.datasheet}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
