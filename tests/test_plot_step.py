@@ -79,3 +79,29 @@ def test_input_without_both_edges_fails():
     waves["v(inp)"] = np.full_like(waves["time"], 0.6)
     with pytest.raises(plot_step.WaveformError):
         plot_step.settling_error(waves)
+
+
+def test_band_exit_of_a_known_time_constant():
+    tau = 20e-9
+    (since_up, error_up), (since_down, error_down) = plot_step.settling_error(exponential_steps(tau))
+    expected = tau * np.log(1.2 / 1e-3)
+    print(f"in band after {plot_step.band_exit(since_up, error_up) * 1e9:.1f} ns, expected {expected * 1e9:.1f} ns")
+    assert plot_step.band_exit(since_up, error_up) == pytest.approx(expected, rel=0.02)
+    assert plot_step.band_exit(since_down, error_down) == pytest.approx(2 * expected, rel=0.02)
+    assert plot_step.band_exit(since_up, error_up, band=10.0) == 0.0
+
+
+def test_band_never_reached_fails():
+    since = np.linspace(0, 1e-6, 11)
+    with pytest.raises(plot_step.WaveformError):
+        plot_step.band_exit(since, np.full_like(since, 0.1))
+
+
+def test_reads_a_sweep_by_its_own_scale(tmp_path):
+    path = tmp_path / "follow.txt"
+    path.write_text(" v-sweep v(inp) v(out)\n 0.2 0.2 0.2001\n 0.21 0.21 0.2101\n 0.22 0.22 0.2201\n")
+    waves = plot_step.read_waveform(path, columns=("v(inp)", "v(out)"), scale="v-sweep")
+    assert waves["v(out)"][1] == pytest.approx(0.2101)
+    path.write_text(" v-sweep v(inp) v(out)\n 0.2 0.2 0.2001\n 0.21 0.21 0.2101\n 0.2 0.22 0.2201\n")
+    with pytest.raises(plot_step.WaveformError):
+        plot_step.read_waveform(path, columns=("v(inp)", "v(out)"), scale="v-sweep")

@@ -1,4 +1,4 @@
-"""Step-response plot of the follower in both modes."""
+"""Settling-error plot of the follower in both modes."""
 
 import argparse
 import sys
@@ -11,8 +11,11 @@ class WaveformError(ValueError):
     pass
 
 
-def read_waveform(path, columns=("time", "v(inp)", "v(out)")):
-    """Return the named columns of an ngspice wrdata file with a header line."""
+def read_waveform(path, columns=("time", "v(inp)", "v(out)"), scale="time"):
+    """Return the named columns of an ngspice wrdata file with a header line.
+
+    The scale column (time, v-sweep or frequency) must rise from row to row.
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"no waveform at {path}")
@@ -20,7 +23,7 @@ def read_waveform(path, columns=("time", "v(inp)", "v(out)")):
     if len(lines) < 3:
         raise WaveformError(f"{path} holds no waveform")
     header = lines[0]
-    missing = [name for name in columns if name not in header]
+    missing = [name for name in (scale, *columns) if name not in header]
     if missing:
         raise WaveformError(f"{path} lacks {', '.join(missing)}")
     try:
@@ -29,9 +32,11 @@ def read_waveform(path, columns=("time", "v(inp)", "v(out)")):
         raise WaveformError(f"{path}: {error}") from None
     if table.ndim != 2 or table.shape[1] != len(header):
         raise WaveformError(f"{path}: rows do not match the header")
-    if np.any(np.diff(table[:, header.index("time")]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
-    return {name: table[:, header.index(name)] for name in columns}
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, header.index(scale)]) <= 0):
+        raise WaveformError(f"{path}: {scale} does not increase")
+    return {name: table[:, header.index(name)] for name in (scale, *columns)}
 
 
 def edges(waves, level=1.2):
@@ -65,31 +70,39 @@ def settling_error(waves):
     return steps
 
 
-def plot(fast, low_power, output):
+def band_exit(since, error, band=1e-3):
+    """Return the time after the edge at which the error last leaves the band, or 0 if it never is outside."""
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= since.size:
+        raise WaveformError("the output is still outside the band at the end of the step")
+    return since[last + 1]
+
+
+def plot(fast, low_power, output, corner="typical", band=1e-3):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, 2, figsize=(8, 5.5), dpi=100)
-    for column, (waves, title) in enumerate(((fast, "fast mode"), (low_power, "low-power mode"))):
-        axis = axes[0, column]
-        axis.plot(waves["time"] * 1e6, waves["v(inp)"], color="0.6", label="inp")
-        axis.plot(waves["time"] * 1e6, waves["v(out)"], color="C0", label="out")
-        axis.set_title(f"{title}, typical, 4 pF")
-        axis.set_xlabel("time (us)")
-        axis.set_ylabel("voltage (V)")
-        axis.grid(alpha=0.3)
-
-        axis = axes[1, column]
-        for (since, error), name, colour in zip(settling_error(waves), ("0.6 V to 1.8 V", "1.8 V to 0.6 V"), ("C0", "C1")):
-            axis.semilogy(since * 1e9, np.maximum(error, 1e-6), color=colour, label=name)
-        axis.axhline(1e-3, color="0.3", linestyle="--", linewidth=1, label="1 mV")
+    figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=100)
+    for axis, (waves, title) in zip(axes, ((fast, "fast mode"), (low_power, "low-power mode"))):
+        steps = settling_error(waves)
+        for (since, error), name, colour in zip(steps, ("0.6 V to 1.8 V", "1.8 V to 0.6 V"), ("C0", "C1")):
+            settled = band_exit(since, error, band)
+            axis.semilogy(since * 1e9, np.maximum(error, 1e-6), color=colour,
+                          label=f"{name}, in band after {settled * 1e9:.0f} ns")
+            axis.axvline(settled * 1e9, color=colour, linestyle=":", linewidth=1)
+        axis.axhline(band, color="0.3", linestyle="--", linewidth=1, label=f"{band * 1e3:g} mV band")
+        longest = max(band_exit(since, error, band) for since, error in steps)
+        axis.set_xlim(0, 1.5 * longest * 1e9 if longest > 0 else None)
         axis.set_ylim(1e-5, 2)
+        axis.set_title(f"{title}, {corner}")
         axis.set_xlabel("time after the edge (ns)")
-        axis.set_ylabel("|out - final| (V)")
-        axis.grid(alpha=0.3, which="both")
-    axes[0, 0].legend(loc="center right")
-    axes[1, 0].legend(loc="upper right")
+        axis.set_ylabel("|out − final value| (V)")
+        axis.grid(alpha=0.3)
+        axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -100,12 +113,13 @@ def main(argv=None):
     parser.add_argument("fast", help="step.txt of the fast-mode settle run")
     parser.add_argument("low_power", help="step.txt of the low-power settle run")
     parser.add_argument("output", help="PNG to write")
+    parser.add_argument("--corner", default="typical", help="corner of both runs, for the titles")
     args = parser.parse_args(argv)
     print(f"reading {args.fast} and {args.low_power}")
     try:
         fast = read_waveform(args.fast)
         low_power = read_waveform(args.low_power)
-        plot(fast, low_power, args.output)
+        plot(fast, low_power, args.output, args.corner)
     except WaveformError as error:
         print(f"plot_step: {error}", file=sys.stderr)
         return 1
