@@ -8,28 +8,29 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
+SETTLE_CORNER := slow_hot
 CORE_GDS ?= build/extracted/core.gds
 CORE_CELL ?=
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_BENCHES := follow loop settle gain cmrr devices cascode
 JOBS ?= 2
 
-.PHONY: sim check test layout extract signoff rules pending clean hold-at-capacitor results crossings
+.PHONY: sim check test layout extract signoff datasheet rules pending clean hold-at-capacitor results crossings
 
-# step response at typical, both modes
-sim: doc/step_response.png
+# settling error at slow_hot, both modes
+sim: doc/settling_error.png
 
 # sim exits non-zero when any settle row misses, which make check reports;
 # the plot needs only fresh waveforms, and the plot script rejects missing ones
-doc/step_response.png: circuit/*.spice benches/settle.sp signoff/buffer.toml tools/plot_step.py
-	rm -f $(SETTLE_RUNS)/typical_low_power_*/step.txt
-	-$(SIGNOFF) sim signoff/buffer.toml settle --corner typical --samples 0
-	$(PYTHON) tools/plot_step.py $(SETTLE_RUNS)/typical_low_power_0/step.txt \
-		$(SETTLE_RUNS)/typical_low_power_1/step.txt $@
+doc/settling_error.png: circuit/*.spice benches/settle.sp signoff/buffer.toml tools/plot_step.py
+	rm -f $(SETTLE_RUNS)/$(SETTLE_CORNER)_low_power_*/step.txt
+	-$(SIGNOFF) sim signoff/buffer.toml settle --corner $(SETTLE_CORNER) --samples 0
+	$(PYTHON) tools/plot_step.py $(SETTLE_RUNS)/$(SETTLE_CORNER)_low_power_0/step.txt \
+		$(SETTLE_RUNS)/$(SETTLE_CORNER)_low_power_1/step.txt $@ --corner $(SETTLE_CORNER)
 
-# unit tests, the drawn core, every configuration, the rules measured on the
-# core, then the open items
-check: test layout signoff extract rules pending
+# unit tests, the drawn core, every configuration, the datasheet from those
+# runs, the rules measured on the core, then the open items
+check: test layout signoff datasheet extract rules pending
 
 test:
 	$(PYTHON) -m pytest -v -s tests
@@ -80,6 +81,12 @@ rules:
 # README table from the last signoff run of each configuration
 results:
 	$(PYTHON) -m tools.results_table
+
+# datasheet tables and plots from the last signoff runs and the model's
+# figures; a missing run or model file fails
+datasheet:
+	$(PYTHON) -m tools.datasheet
+	$(PYTHON) -m tools.datasheet_plots
 
 # Each bench once at every crossing outside CI, on the schematic. A run that
 # misses a row exits non-zero but still leaves its values, so the loop goes on

@@ -256,3 +256,13 @@ def test_project_datasheet_holds_every_marker():
     text = (ROOT / datasheet.DATASHEET).read_text()
     for begin, end in map(datasheet.markers, datasheet.BLOCKS):
         assert text.count(begin) == 1 and text.count(end) == 1
+
+
+def test_named_block_needs_only_its_own_inputs(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = skeleton(tmp_path)
+    arguments = command(path, model=tmp_path / "absent") + ["--block", "conditions", "--block", "area"]
+    assert datasheet.main(arguments) == 0
+    text = path.read_text()
+    assert text.count("stale text") == 1 and "| macro, ESTIMATE |" in text
+    assert datasheet.main(command(path, model=tmp_path / "absent") + ["--block", "characteristics"]) == 1

@@ -247,7 +247,7 @@ def conditions_text(config, root=None, follow=FOLLOW_BENCH, settle=SETTLE_BENCH)
              table_line(["Load on out", number(min(loads)), number(sampling), number(max(loads)), "pF",
                          f"the loads of `{LOAD_ROW}`, the sampling capacitor of the settling testbench"]),
              table_line(["Reference current into ibias", "", number(reference), "", "uA",
-                         "the reference source of every testbench"])]
+                         "the testbenches' reference source"])]
     lines += ["", table_line(["Corner", "Process", "VDD (V)", "Temperature (°C)", "Resistors", "Capacitors"]),
               table_line(["---"] * 6)]
     for corner in corners:
@@ -256,35 +256,42 @@ def conditions_text(config, root=None, follow=FOLLOW_BENCH, settle=SETTLE_BENCH)
     return "\n".join(lines)
 
 
-def build(runs, model_folder, core_report, root=None):
-    """Return block name -> text for every generated part of the datasheet."""
+def area_block(config, core_report, root=None):
+    settings = results_table.read_config(config, root)
+    drawn_cells, cells = settings["drawn"], settings["cells"]
+    print(f"reading {core_report} and the schematics of {', '.join(cells)}")
+    schematics = {}
+    for cell in cells:
+        try:
+            schematics.update(netlist.read(Path(root or ".") / SCHEMATIC.format(cell=cell)))
+        except netlist.NetlistError as error:
+            raise ResultsError(str(error)) from None
+    drawn = {cell: drawn_area(core_report, cell) for cell in drawn_cells}
+    estimated = [cell for cell in cells if cell not in drawn]
+    return area_text(estimate_area(drawn, estimated, schematics), drawn, results_table.run_date(core_report))
+
+
+def characteristics_block(runs, model_folder, root=None):
     config = runs[0][0]
     corners = results_table.model_corners(config, root)
     print(f"reading the model's figures in {model_folder} at {', '.join(corners)}")
     figures = model_figures.read_figures(model_folder, corners)
     model_run = f"`signoff run {config}`, {results_table.run_date(model_figures.newest(model_folder, corners))}"
     print("reading " + ", ".join(str(values) for _, values in runs))
-    characteristics_text, left_out = characteristics(runs, figures, model_run, root)
+    text, left_out = characteristics(runs, figures, model_run, root)
     if left_out:
         print(f"rows without values, left out: {', '.join(left_out)}")
+    return text
 
-    settings = results_table.read_config(config, root)
-    drawn_cells, cells = settings["drawn"], settings["cells"]
-    print(f"reading {core_report} and the schematics of {', '.join(cells)}")
-    schematics = {}
-    for cell in cells:
-        path = Path(root or ".") / SCHEMATIC.format(cell=cell)
-        try:
-            schematics.update(netlist.read(path))
-        except netlist.NetlistError as error:
-            raise ResultsError(str(error)) from None
-    drawn = {cell: drawn_area(core_report, cell) for cell in drawn_cells}
-    estimated = [cell for cell in cells if cell not in drawn]
-    area = estimate_area(drawn, estimated, schematics)
+
+def build(runs, model_folder, core_report, blocks=BLOCKS, root=None):
+    """Return block name -> text for the named generated parts of the datasheet."""
     root_path = Path(root or ".")
-    return {"conditions": conditions_text(config, root, root_path / FOLLOW_BENCH, root_path / SETTLE_BENCH),
-            "characteristics": characteristics_text,
-            "area": area_text(area, drawn, results_table.run_date(core_report))}
+    makers = {"conditions": lambda: conditions_text(runs[0][0], root, root_path / FOLLOW_BENCH,
+                                                    root_path / SETTLE_BENCH),
+              "characteristics": lambda: characteristics_block(runs, model_folder, root),
+              "area": lambda: area_block(runs[0][0], core_report, root)}
+    return {block: makers[block]() for block in blocks}
 
 
 def write(datasheet, texts, check=False):
@@ -298,8 +305,8 @@ def write(datasheet, texts, check=False):
             raise ResultsError(f"{datasheet} does not hold the {block} markers once each")
     if check:
         return
-    for block in BLOCKS:
-        results_table.update(datasheet, texts[block], *markers(block))
+    for block, text in texts.items():
+        results_table.update(datasheet, text, *markers(block))
 
 
 def main(argv=None):
@@ -309,17 +316,18 @@ def main(argv=None):
     parser.add_argument("--model", default=model_figures.DEFAULT_FOLDER)
     parser.add_argument("--core-report", default=CORE_REPORT)
     parser.add_argument("--datasheet", default=DATASHEET)
+    parser.add_argument("--block", action="append", choices=BLOCKS,
+                        help="write only this part, once for each; every part when none is named")
     parser.add_argument("--check", action="store_true", help="read every input and write nothing")
     args = parser.parse_args(argv)
     runs = args.run or results_table.DEFAULT_RUNS
     try:
-        texts = build(runs, args.model, args.core_report)
+        texts = build(runs, args.model, args.core_report, args.block or BLOCKS)
         write(args.datasheet, texts, args.check)
     except (ResultsError, model_figures.ModelError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    lines = texts["characteristics"].count("\n| ") - 1
-    print(f"{'checked' if args.check else 'wrote'} {lines} lines of characteristics into {args.datasheet}")
+    print(f"{'checked' if args.check else 'wrote'} the {', '.join(texts)} of {args.datasheet}")
     return 0
 
 

@@ -104,12 +104,18 @@ Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated with cor
 | output_cascode_current | ≥ 1 units | 2.096 | 1.792 at fast_cold low_power=1 | met | schematic | devices, 2026-12-25 |
 <!-- results end -->
 
-![Step response](doc/step_response.png)
+![Settling error](doc/settling_error.png)
 
-The step response above is the settle bench at typical on the extracted core,
-in both modes, plotted by `make sim`, which also writes this file. The lower
-panels show the distance from the final value on a log scale against the
-1 mV band.
+The plot above shows how far out lies from its final value after each edge
+of the settle bench, on a log scale against the 1 mV band, with the core
+extracted, at slow_hot in both modes. `make sim` simulates it afresh, and
+`make datasheet` draws it from the last `signoff run`.
+
+The datasheet, doc/datasheet.md, is the user's view of the buffer: how to
+connect it, its operating conditions, every figure of both configurations
+and of the model as minimum, typical and maximum over the corners, the
+area, and the plots. `make datasheet` writes its tables and plots from the
+last runs and the model's figures, and fails when any of them is missing.
 
 signoff/pending lists every row, cell and fault that is not met or not built,
 with its reason. The design review and its coverage are in
@@ -178,15 +184,16 @@ bench with `tap=1`, run by `make hold-at-capacitor`).
 ## Using it
 
 `make check` runs what CI runs: the unit tests, the core's layout from its
-script, `signoff run` on each configuration in signoff/, the extraction of the
+script, `signoff run` on each configuration in signoff/, the datasheet's
+tables and plots from those runs (`make datasheet`), the extraction of the
 core, the project's own measurement of the latch-up tie distance (LU.b) and
 the wide-metal spacing rules on the core's GDS (`make rules`), and then prints
-signoff/pending. `make sim` simulates the follower's 0.6 V to 1.8 V step at
-typical in both modes and writes doc/step_response.png. `make results` writes
-the table above from the last runs. `make crossings` runs the follow, loop,
-settle, gain, cmrr, devices and cascode benches once at each crossing of the
-specification's ranges that the locked corners leave out, on the schematic,
-and writes doc/crossings.md (about 20 minutes with `JOBS=2`).
+signoff/pending. `make sim` simulates the follower's 0.6 V to 1.8 V step and
+back at slow_hot in both modes and writes doc/settling_error.png. `make
+results` writes the table above from the last runs. `make crossings` runs the
+follow, loop, settle, gain, cmrr, devices and cascode benches once at each
+crossing of the specification's ranges that the locked corners leave out, on
+the schematic, and writes doc/crossings.md (about 20 minutes with `JOBS=2`).
 
 The project needs:
 
@@ -217,5 +224,5 @@ names the drawn core in its Netlist column.
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the crossings' configuration, run by `make crossings` only |
 | tests/ | unit tests, their cases and the planted faults |
-| tools/ | netlist reader, step and layout plots, results table, crossings record, rules script |
-| doc/ | design review, failures, crossings, plots |
+| tools/ | netlist reader, results table, datasheet tables and plots, model figure reader, layout plot, crossings record, rules script |
+| doc/ | datasheet, design review, failures, crossings, plots |
