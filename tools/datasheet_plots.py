@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from tools import model_figures, plot_step, results_table
+from tools.datasheet import corner_of
 from tools.plot_step import WaveformError, read_waveform
 from tools.results_table import ResultsError, worst
 
@@ -24,10 +25,6 @@ def run_folder(runs, bench, where):
     if not folder.is_dir():
         raise ResultsError(f"no run folder {folder}")
     return folder
-
-
-def corner_of(where):
-    return where.split()[0]
 
 
 def limit_of(row):
