@@ -196,6 +196,11 @@ def noise(rows, values, runs, output, model=None):
     axis.plot([SPOT_FREQUENCY], [row["max"]], marker="v", color="C3", linestyle="none",
               label=f"stretch limit, {row['max']:g} nV/rtHz at {SPOT_FREQUENCY / 1e3:g} kHz")
     axis.axvline(SPOT_FREQUENCY, color="0.5", linestyle=":", linewidth=1)
+    low, high = axis.get_ylim()
+    axis.set_yticks([tick for tick in (10, 20, 30, 50, 100, 200, 300, 500, 1000) if low <= tick <= high],
+                    minor=False)
+    axis.yaxis.set_major_formatter("{x:g}")
+    axis.yaxis.set_minor_formatter("")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (nV/rtHz)")
     axis.set_title("Input-referred noise density of the follower, fast mode")
