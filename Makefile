@@ -83,7 +83,7 @@ results:
 	$(PYTHON) -m tools.results_table
 
 # datasheet tables and plots from the last signoff runs and the model's
-# figures; a missing run or model file fails
+# figures, failing on a missing run or model file
 datasheet:
 	$(PYTHON) -m tools.datasheet
 	$(PYTHON) -m tools.datasheet_plots

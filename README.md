@@ -189,11 +189,12 @@ tables and plots from those runs (`make datasheet`), the extraction of the
 core, the project's own measurement of the latch-up tie distance (LU.b) and
 the wide-metal spacing rules on the core's GDS (`make rules`), and then prints
 signoff/pending. `make sim` simulates the follower's 0.6 V to 1.8 V step and
-back at slow_hot in both modes and writes doc/settling_error.png. `make
-results` writes the table above from the last runs. `make crossings` runs the
-follow, loop, settle, gain, cmrr, devices and cascode benches once at each
-crossing of the specification's ranges that the locked corners leave out, on
-the schematic, and writes doc/crossings.md (about 20 minutes with `JOBS=2`).
+back at slow_hot in both modes and writes doc/settling_error.png.
+`make results` writes the table above from the last runs. `make crossings`
+runs the follow, loop, settle, gain, cmrr, devices and cascode benches once at
+each crossing of the specification's ranges that the locked corners leave
+out, on the schematic, and writes doc/crossings.md (about 20 minutes with
+`JOBS=2`).
 
 The project needs:
 
