@@ -220,7 +220,7 @@ def evaluate(corner, low_power, coefficients, wires, with_noise):
     sink_devices = blocks.driven(cells["output_stage"], "nsink", ("out", "vss"))
     loops = {level: loop_at(level, core, output, lines, diodes, core.roles, sink_devices, wires) for level in levels}
 
-    figures, curves = {}, {}
+    figures, details, curves = {}, {}, {}
     suffix = "_lp" if low_power else ""
     curves["loops"] = {f"{level:g}": {key: value for key, value in vars(loop).items() if np.isscalar(value)}
                        for level, loop in loops.items()}
@@ -250,9 +250,9 @@ def evaluate(corner, low_power, coefficients, wires, with_noise):
                                           edge_feedthrough=slew.edge_feedthrough,
                                           slew_levels=levels_on_ramp[order] - end,
                                           slew_currents=np.abs(still[order]), slew_capacitances=tail[order])
-        figures[f"block_slew_{name}{suffix}_ua"] = float(np.mean(np.abs(still))) * 1e6
-        figures[f"block_tail_capacitance_{name}{suffix}_pf"] = float(np.mean(tail)) * 1e12
-        figures[f"block_edge_{name}{suffix}_pc"] = float(np.trapezoid(edge_currents, slew.edge_times)) * 1e12
+        details[f"slew_{name}_ua"] = float(np.mean(np.abs(still))) * 1e6
+        details[f"tail_capacitance_{name}_pf"] = float(np.mean(tail)) * 1e12
+        details[f"edge_{name}_pc"] = float(np.trapezoid(edge_currents, slew.edge_times)) * 1e12
     rise_loop, fall_loop = steps["rise"], steps["fall"]
     times, rising = model.step_response(rise_loop, start=0.6 - 1.8, end=0.0, duration=(1 + 4 * low_power) * 1e-6)
     figures[f"model_settle{suffix}_ns"] = model.settling_time(times, rising, BAND) * 1e9
@@ -279,7 +279,7 @@ def evaluate(corner, low_power, coefficients, wires, with_noise):
     gain = model.open_loop_gain(first, second)
     block_gain = np.abs(core.delta_dm) * second
     figures[f"model_gain{suffix}_db"] = float(np.min(20 * np.log10(gain)))
-    figures[f"block_gain{suffix}_db"] = float(np.min(20 * np.log10(block_gain)))
+    details["block_gain_db"] = float(np.min(20 * np.log10(block_gain)))
 
     threshold_sigmas, beta_sigmas = sigmas(core.roles, coefficients)
     threshold_sensitivity, beta_sensitivity = model.offset_sensitivities(devices, gm)
@@ -289,13 +289,13 @@ def evaluate(corner, low_power, coefficients, wires, with_noise):
     nmos_only = devices["pmos_pair_p"]["gm"] < 0.01 * gm
     figures[f"model_offset_sigma_p{suffix}_mv"] = float(np.max(sigma[pmos_only])) * 1e3
     figures[f"model_offset_sigma_n{suffix}_mv"] = float(np.max(sigma[nmos_only])) * 1e3
-    figures[f"model_offset_sigma{suffix}_mv"] = float(np.max(sigma)) * 1e3
+    details["offset_sigma_mv"] = float(np.max(sigma)) * 1e3
 
     # yields over the samples
     draws = model.draw_mismatch(threshold_sigmas, beta_sigmas, SAMPLES, SEED + low_power)
     errors = model.error_samples(core.error, threshold_sensitivity, beta_sensitivity, draws)
     figures[f"model_yield_follow{suffix}"] = model.within_yield(errors, LIMIT)
-    figures[f"model_error_p999{suffix}_mv"] = float(np.quantile(np.max(np.abs(errors), axis=1), 0.999)) * 1e3
+    details["error_p999_mv"] = float(np.quantile(np.max(np.abs(errors), axis=1), 0.999)) * 1e3
     systematic_slope = core.delta_cm / core.delta_dm
     for name, level in (("low", 0.4), ("high", round(vdd - 0.4, 4))):
         slope = np.interp(level, core.vin, systematic_slope)
@@ -304,16 +304,19 @@ def evaluate(corner, low_power, coefficients, wires, with_noise):
             slope = slope + beta * np.interp(level, core.vin, np.gradient(beta_sensitivity[role], core.vin))
         cmrr = model.common_mode_rejection_db(slope)
         figures[f"model_yield_cmrr_{name}{suffix}"] = float(np.mean(cmrr >= CMRR_LIMIT_DB))
-        figures[f"model_cmrr_{name}_p001{suffix}_db"] = float(np.quantile(cmrr, 0.001))
-        figures[f"model_cmrr_{name}_systematic{suffix}_db"] = float(model.common_mode_rejection_db(np.interp(level, core.vin, systematic_slope)))
-    figures[f"model_tail{suffix}_ua"] = rise_loop.current_limit * 1e6
-    figures[f"block_tail{suffix}_ua"] = float(np.max(devices["tail"]["ids"])) * 1e6
+        details[f"cmrr_{name}_p001_db"] = float(np.quantile(cmrr, 0.001))
+        # the quantile that the least of 40 samples lands near
+        figures[f"model_cmrr_{name}{suffix}_db"] = float(np.quantile(cmrr, 0.025))
+        details[f"cmrr_{name}_systematic_db"] = float(model.common_mode_rejection_db(np.interp(level, core.vin, systematic_slope)))
+    details["tail_from_bias_ua"] = rise_loop.current_limit * 1e6
+    details["tail_in_core_ua"] = float(np.max(devices["tail"]["ids"])) * 1e6
 
     if with_noise:
         densities = [model.input_noise(core.noise[level], output.noise[level], NOISE_FREQUENCY, loops[level])
                      for level in noise_levels]
         figures["model_noise_nv"] = float(max(densities)) * 1e9
 
+    curves["details"] = details
     curves["level"] = {"vin_v": core.vin, "gm_p_us": devices["pmos_pair_p"]["gm"] * 1e6,
                        "gm_n_us": devices["nmos_pair_p"]["gm"] * 1e6, "gain_model_db": 20 * np.log10(gain),
                        "gain_block_db": 20 * np.log10(block_gain), "offset_sys_mv": systematic * 1e3,
@@ -336,11 +339,12 @@ def write_curves(folder, curves):
                header=f"frequency magnitude phase_deg vin={level_used}", comments="", fmt="%.6e")
 
 
-def write_parameters(folder, parameters):
-    """Loop parameters of each mode and level, for reading the model's figures back."""
+def write_parameters(folder, parameters, details):
+    """Loop parameters of each mode and level, and the block figures behind them."""
     plain = {mode: {level: {name: float(value) for name, value in loop.items()} for level, loop in loops.items()}
              for mode, loops in parameters.items()}
-    (folder / "parameters.json").write_text(json.dumps(plain, indent=1) + "\n")
+    blocks_found = {mode: {name: float(value) for name, value in found.items()} for mode, found in details.items()}
+    (folder / "parameters.json").write_text(json.dumps({"loops": plain, "blocks": blocks_found}, indent=1) + "\n")
 
 
 def main():
@@ -352,7 +356,8 @@ def main():
     figures, curves = evaluate(corner, 0, coefficients, wires, with_noise=True)
     low_power, low_power_curves = evaluate(corner, 1, coefficients, wires, with_noise=False)
     figures |= low_power
-    write_parameters(corner.folder, {"fast": curves["loops"], "low_power": low_power_curves["loops"]})
+    write_parameters(corner.folder, {"fast": curves["loops"], "low_power": low_power_curves["loops"]},
+                     {"fast": curves["details"], "low_power": low_power_curves["details"]})
 
     transistors = transistor_settle(corner)
     figures["tran_settle_ns"] = transistors["settle_ns"]

@@ -96,7 +96,7 @@ def read_toml(path):
 
 
 def bench_decks(config):
-    return {bench["name"]: ROOT / bench["deck"] for bench in config["bench"]}
+    return {bench["name"]: ROOT / bench["deck"] for bench in config["bench"] if "deck" in bench}
 
 
 def test_configuration_lists_leaf_cells_and_every_bench():
@@ -106,7 +106,7 @@ def test_configuration_lists_leaf_cells_and_every_bench():
     limits = read_toml("signoff/buffer.limits.toml")
     needed = {row["figure"].split(".")[0] for row in limits["spec"] + config["spec"]}
     print("benches:", ", ".join(sorted(benches)))
-    assert needed - {"model"} <= benches
+    assert needed <= benches
 
 
 def benches_of(config):
