@@ -41,10 +41,10 @@ xmn_pcas_copy pcas_mid nbias vss vss sg13_hv_nmos w=20u l=2u
 xmn_pcas_cascode pcas ibias pcas_mid vss sg13_hv_nmos w=20u l=2u
 xmp_pcas_diode pcas pcas vdd vdd sg13_hv_pmos w=2u l=2u
 
-* nsink generator, one psource unit cascoded by pcas into a sink unit (30u/3u)
+* nsink generator, one psource unit cascoded by pcas into a sink unit (40u/4u)
 xmp_nsink_copy nsink_mid psource vdd vdd sg13_hv_pmos w=13u l=2u
 xmp_nsink_cascode nsink pcas nsink_mid vdd sg13_hv_pmos w=11u l=0.5u
-xmn_nsink_diode nsink nsink vss vss sg13_hv_nmos w=30u l=3u
+xmn_nsink_diode nsink nsink vss vss sg13_hv_nmos w=40u l=4u
 
 * ncas generator, one psource unit into a replica of a cascode (3u/1u per
 * unit) on a long device. Its length splits the room between the mirror's

@@ -4,9 +4,9 @@
 * PMOS driver, 100 uA at gm/ID near 12, VSD,sat near 0.14 V
 xmp_driver out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
 
-* NMOS sink, twenty nsink units, L of 3 um so that DIBL moves its current by
-* under 15 % across the output range
-xmn_sink out nsink vss vss sg13_hv_nmos w=600u l=3u ng=20
+* NMOS sink, twenty nsink units, L of 4 um so that DIBL moves its current by
+* at most 13.3 % across the output range
+xmn_sink out nsink vss vss sg13_hv_nmos w=800u l=4u ng=20
 
 * Miller capacitor, 2.3 pF, bottom plate on the low-impedance output
 xcc comp_cap out cap_cmim w=39.2u l=39.2u

@@ -17,7 +17,7 @@ SCHEMATIC = "circuit/{cell}.spice"
 FOLLOW_BENCH = "benches/follow.sp"
 SETTLE_BENCH = "benches/settle.sp"
 LOAD_ROW = "phase_margin"
-BLOCKS = ("conditions", "characteristics", "area")
+BLOCKS = ("conditions", "characteristics", "agreement", "area")
 
 MODES = {"0": "fast mode", "1": "low-power mode"}
 MODE_PHRASES = {"both modes", "fast mode", "low-power mode"}
@@ -125,6 +125,64 @@ def characteristics(runs, figures, model_run, root=None):
     if left_out:
         text += f"\n\nRows without values in these runs, so not listed: {', '.join(left_out)}."
     return text, left_out
+
+
+def measured_at(values, row, corner, **settings):
+    """The values of a row at one corner whose where-text holds every setting given."""
+    found = []
+    for where, value, _ in values.get(row, []):
+        words = where.replace(",", " ").split()
+        if words[0] == corner and all(f"{key}={setting}" in words for key, setting in settings.items()):
+            found.append(value)
+    if not found:
+        raise ResultsError(f"row {row} has no value at {corner} with {settings}")
+    return found
+
+
+def agreement_text(values, figures, corners):
+    """Model against transistors at each corner, then the model's yields against the mismatch runs."""
+    lines = [table_line(["Corner", "Rising step (ns)", "Falling step (ns)", "Phase margin (deg)", "Noise (nV/rtHz)",
+                         "Open-loop gain (dB)"]),
+             table_line(["---"] * 6)]
+    for corner in corners:
+        own = figures[corner]
+        margin = min(measured_at(values, "phase_margin", corner, cload="4p", low_power="0"))
+        noise = max(measured_at(values, "noise", corner, low_power="0"))
+        gain = min(measured_at(values, "open_loop_gain", corner, low_power="0"))
+        lines.append(table_line([
+            corner,
+            f"{number(own['model_settle_ns'])} against {number(own['tran_settle_ns'])}, "
+            f"{number(own['settle_error_pct'])} %",
+            f"{number(own['model_fall_ns'])} against {number(own['tran_fall_ns'])}, {number(own['fall_error_pct'])} %",
+            f"{number(own['model_phase_margin_deg'])} against {number(margin)}",
+            f"{number(own['model_noise_nv'])} against {number(noise)}",
+            f"{number(own['model_gain_db'])} against {number(gain)}"]))
+    lines += ["", table_line(["Corner", "Mode", "Figure", "Model, 100000 samples", "Transistors, 40 samples"]),
+              table_line(["---"] * 5)]
+    for mode, suffix in (("0", ""), ("1", "_lp")):
+        for where in sorted({item[0] for item in values.get("follower_error_yield", []) if mode_of(item[0]) == mode}):
+            corner = corner_of(where)
+            transistors = measured_at(values, "follower_error_yield", corner, low_power=mode)[0]
+            lines.append(table_line([corner, MODES[mode], "follower error yield, within 10 mV",
+                                     number(figures[corner][f"model_yield_follow{suffix}"]), number(transistors)]))
+        for corner in sorted({corner_of(item[0]) for item in values.get("cmrr_mismatch", [])}, key=corners.index):
+            for level, name, vin in (("0.4 V", "low", "0.4"), ("VDD − 0.4 V", "high", "{vdd-0.4}")):
+                samples = measured_at(values, "cmrr_mismatch", corner, low_power=mode, vin=vin)
+                lines.append(table_line([
+                    corner, MODES[mode], f"CMRR at {level}: yield at 55 dB, and the least (transistors) "
+                    "against the level that 97.5 % exceed (model)",
+                    f"{number(figures[corner][f'model_yield_cmrr_{name}{suffix}'])}, "
+                    f"{number(figures[corner][f'model_cmrr_{name}{suffix}_db'])} dB",
+                    f"{number(sum(value >= 55 for value in samples) / len(samples))}, {number(min(samples))} dB"]))
+    return "\n".join(lines)
+
+
+def agreement_block(runs, model_folder, root=None):
+    config, values_path = runs[0]
+    corners = results_table.model_corners(config, root)
+    figures = model_figures.read_figures(model_folder, corners)
+    _, values = results_table.read_run(config, values_path, root)
+    return agreement_text(values, figures, corners)
 
 
 def device_area(cells, name):
@@ -290,6 +348,7 @@ def build(runs, model_folder, core_report, blocks=BLOCKS, root=None):
     makers = {"conditions": lambda: conditions_text(runs[0][0], root, root_path / FOLLOW_BENCH,
                                                     root_path / SETTLE_BENCH),
               "characteristics": lambda: characteristics_block(runs, model_folder, root),
+              "agreement": lambda: agreement_block(runs, model_folder, root),
               "area": lambda: area_block(runs[0][0], core_report, root)}
     return {block: makers[block]() for block in blocks}
 

@@ -10,9 +10,11 @@ specified for are listed under Operating conditions.
 The buffer has a fast mode and a low-power mode, selected by a static pin. In
 low-power mode every bias line carries its fast-mode current divided by the
 mode ratio (the `line_ratio` lines below), so the buffer draws less supply
-current and settles more slowly. The mode is set by the device count of the
-reference diode, and no switch sits in a bias or signal current branch. The
-reference current comes from outside, into the ibias pin.
+current and settles more slowly. The mode sets how many units of the
+reference diode are in use, so every line follows from the one reference.
+The only switch on a signal path bypasses the low-power section of the
+nulling resistor in fast mode. The reference current comes from outside,
+into the ibias pin.
 
 ## Connecting the buffer
 
@@ -85,6 +87,40 @@ kit's devices make no noise in a transient run.
 <!-- characteristics begin: written by tools/datasheet.py -->
 Not written yet: `make datasheet` writes this table once the run of signoff/buffer.toml holds the model's figures.
 <!-- characteristics end -->
+
+## The model and how far it agrees
+
+The Python model (model/buffer.py) states the buffer as two stages. The first
+stage's transconductance is the sum of the two pairs' device gm across the
+handover, and its output resistance is that of the two cascode branches. The
+second stage is the PMOS driver against the sink. The model slews at the
+current that the core gives when fully steered, less what the moving tails
+take, and adds the current that the input edge couples through the pairs.
+It then settles through the Miller capacitor and its nulling resistor, with
+the roll-off of the first stage seen from inn and the doublet that out sees
+through the sink's gate line. Offset is referred from each matched device's
+gm and current to the input, with the kit's Pelgrom coefficients, and the
+yields come from 100000 fixed-seed samples of every matched device. Noise is
+the core's own .noise density with the output stage's referred through Cc.
+
+Every parameter comes from block simulations that the model bench runs at
+the same corner on the same netlists as the other testbenches: the core
+between its bias block and output stage (swept, then held at five input
+levels, then through both steps), the output stage with its output held at
+the same levels, and the bias block alone. The bench also runs the whole
+buffer's settle transient, so the first table compares the model with the
+transistors of its own run. Phase margin, noise and gain on the transistor
+side come from the loop, noise and gain testbenches at the same corner (fast
+mode, 4 pF, least margin and largest noise over the input levels).
+
+<!-- agreement begin: written by tools/datasheet.py -->
+Not written yet: `make datasheet` writes these tables from the last run of signoff/buffer.toml.
+<!-- agreement end -->
+
+The model has no mismatch draw that the transistors miss, but it refers
+offset to the input in small signal, so its yields are an estimate for the
+tails that 40 samples cannot reach. Where both show every sample passing,
+the two agree only in that.
 
 ## Area
 
