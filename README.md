@@ -18,8 +18,9 @@ switch's gate line vswitch is one NMOS VGS plus an offset that is the same in
 both modes. The 5 uA reference flows into a stacked diode of one unit in fast
 mode and of five units in low-power mode, and every bias line is made by a
 cascoded copy of it, so each line carries 5 uA or 1 uA per unit within 1 %.
-The mode is set by device count alone, and no switch sits in a bias or signal
-current branch. Every line is decoupled to its own rail. The inverting input
+The mode is set by device count alone, and the only switch on a signal path
+bypasses the low-power section of the nulling resistor in fast mode. Every
+line is decoupled to its own rail. The inverting input
 is a pin of its own, and you tie it to out ahead of the ADC's sampling switch
 so that the loop stays closed while the ADC holds.
 
@@ -57,7 +58,7 @@ passives). Two configurations judge the buffer:
 
 | Configuration | Netlist | Rows |
 |---|---|---|
-| signoff/buffer.toml | extracted core (capacitance), schematic bias and output stage | the specification's rows, and the project's rows on settling, bias-line excursion, CMRR with mismatch, start-up, hold and the mirror's pole |
+| signoff/buffer.toml | extracted core (capacitance), schematic bias and output stage | the specification's rows, the model's agreement, and the project's rows on settling, bias-line excursion, CMRR with mismatch, start-up, hold and the mirror's pole |
 | signoff/devices.toml | schematic | device operating points: the tails at the handover centre, the off pair's share, input gm flatness, generator currents and mode ratio, the output-side cascode current |
 
 The benches of signoff/buffer.toml read node voltages and source currents
@@ -120,6 +121,28 @@ last runs and the model's figures, and fails when any of them is missing.
 signoff/pending lists every row, cell and fault that is not met or not built,
 with its reason. The design review and its coverage are in
 doc/design_review.rst, and the failures met on the way in doc/failures.md.
+
+## Model
+
+model/buffer.py states the buffer as two stages, one short function for
+each effect: the first stage's transconductance as the sum of the two pairs'
+device gm across the handover, the cascode branches' output resistance, the
+stage gains, offset referred from every matched device's gm and current with
+the kit's Pelgrom coefficients, slewing at the current that the core gives
+when fully steered, the loop through the Miller capacitor and its nulling
+resistor with the first stage's roll-off and the doublet of the sink's gate
+line, the step response that follows from them, and the input-referred noise.
+
+The model takes no typed parameter. The bench `model` of
+signoff/buffer.toml (model/bench.py) simulates the blocks at signoff's corner
+on the same netlists as every other bench, the drawn core extracted: the core
+between its bias block and output stage (swept, held at five input levels,
+and stepped), the output stage with its output held, and the bias block
+alone (model/decks/). It fits the model's parameters to those runs, draws
+100000 fixed-seed mismatch samples for the yields, and runs the whole
+buffer's settle transient to print settle_error_pct, the row
+model_agreement. The datasheet compares the model with the transistors at
+every corner, and its yields with the 40-sample mismatch runs.
 
 ## Core layout
 
@@ -221,6 +244,7 @@ names the drawn core in its Netlist column.
 | circuit/output_stage.spice | driver, sink, Cc, switched Rz, power-down clamp |
 | circuit/buffer.spice | top-level wiring and estimated wire loads between the blocks |
 | layout/core.tcl | the core's layout script |
+| model/ | the buffer's model, its bench and the block decks that it simulates |
 | benches/ | one ngspice deck for each figure group |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the crossings' configuration, run by `make crossings` only |

@@ -182,3 +182,43 @@ step too small. The same deck converged with a 1 GOhm resistor from fold_in to
 vss in a scratch copy, and not with it on any of thirteen other nodes, so no
 floating node was found. The run is listed as failed in doc/crossings.md, and
 the 107 other loop runs of the crossings give a least phase margin of 68.2°.
+
+## Sink current spread over its budget
+
+At 3 um the sink still drew 18.7 % more at out = VDD − 0.2 V than at 0.2 V at
+fast_cold in low-power mode (15.4 % in fast mode), against the 15 % that the
+current budget allows. The sink and its nsink unit are now at 4 um (800 um by
+4 um, unit 40 um by 4 um, the same W/L), which brings the spread to 11.3 % and
+13.3 % at fast_cold. In single-corner runs before the change the slow_hot
+settling moved by under 2 ns rising and 14 ns falling, and the least phase
+margin at fast_cold from 65.8° to 65.3°.
+
+## Model settling: what it took to agree
+
+The model's fast-mode settling time has to agree with the transistors' within
+20 % at every corner, and the first versions missed at slow_hot. Each step
+below was run at all four corners against the model bench's own transient.
+
+1. Slewing at the tail current into Cc, with every parameter taken at the
+   final input level: 18 % too fast at typical and 28 % too slow at slow_hot.
+   The transistors' rising step leaves a tail of about 1 mV that decays with
+   a time constant near 150 ns, which the model lacked.
+2. The output stage's held-output admittance showed a capacitance of about
+   3 pF behind 50 kOhm at out, the sink's gate line, corner near 1 MHz. Fitted
+   as a branch at out, it reproduced the tail to within 3 %. The agreement was
+   then 6.5 %, 3.6 %, 28.5 % and 13.9 % (typical, slow_cold, slow_hot,
+   fast_cold). At slow_hot the transistors' tail peaks at 0.97 mV, inside the
+   1 mV band, and the model's at 1.01 mV, outside it, so the settling time
+   jumps by 60 ns on a 4 % difference in the tail.
+3. The slewing current and the edge's coupled current were taken from the
+   core alone, with its inputs stepped and inn ramped, and the current that
+   the moving tails take was taken as a capacitance. The model still lagged
+   the transistors by about 10 ns from the input edge on. One attempt fitted
+   the edge current against the model's own rolled-off steering with
+   scipy's lsim on the transient's uneven time points, which lsim does not
+   accept, and led the transistors by 15 ns; the times are now resampled.
+4. The first stage's roll-off had been measured from inp, whose signal
+   reaches stage1 directly. The loop closes through inn, whose signal passes
+   the NMOS mirror. Taken from inn, the roll-off brought the phase margin
+   within 2° of the transistors' at three corners and the settling time
+   within 2 % at every corner.
