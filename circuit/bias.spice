@@ -94,8 +94,10 @@ xc_vswitch vss vswitch vss vss sg13_hv_nmos w=160u l=10u ng=8
 xc_ncas vss ncas vss vss sg13_hv_nmos w=100u l=10u ng=5
 
 * nsink sits near threshold (0.56 V to 0.76 V), so its capacitor is only
-* partly inverted and is drawn larger for about 4 pF
-xc_nsink vss nsink vss vss sg13_hv_nmos w=140u l=10u ng=7
+* partly inverted, near 8 pF. Each output step reaches nsink through the
+* sink's drain, and the line's recovery leaves a tail of about 150 ns in the
+* settling; at this size the tail peaks near 0.5 mV, clear of the 1 mV band.
+xc_nsink vss nsink vss vss sg13_hv_nmos w=280u l=10u ng=14
 
 * power-down, lines to their off rail and the reference current to vss
 * Only xmoff_nbias carries current (the 5 uA reference), at a few mV. vswitch
