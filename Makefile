@@ -63,7 +63,7 @@ doc/core_layout.png: layout/core.tcl tools/plot_layout.py
 
 pending:
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is open"; fi
 
 clean:
 	rm -rf build

@@ -78,7 +78,7 @@ def wrapper(folder, path=ROOT / "circuit" / "buffer.spice"):
 
 # Parameters from the block runs
 
-def fit_rolloff(frequency, transconductance, top=300e6):
+def fit_rolloff(frequency, transconductance, top):
     """Zero and two poles of Gm(f) / Gm(0) up to top."""
     keep = frequency <= top
     ratio = transconductance[keep] / transconductance[0].real
@@ -148,20 +148,22 @@ def loop_at(level, core, output, lines, diodes, roles, sink_devices, wires):
     """Loop parameters with the core at input level and the output stage at the same output level."""
     k = core.levels.index(level)
     j = output.levels.index(level)
-    # the loop closes through inn, whose signal passes the NMOS mirror
-    frequency, _, transconductance = core.transconductance[k]
-    zero, pole_a, pole_b = fit_rolloff(frequency, transconductance)
-    gm = transconductance[0].real
-
-    _, forward = output.forward[j]
+    frequency, forward = output.forward[j]
     _, input_admittance = output.input[j]
     _, output_admittance = output.output[j]
     driver = -forward[0].real
     branch = forward + driver
     miller, nulling, drain_gate = fit_miller(frequency, branch)
 
-    # node capacitances read near the crossover that Gm / Cc sets
+    # The loop closes through inn, whose signal passes the NMOS mirror. Above
+    # a few times the crossover that Gm / Cc sets, the mirror and cascode
+    # nodes add a notch that three parameters cannot follow, so the fit stops
+    # at five times that crossover.
+    core_frequency, _, transconductance = core.transconductance[k]
+    gm = transconductance[0].real
     crossover = gm / (2 * np.pi * miller)
+    zero, pole_a, pole_b = fit_rolloff(core_frequency, transconductance, top=5 * crossover)
+    # node capacitances read near that crossover
     omega = 2 * np.pi * crossover
     core_frequency, core_admittance = core.admittance[k]
     resistance_1 = 1 / core_admittance[0].real
@@ -210,7 +212,7 @@ def transistor_settle(corner):
 
 def evaluate(corner, low_power, coefficients, wires, with_noise):
     vdd = corner.vdd
-    levels = [0.4, 0.6, round(vdd / 2, 4), 1.8, round(vdd - 0.4, 4)]
+    levels = sorted({0.4, 0.6, round(vdd / 2, 4), 1.8, round(vdd - 0.4, 4)})
     loop_levels = [0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)]
     noise_levels = loop_levels if with_noise else []
     cells = blocks.cells(corner.cells)

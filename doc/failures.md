@@ -196,29 +196,45 @@ margin at fast_cold from 65.8° to 65.3°.
 ## Model settling: what it took to agree
 
 The model's fast-mode settling time has to agree with the transistors' within
-20 % at every corner, and the first versions missed at slow_hot. Each step
-below was run at all four corners against the model bench's own transient.
+20 % at every corner. Each step below was run at all four corners against
+the model bench's own transient, on the extracted core with the 3 um sink
+(scratch runs of the model bench, not committed).
 
 1. Slewing at the tail current into Cc, with every parameter taken at the
    final input level: 18 % too fast at typical and 28 % too slow at slow_hot.
    The transistors' rising step leaves a tail of about 1 mV that decays with
    a time constant near 150 ns, which the model lacked.
-2. The output stage's held-output admittance showed a capacitance of about
-   3 pF behind 50 kOhm at out, the sink's gate line, corner near 1 MHz. Fitted
-   as a branch at out, it reproduced the tail to within 3 %. The agreement was
-   then 6.5 %, 3.6 %, 28.5 % and 13.9 % (typical, slow_cold, slow_hot,
-   fast_cold). At slow_hot the transistors' tail peaks at 0.97 mV, inside the
-   1 mV band, and the model's at 1.01 mV, outside it, so the settling time
-   jumps by 60 ns on a 4 % difference in the tail.
-3. The slewing current and the edge's coupled current were taken from the
-   core alone, with its inputs stepped and inn ramped, and the current that
-   the moving tails take was taken as a capacitance. The model still lagged
-   the transistors by about 10 ns from the input edge on. One attempt fitted
-   the edge current against the model's own rolled-off steering with
+2. The output stage's held-output admittance showed about 3 pF behind
+   50 kOhm at out, the sink's gate line, with its corner near 1 MHz. Fitted as
+   a branch at out, it reproduced the tail within 3 %. The agreement was then
+   6.5 %, 3.6 %, 28.5 % and 13.9 % (typical, slow_cold, slow_hot,
+   fast_cold). At slow_hot the transistors' tail peaked at 0.97 mV, inside
+   the 1 mV band, and the model's at 1.01 mV, outside it, so the settling time
+   jumped by 60 ns on a 4 % difference in the tail.
+3. The slewing current and the current that the input edge couples in were
+   taken from the core alone, its inputs stepped and inn ramped, and the
+   current that the moving tails take was taken as a capacitance. The model
+   still lagged the transistors by about 10 ns from the edge on. One attempt
+   referred the edge current to the model's own rolled-off steering with
    scipy's lsim on the transient's uneven time points, which lsim does not
-   accept, and led the transistors by 15 ns; the times are now resampled.
+   accept, and led the transistors by 15 ns. The times are now resampled.
 4. The first stage's roll-off had been measured from inp, whose signal
-   reaches stage1 directly. The loop closes through inn, whose signal passes
-   the NMOS mirror. Taken from inn, the roll-off brought the phase margin
-   within 2° of the transistors' at three corners and the settling time
-   within 2 % at every corner.
+   reaches stage1 directly, but the loop closes through inn, whose signal
+   passes the NMOS mirror. Taken from inn, the roll-off brought the settling
+   time within 2 % of the transistors' at every corner.
+
+## Settling tail at the edge of the band
+
+With the sink at 4 um, `signoff run signoff/buffer.toml` put the
+transistors' rising settling at 177 ns at typical and 145 ns at fast_cold,
+against 230 ns and 182 ns before, while the model gave 214 ns and 180 ns, so
+model_agreement missed at both corners (20.9 % and 24.5 %). The waveforms
+still agreed within 0.3 mV after the main approach. The cause was the tail
+of item 2 above: it peaked at 0.70 mV to 0.92 mV over the corners, so a few
+percent of error decided whether settling ended at the main approach or
+60 ns later on the tail. That is a fault of the design more than of the
+model. The tail is the sink line's recovery after each output step, and its
+size goes with the line's kick over its time constant. The nsink capacitor is
+now twice as large (about 8 pF), which halves the kick and doubles the time
+constant. In a single-corner run at fast_cold the tail peaked at 0.54 mV
+instead of 0.88 mV, and low-power start-up at slow_cold took 6.9 us.
