@@ -133,11 +133,6 @@ def at(frequency, values, target):
     return values[np.argmin(np.abs(np.log(frequency / target)))]
 
 
-def sorted_pair(levels, values):
-    order = np.argsort(levels)
-    return levels[order], values[order]
-
-
 def width_ratio(devices, diode):
     if {device.length for device in devices} != {diode.length}:
         raise BenchError(f"{diode.name} and its copies differ in length")
@@ -212,8 +207,10 @@ def transistor_settle(corner):
 
 def evaluate(corner, low_power, coefficients, wires, with_noise):
     vdd = corner.vdd
-    levels = sorted({0.4, 0.6, round(vdd / 2, 4), 1.8, round(vdd - 0.4, 4)})
-    loop_levels = [0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)]
+    # The low-power mode is judged at the step's ends and at VDD/2 alone,
+    # because each of its held operating points takes ngspice several seconds.
+    loop_levels = [0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)] if not low_power else [round(vdd / 2, 4)]
+    levels = sorted({0.6, 1.8, *loop_levels})
     noise_levels = loop_levels if with_noise else []
     cells = blocks.cells(corner.cells)
     core = blocks.run_core(corner, low_power, levels, noise_levels)
@@ -243,10 +240,10 @@ def evaluate(corner, low_power, coefficients, wires, with_noise):
             raise BenchError(f"the {name} ramp never steers the pairs fully")
         levels_on_ramp = slew.ramp_levels[steered]
         order = np.argsort(levels_on_ramp)
-        still = np.interp(levels_on_ramp, *sorted_pair(slew.static_levels, slew.static_currents))
+        still = np.interp(levels_on_ramp, slew.static_levels, slew.static_currents)
         tail = (slew.ramp_currents[steered] - still) / slew.rate
         # what the edge adds beyond the steering that the model itself gives
-        start_limit = abs(np.interp(start, *sorted_pair(slew.static_levels, slew.static_currents)))
+        start_limit = abs(np.interp(start, slew.static_levels, slew.static_currents))
         edge_currents = slew.edge_stage1 - model.steered_current(slew.edge_times, slew.edge_inputs, loop, start_limit)
         steps[name] = dataclasses.replace(loop, edge_times=slew.edge_times, edge_currents=edge_currents,
                                           edge_feedthrough=slew.edge_feedthrough,

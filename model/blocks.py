@@ -2,12 +2,14 @@
 
 import re
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from tools import netlist
+from tools.plot_step import WaveformError, read_waveform
 
 DECKS = Path(__file__).parent / "decks"
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -69,26 +71,25 @@ def cells(path):
         raise BlockError(f"cannot read the cells at {path}: {error}") from None
 
 
-def mos(instance):
-    match = re.fullmatch(r"sg13_hv_([np])mos", instance.cell.lower())
-    if not match or len(instance.nodes) != 4:
-        return None
-    return match[1] + "mos"
+def transistors(cell):
+    """Each kit MOS of a cell as (device, gate, set of channel nets)."""
+    for instance in cell.instances:
+        match = re.fullmatch(r"sg13_hv_([np])mos", instance.cell.lower())
+        if not match or len(instance.nodes) != 4:
+            continue
+        drain, gate, source, _ = (node.lower() for node in instance.nodes)
+        device = Device(instance.name.lower(), match[1] + "mos", netlist.value(instance.params.get("w", "0")),
+                        netlist.value(instance.params.get("l", "0")))
+        yield device, gate, {drain, source}
 
 
 def core_roles(cell):
     """Group the core's transistors by role; every role must be found."""
     roles = {name: Role(kind) for name, (kind, _, _) in CORE_ROLES.items()}
-    for instance in cell.instances:
-        kind = mos(instance)
-        if kind is None:
-            continue
-        drain, gate, source, _ = (node.lower() for node in instance.nodes)
-        for name, (role_kind, role_gate, channel) in CORE_ROLES.items():
-            if kind == role_kind and gate == role_gate and {drain, source} == channel:
-                width = netlist.value(instance.params.get("w", "0"))
-                length = netlist.value(instance.params.get("l", "0"))
-                roles[name].devices.append(Device(instance.name.lower(), kind, width, length))
+    for device, gate, channel in transistors(cell):
+        for name, (kind, role_gate, role_channel) in CORE_ROLES.items():
+            if device.kind == kind and gate == role_gate and channel == role_channel:
+                roles[name].devices.append(device)
     missing = [name for name, role in roles.items() if not role.devices]
     if missing:
         raise BlockError(f"the core lacks devices for {', '.join(missing)}")
@@ -96,17 +97,8 @@ def core_roles(cell):
 
 
 def diode(cell, line):
-    """The diode-connected device that sets a bias line, with its width and length."""
-    found = []
-    for instance in cell.instances:
-        kind = mos(instance)
-        if kind is None:
-            continue
-        drain, gate, source, _ = (node.lower() for node in instance.nodes)
-        if gate == line and line in (drain, source):
-            found.append(Device(instance.name.lower(), kind,
-                                netlist.value(instance.params.get("w", "0")),
-                                netlist.value(instance.params.get("l", "0"))))
+    """The diode-connected device that sets a bias line."""
+    found = [device for device, gate, channel in transistors(cell) if gate == line and line in channel]
     if len(found) != 1:
         raise BlockError(f"expected one diode on {line}, found {len(found)}")
     return found[0]
@@ -114,16 +106,8 @@ def diode(cell, line):
 
 def driven(cell, gate, channel):
     """Every transistor of a cell with this gate and these channel nets."""
-    found = []
-    for instance in cell.instances:
-        kind = mos(instance)
-        if kind is None:
-            continue
-        drain, node_gate, source, _ = (node.lower() for node in instance.nodes)
-        if node_gate == gate and {drain, source} == set(channel):
-            found.append(Device(instance.name.lower(), kind,
-                                netlist.value(instance.params.get("w", "0")),
-                                netlist.value(instance.params.get("l", "0"))))
+    found = [device for device, own_gate, own_channel in transistors(cell)
+             if own_gate == gate and own_channel == set(channel)]
     if not found:
         raise BlockError(f"no transistor with gate {gate} between {' and '.join(channel)}")
     return found
@@ -149,7 +133,9 @@ def simulate(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     print(f"model: simulating {name}", flush=True)
+    started = time.monotonic()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    print(f"model: {name} done in {time.monotonic() - started:.1f} s", flush=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     found = ERROR.search(done.stdout)
@@ -173,29 +159,12 @@ def values(output, names):
     return found
 
 
-def table(path, columns):
-    """Columns of an ngspice wrdata file written with its vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"no table at {path}")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise BlockError(f"{path} holds no data")
-    header = [word.lower() for word in rows[0]]
+def table(path, scale, columns):
+    """Scale and named columns of an ngspice wrdata file written with its vector names."""
     try:
-        data = np.array([[float(word) for word in row] for row in rows[1:]])
-    except ValueError as error:
-        raise BlockError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise BlockError(f"{path}: rows do not match its {len(header)} columns")
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"{path} holds a value that is not finite")
-    result = {}
-    for column in columns:
-        if column.lower() not in header:
-            raise BlockError(f"{path} lacks the column {column}")
-        result[column] = data[:, header.index(column.lower())]
-    return result
+        return read_waveform(path, tuple(columns), scale=scale)
+    except WaveformError as error:
+        raise BlockError(str(error)) from None
 
 
 @dataclass
@@ -235,7 +204,7 @@ def run_core(corner, low_power, levels, noise_levels, delta=10e-6, delta_cm=10e-
     saved = ["v(inp)", "v(out)", "v(stage1)", "v(stage1_dm)", "v(stage1_cm)", *columns]
     simulate(folder, "core_sweep", deck("core_sweep.sp", corner.header, corner.cells, parameters, [
         "save " + " ".join(saved), f"dc vin 0.1 {corner.vdd - 0.2:.4f} 0.025", "wrdata core_dc.txt " + " ".join(saved)]))
-    sweep = table(folder / "core_dc.txt", saved)
+    sweep = table(folder / "core_dc.txt", "v-sweep", saved)
 
     # set the held copies to the follower's levels and run each level
     runs = []
@@ -263,7 +232,7 @@ def run_core(corner, low_power, levels, noise_levels, delta=10e-6, delta_cm=10e-
                          for quantity in QUANTITIES}
     transconductance, admittance, noise = [], [], {}
     for index, level in enumerate(levels):
-        ac = table(folder / f"core_ac_{index}.txt", ["frequency", "gm_re", "gm_im", "gn_re", "gn_im", "y_re", "y_im"])
+        ac = table(folder / f"core_ac_{index}.txt", "frequency", ["gm_re", "gm_im", "gn_re", "gn_im", "y_re", "y_im"])
         transconductance.append((ac["frequency"], ac["gm_re"] + 1j * ac["gm_im"], ac["gn_re"] + 1j * ac["gn_im"]))
         admittance.append((ac["frequency"], ac["y_re"] + 1j * ac["y_im"]))
         if level in noise_levels:
@@ -294,7 +263,7 @@ def run_output_stage(corner, low_power, levels, noise_levels):
     control = []
     for index, level in enumerate(levels):
         control += [f"alter vload dc={level:.6g}",
-                    f"dc vdrive {corner.vdd - 2:.4f} {corner.vdd - 0.2:.4f} 1m",
+                    f"dc vdrive {corner.vdd - 2:.4f} {corner.vdd - 0.2:.4f} 5m",
                     f"meas dc balance_{index} find v(stage1) when i(vload)=0",
                     f"print balance_{index}",
                     f"alter vdrive dc=$&balance_{index}",
@@ -313,8 +282,8 @@ def run_output_stage(corner, low_power, levels, noise_levels):
     balance, forward, admittance_in, admittance_out, noise = [], [], [], [], {}
     for index, level in enumerate(levels):
         balance.append(values(output, [f"balance_{index}"])[f"balance_{index}"])
-        ac = table(folder / f"output_drive_{index}.txt", ["frequency", "forward_re", "forward_im", "input_re", "input_im"])
-        ac |= table(folder / f"output_load_{index}.txt", ["output_re", "output_im"])
+        ac = table(folder / f"output_drive_{index}.txt", "frequency", ["forward_re", "forward_im", "input_re", "input_im"])
+        ac |= table(folder / f"output_load_{index}.txt", "frequency", ["output_re", "output_im"])
         forward.append((ac["frequency"], ac["forward_re"] + 1j * ac["forward_im"]))
         admittance_in.append((ac["frequency"], ac["input_re"] + 1j * ac["input_im"]))
         admittance_out.append((ac["frequency"], ac["output_re"] + 1j * ac["output_im"]))
@@ -361,17 +330,17 @@ def run_core_slew(corner, low_power, level_from, level_to, stage1_level, slew_ra
     ramp_end = ramp_start + abs(level_to - level_from) / slew_rate
     parameters = {"low_power": low_power, "level_from": level_from, "level_to": level_to,
                   "stage1_level": f"{stage1_level:.9g}", "ramp_start": ramp_start, "ramp_end": f"{ramp_end:.6g}"}
-    step = 0.01 if level_to > level_from else -0.01
-    control = [f"dc vstatic_n {level_from} {level_to} {step}",
+    control = [f"dc vstatic_n {min(level_from, level_to)} {max(level_from, level_to)} 0.01",
                f"wrdata {name}_static.txt v(inn_static) i(vhold_static)",
-               "save i(vhold_step) v(inn_step) v(inp_step) i(vstep_n)", f"tran 0.1n {ramp_end + 20e-9:.6g} 0 0.2n",
+               "save i(vhold_step) v(inn_step) v(inp_step) i(vstep_n)",
+               f"tran 0.1n {ramp_end + 20e-9:.6g} 0 {0.2e-9 * (1 + 4 * low_power):.3g}",
                "let into_stage1 = i(vhold_step)",
                "let out_of_inn = i(vstep_n)",
                f"wrdata {name}.txt v(inn_step) v(inp_step) into_stage1 out_of_inn"]
     folder = corner.folder / f"core_{low_power}"
     output = simulate(folder, name, deck("core_slew.sp", corner.header, corner.cells, parameters, control))
-    static = table(folder / f"{name}_static.txt", ["v(inn_static)", "i(vhold_static)"])
-    ramp = table(folder / f"{name}.txt", ["time", "v(inn_step)", "v(inp_step)", "into_stage1", "out_of_inn"])
+    static = table(folder / f"{name}_static.txt", "v-sweep", ["v(inn_static)", "i(vhold_static)"])
+    ramp = table(folder / f"{name}.txt", "time", ["v(inn_step)", "v(inp_step)", "into_stage1", "out_of_inn"])
     inside = (ramp["time"] > ramp_start + 0.05 * (ramp_end - ramp_start)) & (ramp["time"] < ramp_end)
     if np.count_nonzero(inside) < 10:
         raise BlockError(f"{name}: too few points on the ramp")

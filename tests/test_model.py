@@ -184,17 +184,17 @@ def test_a_missing_role_fails():
 
 def test_garbled_block_table_fails():
     with pytest.raises(blocks.BlockError):
-        blocks.table(CASES / "garbled_ac.txt", ["frequency", "gm_re", "gm_im"])
+        blocks.table(CASES / "garbled_ac.txt", "frequency", ["gm_re", "gm_im"])
 
 
 def test_block_table_without_a_column_fails():
     with pytest.raises(blocks.BlockError, match="gm_im"):
-        blocks.table(CASES / "short_ac.txt", ["frequency", "gm_re", "gm_im"])
+        blocks.table(CASES / "short_ac.txt", "frequency", ["gm_re", "gm_im"])
 
 
 def test_missing_block_table_fails(tmp_path):
     with pytest.raises(blocks.BlockError):
-        blocks.table(tmp_path / "core_ac_0.txt", ["frequency"])
+        blocks.table(tmp_path / "core_ac_0.txt", "frequency", ["gm_re"])
 
 
 def test_missing_or_garbled_printed_value_fails():
