@@ -264,5 +264,47 @@ def test_named_block_needs_only_its_own_inputs(tmp_path, monkeypatch):
     arguments = command(path, model=tmp_path / "absent") + ["--block", "conditions", "--block", "area"]
     assert datasheet.main(arguments) == 0
     text = path.read_text()
-    assert text.count("stale text") == 1 and "| macro, ESTIMATE |" in text
+    assert text.count("stale text") == 2 and "| macro, ESTIMATE |" in text
     assert datasheet.main(command(path, model=tmp_path / "absent") + ["--block", "characteristics"]) == 1
+
+
+def test_agreement_pairs_each_model_figure_with_its_transistor_run():
+    print("checking the agreement table on two corners with known values")
+    figures = {corner: {"model_settle_ns": 180.0, "tran_settle_ns": 175.0, "settle_error_pct": 2.857,
+                        "model_fall_ns": 200.0, "tran_fall_ns": 210.0, "fall_error_pct": 4.762,
+                        "model_phase_margin_deg": 70.0, "model_noise_nv": 30.0, "model_gain_db": 110.0,
+                        "model_yield_follow": 1.0, "model_yield_follow_lp": 0.999,
+                        "model_yield_cmrr_low": 1.0, "model_cmrr_low_db": 80.0,
+                        "model_yield_cmrr_high": 1.0, "model_cmrr_high_db": 85.0,
+                        "model_yield_cmrr_low_lp": 1.0, "model_cmrr_low_lp_db": 81.0,
+                        "model_yield_cmrr_high_lp": 1.0, "model_cmrr_high_lp_db": 86.0}
+               for corner in ("typical", "slow_cold")}
+    values = {
+        "phase_margin": [("typical cload=4p low_power=0 vin=0.4", 72.0, "s"),
+                         ("typical cload=4p low_power=0 vin={vdd-0.4}", 68.0, "s"),
+                         ("typical cload=0.5p low_power=0 vin=0.4", 60.0, "s"),
+                         ("slow_cold cload=4p low_power=0 vin=0.4", 80.0, "s")],
+        "noise": [("typical low_power=0 vin=0.4", 31.0, "s"), ("typical low_power=0 vin={vdd/2}", 33.0, "s"),
+                  ("slow_cold low_power=0 vin=0.4", 25.0, "s")],
+        "open_loop_gain": [("typical low_power=0", 100.0, "s"), ("slow_cold low_power=0", 105.0, "s")],
+        "follower_error_yield": [("slow_cold low_power=0, mean of 40 samples", 1.0, "s"),
+                                 ("slow_cold low_power=1, mean of 40 samples", 1.0, "s")],
+        "cmrr_mismatch": [(f"typical low_power={mode} vin={vin} sample {sample}", value, "s")
+                          for mode in ("0", "1") for vin in ("0.4", "{vdd-0.4}")
+                          for sample, value in ((1, 50.0), (2, 90.0), (3, 75.0), (4, 99.0))],
+    }
+    text = datasheet.agreement_text(values, figures, ["typical", "slow_cold"])
+    lines = text.splitlines()
+    assert lines[2] == ("| typical | 180 against 175, 2.857 % | 200 against 210, 4.762 % | 70 against 68 "
+                        "| 30 against 33 | 110 against 100 |")
+    assert "| slow_cold | fast mode | follower error yield, within 10 mV | 1 | 1 |" in lines
+    cmrr = [line for line in lines if line.startswith("| typical | fast mode | CMRR at 0.4 V")]
+    assert cmrr and cmrr[0].endswith("| 1, 80 dB | 0.75, 50 dB |")
+
+
+def test_agreement_needs_every_transistor_figure():
+    figures = {"typical": {name: 1.0 for name in ("model_settle_ns", "tran_settle_ns", "settle_error_pct",
+                                                   "model_fall_ns", "tran_fall_ns", "fall_error_pct",
+                                                   "model_phase_margin_deg", "model_noise_nv", "model_gain_db")}}
+    with pytest.raises(ResultsError, match="phase_margin"):
+        datasheet.agreement_text({"noise": [], "open_loop_gain": []}, figures, ["typical"])
