@@ -9,7 +9,8 @@ SR3) covered the first circuit, which gave each pair its own tail. The plan's
 second step, which hands one tail between the pairs through a current switch,
 was reviewed again (DR9 to DR12). A review of the first circuit itself, by
 reading every netlist and bench and rerunning them with mismatch and at the
-crossings, found R1 to R7. No limit was eased for any case.
+crossings, found R1 to R7, and comparing the model with the transistors found
+R8. No limit was eased for any case.
 
 Unless a row names another run, figures come from ``signoff run
 signoff/buffer.toml`` with the core extracted from its layout and the bias
@@ -39,7 +40,7 @@ First circuit and its plan
        low-power mode, so each mode has its own left-half-plane zero.
        Extra Cc was not needed.
      - Row phase_margin at every corner, both modes, 0.5 pF and 4 pF, three
-       inputs: least 65.8° (fast_cold, 4 pF, fast mode, VDD − 0.4 V). Row
+       inputs: least 65.1° (fast_cold, 4 pF, fast mode, VDD − 0.4 V). Row
        mirror_pole reports the diode side of the mirror in fast mode: 66.5 MHz
        at typical, least 60.0 MHz (slow_hot). Covered.
    * - DR2
@@ -49,9 +50,9 @@ First circuit and its plan
      - Erodes margin
      - With one tail of 4 units, each folded source carries one tail plus 1.5
        units (5.5 units).
-     - Rows fall_fast and fall_low_power: least margin 313.8 ns of 400 ns and
-       1327 ns of 2.5 us (slow_hot). Row output_cascode_current of the devices
-       configuration, restated by R6: least 1.79 units (fast_cold, low-power
+     - Rows fall_fast and fall_low_power: at most 218.3 ns of 400 ns and
+       1149 ns of 2.5 us (slow_hot). Row output_cascode_current of the devices
+       configuration, restated by R6: least 1.80 units (fast_cold, low-power
        mode). Covered.
    * - DR3
      - slow_cold and slow_hot: one PMOS line for tail and folded sources puts
@@ -90,10 +91,12 @@ First circuit and its plan
        supply to 48 uA.
      - Erodes the supply row
      - Sink and its unit at L = 3 um.
-     - Rows supply_fast and supply_low_power: 213.8 uA and 44.1 uA. The
-       devices bench prints the sink current's spread over the output range:
-       8.8 % to 18.7 %, above the 15 % of the budget at fast_cold (15.4 %
-       fast, 18.7 % low power). Listed in signoff/pending as sink_spread.
+     - Rows supply_fast and supply_low_power: 211.6 uA and 43.5 uA. The
+       devices bench prints the sink current's spread over the output range.
+       At L = 3 um it was 8.8 % to 18.7 %, above the 15 % of the budget at
+       fast_cold. The sink and its unit are now at L = 4 um (800 um and 40 um
+       wide), and the spread is 6.3 % to 13.3 % (fast_cold, low-power mode).
+       Covered.
    * - DR7
      - Budget slips, and late slew at slow_hot on the NMOS tail alone.
      - Erodes margin
@@ -156,11 +159,13 @@ Second step: current switch and cascoded bias
        read a stuck output as settled.
      - Breaks a binding row
      - MOS decoupling sized from the start-up budget: the longest chain
-       (psource, then vswitch) holds 10.0 pC at slow_cold in fast mode. The
-       startup bench takes each final value 40.5 us after its event.
-     - Rows startup (least margin 4.5 us of 20 us, slow_cold, low-power
-       mode) and startup_follows at every corner. Row bias_kick: largest
-       excursion of any line 11.4 mV (typical, fast mode, nsink). Covered.
+       (psource, then vswitch) held 10.0 pC at slow_cold in fast mode. The
+       nsink capacitor was later doubled to about 8 pF (see R8), which
+       lengthens the chain through nsink. The startup bench takes each final
+       value 40.5 us after its event.
+     - Rows startup (at most 6.9 us of 20 us, slow_cold, low-power mode)
+       and startup_follows at every corner. Row bias_kick: largest excursion
+       of any line 10.7 mV (slow_hot, low-power mode, nsink). Covered.
    * - DR10
      - A tail mirror of 80 um by 2 um lags the switch by 17 ns to 77 ns, and
        in a falling step leaves more than a unit in the NMOS inn device.
@@ -168,8 +173,8 @@ Second step: current switch and cascoded bias
      - The NMOS tail mirror is 15 um by 2 um a side (30 um²), and each folded
        source carries one tail plus 1.5 units. A keep-alive current of about
        1/80 unit keeps its diode from floating while the switch is off.
-     - Rows settle_fast, fall_fast and their low-power rows (least margin
-       313.8 ns of 400 ns); row output_cascode_current (least 1.79 units).
+     - Rows settle_fast, fall_fast and their low-power rows (at most
+       219.5 ns of 400 ns); row output_cascode_current (least 1.80 units).
        Covered.
    * - DR11
      - A fixed handover window of 1.2 V to 1.5 V at 2.7 V cannot be held by
@@ -221,7 +226,7 @@ Second step: current switch and cascoded bias
      - The sink has its own line nsink, each line is decoupled to its own rail
        by a MOS capacitor, and the current switch was made small, because its
        gate charge follows tail_p into vswitch.
-     - Row bias_kick at every corner, both modes: largest 11.4 mV (limit
+     - Row bias_kick at every corner, both modes: largest 10.7 mV (limit
        20 mV). Covered.
    * - R4
      - Simple-mirror generators ran 8 % to 21 % high, and the mode ratio was
@@ -247,8 +252,8 @@ Second step: current switch and cascoded bias
      - The row now holds the least current of the output-side cascodes from
        the time out is within 50 mV of its final value until the next edge,
        and the length of the cut-off is printed.
-     - Row output_cascode_current: least 1.79 units. The cut-off after the
-       falling edge lasts 18 ns to 28 ns in fast mode and 51 ns to 83 ns in
+     - Row output_cascode_current: least 1.80 units. The cut-off after the
+       falling edge lasts 18 ns to 29 ns in fast mode and 18 ns to 83 ns in
        low-power mode, and none follows the rising edge. Fixed.
    * - R7
      - Figures typed by hand had drifted, the results table always said
@@ -260,3 +265,32 @@ Second step: current switch and cascoded bias
        words. pytest runs with -s. The step plot adds the settling error on
        a log scale against the 1 mV band.
      - Tests of the table and the plot with known answers. Fixed.
+
+Third step: the model
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R8
+     - With the sink at L = 4 um, the rising step left a tail of 0.70 mV to
+       0.92 mV over the corners, decaying over about 150 ns. Its peak lay so
+       close to the 1 mV band that a few percent decided whether settling
+       ended at the main approach or 60 ns later (177 ns or about 230 ns at
+       typical), and the model, within 0.3 mV of the transistors' waveform,
+       missed the agreement row at typical and fast_cold.
+     - Erodes margin
+     - The tail is the nsink line's recovery after each output step reaches
+       it through the sink's drain, and the output's error goes with the
+       line's kick over its time constant. The nsink capacitor is doubled to
+       about 8 pF, which lowers the kick and lengthens the recovery.
+     - The rising tail now peaks at 0.46 mV to 0.57 mV (waveforms of the
+       settle bench, fast mode), and nsink moves 9.0 mV to 10.7 mV. Rows settle_fast at most 219.5 ns,
+       model_agreement, startup at most 6.9 us. Fixed.
+

@@ -105,7 +105,7 @@ kit's devices make no noise in a transient run.
 | Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | low-power mode, at slow_cold | 1 | | 1 | | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Supply current (`supply_fast`) | fast mode, largest over the input range, at typical | 211.6 | 211.6 | 211.6 | uA | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Supply current (`supply_low_power`) | low-power mode, largest over the input range, at typical | 43.51 | 43.51 | 43.51 | uA | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling time (`model_agreement`) | model against transistors, difference in percent | 0.007673 | 0.007673 | 2.256 | % | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode settling time (`model_agreement`) | model against transistors, difference in percent | 0.003126 | 0.003126 | 2.252 | % | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Input-referred noise density at 100 kHz (`noise`) | fast mode, estimate from .noise | 22.44 | 32.08 | 38.46 | nV/rtHz | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Fast-mode settling (`fall_fast`) | fast mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 165.7 | 165.7 | 218.3 | ns | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Low-power-mode settling (`fall_low_power`) | low-power mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 833.5 | 978.2 | 1149 | ns | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
@@ -136,20 +136,20 @@ kit's devices make no noise in a transient run.
 | Least current of the output-side summing cascodes (`output_cascode_current`) | low-power mode, from 50 mV of the final output to the next edge, in bias units | 1.803 | 2.101 | 2.295 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
 | Settling, rising step (`model_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 143.2 | 179.1 | 222 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Settling, falling step (`model_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 166.5 | 199.6 | 239 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, rising step (`model_settle_lp_ns`) | low-power mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 636 | 762.5 | 898.4 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step (`model_fall_lp_ns`) | low-power mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 791.8 | 916.7 | 1042 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, rising step (`model_settle_lp_ns`) | low-power mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 636.1 | 762.7 | 898.8 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, falling step (`model_fall_lp_ns`) | low-power mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 791.8 | 916.8 | 1042 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Settling, rising step, transistors in the model bench (`tran_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 145.2 | 179 | 219.5 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Settling, falling step, transistors in the model bench (`tran_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 165.7 | 165.7 | 218.3 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, model against transistors (`settle_error_pct`) | fast mode, rising step | 0.007673 | 0.007673 | 2.256 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, model against transistors (`fall_error_pct`) | fast mode, falling step | 2.373 | 20.44 | 20.44 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, model against transistors (`settle_error_pct`) | fast mode, rising step | 0.003126 | 0.003126 | 2.252 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, model against transistors (`fall_error_pct`) | fast mode, falling step | 2.375 | 20.44 | 20.44 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Slew rate, tail current into Cc (`model_slew_vus`) | fast mode | 7.853 | 8.641 | 9.605 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Slew rate, tail current into Cc (`model_slew_lp_vus`) | low-power mode | 1.572 | 1.73 | 1.923 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Loop crossover, largest (`model_crossover_mhz`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 8.059 | 9.766 | 12.22 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 2.455 | 3.243 | 4.363 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.03 | 72.2 | 79.38 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 66.73 | 71.68 | 80.42 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 2.327 | 3.06 | 4.116 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.02 | 72.2 | 79.38 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 70.21 | 73.99 | 81.34 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Open-loop DC gain, least (`model_gain_db`) | fast mode, inputs 0.2 V to VDD − 0.2 V | 116.6 | 120.2 | 125 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain, least (`model_gain_lp_db`) | low-power mode, inputs 0.2 V to VDD − 0.2 V | 121.7 | 123.7 | 125 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Open-loop DC gain, least (`model_gain_lp_db`) | low-power mode, inputs 0.2 V to VDD − 0.2 V | 122.3 | 124.5 | 126 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Random offset, sigma (`model_offset_sigma_p_mv`) | fast mode, PMOS pair alone conducting | 1.448 | 1.501 | 1.525 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Random offset, sigma (`model_offset_sigma_n_mv`) | fast mode, NMOS pair alone conducting | 1.499 | 1.501 | 1.521 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Random offset, sigma (`model_offset_sigma_p_lp_mv`) | low-power mode, PMOS pair alone conducting | 1.649 | 1.774 | 1.846 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
@@ -195,10 +195,10 @@ mode, 4 pF, least margin and largest noise over the input levels).
 <!-- agreement begin: written by tools/datasheet.py -->
 | Corner | Rising step (ns) | Falling step (ns) | Phase margin (deg) | Noise (nV/rtHz) | Open-loop gain (dB) |
 | --- | --- | --- | --- | --- | --- |
-| typical | 179.1 against 179, 0.007673 % | 199.6 against 165.7, 20.44 % | 72.2 against 71.62 | 32.07 against 32.08 | 120.2 against 113.2 |
-| slow_cold | 219.3 against 214.5, 2.256 % | 221.2 against 205.4, 7.717 % | 79.38 against 78.62 | 26.15 against 26.15 | 125 against 116.3 |
-| slow_hot | 222 against 219.5, 1.123 % | 239 against 218.3, 9.509 % | 77.17 against 76.42 | 38.45 against 38.46 | 116.6 against 115.6 |
-| fast_cold | 143.2 against 145.2, 1.397 % | 166.5 against 170.5, 2.373 % | 66.03 against 65.13 | 25.16 against 25.16 | 122.4 against 100.9 |
+| typical | 179.1 against 179, 0.003126 % | 199.6 against 165.7, 20.44 % | 72.2 against 71.62 | 32.07 against 32.08 | 120.2 against 113.2 |
+| slow_cold | 219.3 against 214.5, 2.252 % | 221.2 against 205.4, 7.715 % | 79.38 against 78.62 | 26.15 against 26.15 | 125 against 116.3 |
+| slow_hot | 222 against 219.5, 1.12 % | 239 against 218.3, 9.507 % | 77.16 against 76.42 | 38.45 against 38.46 | 116.6 against 115.6 |
+| fast_cold | 143.2 against 145.2, 1.403 % | 166.5 against 170.5, 2.375 % | 66.02 against 65.13 | 25.16 against 25.16 | 122.4 against 100.9 |
 
 | Corner | Mode | Figure | Model, 100000 samples | Transistors, 40 samples |
 | --- | --- | --- | --- | --- |

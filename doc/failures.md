@@ -235,6 +235,6 @@ percent of error decided whether settling ended at the main approach or
 60 ns later on the tail. That is a fault of the design more than of the
 model. The tail is the sink line's recovery after each output step, and its
 size goes with the line's kick over its time constant. The nsink capacitor is
-now twice as large (about 8 pF), which halves the kick and doubles the time
-constant. In a single-corner run at fast_cold the tail peaked at 0.54 mV
-instead of 0.88 mV, and low-power start-up at slow_cold took 6.9 us.
+now twice as large (about 8 pF), which lowers the kick and lengthens the
+recovery. The tail now peaks at 0.46 mV to 0.57 mV over the corners, nsink
+moves 9.0 mV to 10.7 mV, and low-power start-up at slow_cold takes 6.9 us.
