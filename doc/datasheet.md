@@ -214,10 +214,24 @@ mode, 4 pF, least margin and largest noise over the input levels).
 | slow_hot | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 78.45 dB | 1, 75.44 dB |
 <!-- agreement end -->
 
-The model has no mismatch draw that the transistors miss, but it refers
-offset to the input in small signal, so its yields are an estimate for the
-tails that 40 samples cannot reach. Where both show every sample passing,
-the two agree only in that.
+The rising step, which the row model_agreement judges, agrees within a few
+percent at every corner, and so do the phase margin and the noise. The
+falling step agrees less well where it ends on the PMOS pair at typical. The
+model's open-loop gain comes from the cascode equation of the stage1
+resistance and reads above the gain testbench at every corner. Part of the
+difference lies in the equation: at fast_cold the core's own sweep in the
+model bench, which parameters.json records as block_gain_db, lies much
+closer to the testbench. The rest lies between that sweep and the testbench
+and was not traced. It was left as it is, because the gain row has a wide
+margin.
+
+The model refers offset to the input in small signal, from the same
+matched devices that the mismatch runs draw, so its yields estimate the
+tails that 40 samples cannot reach. Every sample passes in both, so the
+yields agree only in that. The CMRR that 97.5 % of the model's samples
+exceed is the figure that the least of 40 samples should land near, and it
+lies a few dB above the transistors' least at every level, mode and corner
+in the table.
 
 ## Area
 

@@ -222,6 +222,14 @@ the model bench's own transient, on the extracted core with the 3 um sink
    reaches stage1 directly, but the loop closes through inn, whose signal
    passes the NMOS mirror. Taken from inn, the roll-off brought the settling
    time within 2 % of the transistors' at every corner.
+5. After the changes of the next note, the model overshot by 2.4 mV at
+   fast_cold and missed by 19 %. Its roll-off, one zero and two poles, had
+   been fitted up to 300 MHz, where the mirror and cascode nodes put a notch
+   near 100 MHz that it cannot follow, and the fit bent below 50 MHz to
+   reach it. Fitted up to five times the crossover that Gm / Cc sets, it
+   brought the settling time within 2.3 % of the transistors' at every
+   corner and the phase margin within 1° of the loop testbench's, in
+   `signoff run signoff/buffer.toml` of 2026-12-25.
 
 ## Settling tail at the edge of the band
 
