@@ -188,8 +188,9 @@ Second step: current switch and cascoded bias
      - Devices rows at every corner, both modes: NMOS tail 194.6 mV and PMOS
        tail 536 mV at the centre (limit 50 mV), off pair at most 0.26 % of
        the tail (limit 1 %). Centre 0.97 V to 1.24 V. At the crossings every
-       row that ran holds, and one loop run (fs_cold, 4 pF, fast mode,
-       VDD − 0.4 V) found no operating point (doc/crossings.md). Covered.
+       row that ran holds, and two loop runs (fs_cold, 4 pF, fast mode,
+       0.4 V and VDD/2) found no operating point (doc/crossings.md).
+       Covered.
    * - DR12
      - The first circuit's mirror (30 um by 3 um) is referred to the input by
        1.73 and 1.98 at slow_cold, σ ≈ 2.4 mV with the pair and sources.

@@ -180,8 +180,11 @@ and 2.7 V (4 pF, fast mode, VDD − 0.4 V) still found no operating point after
 gmin and source stepping, and ngspice's transient fallback stopped on a time
 step too small. The same deck converged with a 1 GOhm resistor from fold_in to
 vss in a scratch copy, and not with it on any of thirteen other nodes, so no
-floating node was found. The run is listed as failed in doc/crossings.md, and
-the 107 other loop runs of the crossings give a least phase margin of 68.2°.
+floating node was found. After the sink and nsink changes below, that run
+converges (78.8°), and two others at the same crossing, 4 pF and fast mode,
+find no operating point instead (inputs 0.4 V and VDD/2). They are listed as
+failed in doc/crossings.md, and the 106 other loop runs of the crossings give
+a least phase margin of 67.5°.
 
 ## Sink current spread over its budget
 
