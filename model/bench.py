@@ -1,4 +1,4 @@
-"""Model bench: block simulations at signoff's corner, the model, and its agreement with the transistors."""
+"""Model bench at signoff's corner."""
 
 import csv
 import dataclasses

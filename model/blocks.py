@@ -1,4 +1,4 @@
-"""Block simulations that give the model its parameters."""
+"""Block simulations for the model."""
 
 import re
 import subprocess
