@@ -78,54 +78,42 @@ def wrapper(folder, path=ROOT / "circuit" / "buffer.spice"):
 
 # Parameters from the block runs
 
-def fit_rolloff(frequency, transconductance, top):
-    """Zero and two poles of Gm(f) / Gm(0) up to top."""
+def fit_response(frequency, measured, top, shape, start, relative=True, bounds=(-np.inf, np.inf)):
+    """Positive parameters of shape(s, *parameters), fitted to a measured response up to top."""
     keep = frequency <= top
-    ratio = transconductance[keep] / transconductance[0].real
     s = 2j * np.pi * frequency[keep]
+    target = measured[keep]
+    weight = np.abs(target) if relative else 1.0
 
     def residual(logs):
-        zero, pole_a, pole_b = np.exp(logs)
-        shape = (1 + s / zero) / ((1 + s / pole_a) * (1 + s / pole_b))
-        difference = shape - ratio
+        difference = (shape(s, *np.exp(logs)) - target) / weight
         return np.concatenate([difference.real, difference.imag])
 
-    start = np.log([2 * np.pi * 100e6, 2 * np.pi * 50e6, 2 * np.pi * 500e6])
-    solved = least_squares(residual, start, bounds=(np.log(2 * np.pi * 1e5), np.log(2 * np.pi * 1e11)))
-    return tuple(np.exp(solved.x))
+    return tuple(np.exp(least_squares(residual, np.log(start), bounds=bounds).x))
+
+
+def fit_rolloff(frequency, transconductance, top):
+    """Zero and two poles of Gm(f) / Gm(0) up to top."""
+    return fit_response(frequency, transconductance / transconductance[0].real, top,
+                        lambda s, zero, pole_a, pole_b: (1 + s / zero) / ((1 + s / pole_a) * (1 + s / pole_b)),
+                        [2 * np.pi * 100e6, 2 * np.pi * 50e6, 2 * np.pi * 500e6], relative=False,
+                        bounds=(np.log(2 * np.pi * 1e5), np.log(2 * np.pi * 1e11)))
 
 
 def fit_miller(frequency, branch, top=300e6):
     """Cc, Rz and the driver's gate-drain capacitance from the stage1-to-out branch."""
-    keep = frequency <= top
-    s = 2j * np.pi * frequency[keep]
-    measured = branch[keep]
-
-    def residual(logs):
-        miller, nulling, drain_gate = np.exp(logs)
-        shape = model.miller_branch(s, miller, nulling) + s * drain_gate
-        difference = (shape - measured) / np.abs(measured)
-        return np.concatenate([difference.real, difference.imag])
-
-    solved = least_squares(residual, np.log([2e-12, 3e3, 50e-15]))
-    return tuple(np.exp(solved.x))
+    return fit_response(frequency, branch, top,
+                        lambda s, miller, nulling, drain_gate: model.miller_branch(s, miller, nulling) + s * drain_gate,
+                        [2e-12, 3e3, 50e-15])
 
 
 def fit_output_node(frequency, admittance, top=100e6):
     """Conductance, capacitance and the sink line's capacitance and resistance seen at out."""
-    keep = frequency <= top
-    s = 2j * np.pi * frequency[keep]
-    measured = admittance[keep]
-
-    def residual(logs):
-        conductance, capacitance, line_capacitance, line_resistance = np.exp(logs)
-        shape = conductance + s * capacitance + model.sink_line(s, line_capacitance, line_resistance)
-        difference = (shape - measured) / np.abs(measured)
-        return np.concatenate([difference.real, difference.imag])
-
-    start = [measured[0].real, 0.3e-12, max(measured[0].imag / s[0].imag, 0.5e-12), 30e3]
-    solved = least_squares(residual, np.log(start))
-    return tuple(np.exp(solved.x))
+    start = [admittance[0].real, 0.3e-12, max(admittance[0].imag / (2 * np.pi * frequency[0]), 0.5e-12), 30e3]
+    return fit_response(frequency, admittance, top,
+                        lambda s, conductance, capacitance, line_capacitance, line_resistance:
+                        conductance + s * capacitance + model.sink_line(s, line_capacitance, line_resistance),
+                        start)
 
 
 def at(frequency, values, target):
