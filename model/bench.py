@@ -201,9 +201,9 @@ def evaluate(corner, low_power, coefficients, wires, with_noise):
     levels = sorted({0.6, 1.8, *loop_levels})
     noise_levels = loop_levels if with_noise else []
     cells = blocks.cells(corner.cells)
-    core = blocks.run_core(corner, low_power, levels, noise_levels)
+    core = blocks.run_core(corner, cells["core"], low_power, levels, noise_levels)
     output = blocks.run_output_stage(corner, low_power, levels, noise_levels)
-    lines, diodes = blocks.run_bias(corner, low_power)
+    lines, diodes = blocks.run_bias(corner, cells["bias"], low_power)
     sink_devices = blocks.driven(cells["output_stage"], "nsink", ("out", "vss"))
     loops = {level: loop_at(level, core, output, lines, diodes, core.roles, sink_devices, wires) for level in levels}
 

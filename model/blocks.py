@@ -192,9 +192,9 @@ class CoreRun:
     noise: list
 
 
-def run_core(corner, low_power, levels, noise_levels, delta=10e-6, delta_cm=10e-3):
+def run_core(corner, core, low_power, levels, noise_levels, delta=10e-6, delta_cm=10e-3):
     """Sweep the core between its bias block and output stage, then probe held copies at each level."""
-    roles = core_roles(cells(corner.cells)["core"])
+    roles = core_roles(core)
     columns = [probe("xcore", device, quantity)
                for role in roles.values() for device in role.devices for quantity in QUANTITIES]
     parameters = {"low_power": low_power, "cload": "4p", "delta": delta, "delta_cm": delta_cm}
@@ -296,9 +296,8 @@ def run_output_stage(corner, low_power, levels, noise_levels):
 LINES = ("ptail", "psource", "pcas", "nsink")
 
 
-def run_bias(corner, low_power):
+def run_bias(corner, bias, low_power):
     """Current in the diode of each bias line, from the bias block alone."""
-    bias = cells(corner.cells)["bias"]
     diodes = {line: diode(bias, line) for line in LINES}
     control = ["op"] + [f"let line_{line} = abs({probe('xbias', device, 'ids')})" for line, device in diodes.items()]
     control.append("print " + " ".join(f"line_{line}" for line in LINES))

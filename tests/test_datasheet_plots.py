@@ -10,6 +10,8 @@ from tools import datasheet_plots, results_table
 from tools.plot_step import WaveformError
 from tools.results_table import ResultsError
 
+from tests.test_plot_step import exponential_steps
+
 CASES = Path(__file__).resolve().parent / "cases"
 PNG = b"\x89PNG\r\n\x1a\n"
 
@@ -30,15 +32,8 @@ def write_columns(path, names, columns):
 
 
 def write_step(path, tau, window):
-    time = np.linspace(0, 100e-9 + 2 * window, 2001)
-    rise, fall = 100e-9, 100e-9 + window
-    inp = np.where((time >= rise) & (time < fall), 1.8, 0.6)
-    out = np.full_like(time, 0.6)
-    up = (time >= rise) & (time < fall)
-    out[up] = 1.8 - 1.2 * np.exp(-(time[up] - rise) / tau)
-    down = time >= fall
-    out[down] = 0.6 + 1.2 * np.exp(-(time[down] - fall) / tau)
-    write_columns(path, ["time", "v(inp)", "v(out)"], [time, inp, out])
+    waves = exponential_steps(tau, window, points=2001)
+    write_columns(path, list(waves), list(waves.values()))
 
 
 def runs(folder):

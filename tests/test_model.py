@@ -54,7 +54,7 @@ def test_settling_time_of_a_critically_damped_two_pole_step():
 def test_settling_time_takes_the_last_exit_in_either_order():
     print("checking that an early excursion and a late one both set the exit")
     times = np.linspace(0, 100e-9, 1001)
-    late = np.where(times < 80e-9, 0.0, 0.0)
+    late = np.zeros_like(times)
     late[(times > 60e-9) & (times < 70e-9)] = 2e-3
     early = np.zeros_like(times)
     early[(times > 10e-9) & (times < 20e-9)] = 2e-3

@@ -192,9 +192,10 @@ At 3 um the sink still drew 18.7 % more at out = VDD − 0.2 V than at 0.2 V at
 fast_cold in low-power mode (15.4 % in fast mode), against the 15 % that the
 current budget allows. The sink and its nsink unit are now at 4 um (800 um by
 4 um, unit 40 um by 4 um, the same W/L), which brings the spread to 11.3 % and
-13.3 % at fast_cold. In single-corner runs before the change the slow_hot
-settling moved by under 2 ns rising and 14 ns falling, and the least phase
-margin at fast_cold from 65.8° to 65.3°.
+13.3 % at fast_cold (devices bench, schematic). In single-corner `signoff sim`
+runs with the core extracted, the slow_hot settling moved by under 2 ns rising
+and 14 ns falling, and the least phase margin at fast_cold from 65.8° to
+65.3°.
 
 ## Model settling: what it took to agree
 
@@ -232,12 +233,12 @@ the model bench's own transient, on the extracted core with the 3 um sink
    reach it. Fitted up to five times the crossover that Gm / Cc sets, it
    brought the settling time within 2.3 % of the transistors' at every
    corner and the phase margin within 1° of the loop testbench's, in
-   `signoff run signoff/buffer.toml` of 2026-12-25.
+   `signoff run signoff/buffer.toml` of 2026-12-25, core extracted.
 
 ## Settling tail at the edge of the band
 
-With the sink at 4 um, `signoff run signoff/buffer.toml` put the
-transistors' rising settling at 177 ns at typical and 145 ns at fast_cold,
+With the sink at 4 um, `signoff run signoff/buffer.toml` (core extracted) put
+the transistors' rising settling at 177 ns at typical and 145 ns at fast_cold,
 against 230 ns and 182 ns before, while the model gave 214 ns and 180 ns, so
 model_agreement missed at both corners (20.9 % and 24.5 %). The waveforms
 still agreed within 0.3 mV after the main approach. The cause was the tail
