@@ -41,15 +41,28 @@ signoff:
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# core layout from its script; Magic keeps the instances of an old cell
-# on load, so the folder starts empty every time
+# Leaf layouts, then the macro, each from its script in one folder. Magic
+# keeps the instances of an old cell on load, so a cell's own files go first
+# (the whole folder when every cell is built), and Magic's GDS lacks the
+# resistors' EXTBlock, which tools/extblock.py adds. Cells that a script
+# writes besides its top cell begin with the top cell's name or with unit_.
+LAYOUT_ALL := core output_stage bias buffer
+LAYOUT_CELLS ?= $(LAYOUT_ALL)
+
 layout:
-	rm -rf build/layout
+	@if [ "$(LAYOUT_CELLS)" = "$(LAYOUT_ALL)" ]; then rm -rf build/layout; fi
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
-		../../layout/core.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
-	@grep "^core.tcl" build/layout/magic.log
-	test -s build/layout/core.mag
+	@for cell in $(LAYOUT_CELLS); do \
+		script=layout/$$cell.tcl; \
+		if [ ! -f $$script ]; then echo "== layout $$cell: no $$script yet"; continue; fi; \
+		echo "== layout $$cell"; \
+		rm -f build/layout/$$cell.mag build/layout/$$cell.gds build/layout/$${cell}_*.mag; \
+		(cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+			../../$$script </dev/null >$$cell.log 2>&1) || { cat build/layout/$$cell.log; exit 1; }; \
+		grep "^$$cell.tcl" build/layout/$$cell.log; \
+		test -s build/layout/$$cell.mag && test -s build/layout/$$cell.gds || exit 1; \
+		$(PYTHON_EXE) tools/extblock.py build/layout/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 # GDS and extracted netlist of the drawn core
 extract:

@@ -1,0 +1,326 @@
+# Row, tie and via procedures
+
+# Wiring pitches in um
+set track_width 0.3
+set track_pitch 0.6
+set trunk_width 0.3
+set rail_width 0.6
+set trunk_pitch 0.9
+set finger_gap 0.25
+set group_gap 1.2
+
+# Clearances between bands in um, keyed by the lower and the upper kind
+array set clearance {
+    ties,row        1.0
+    row,ties        0.4
+    row,row         1.0
+    ties,ties       1.0
+    ties,well       1.0
+    well,ties       0.8
+    well,row        1.0
+    row,endwell     0.6
+    ties,endwell    0.8
+    endwell,well    2.0
+    endwell,ties    1.0
+    endwell,row     1.0
+}
+set tie_height 0.44
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc set_box {x0 y0 x1 y1} {
+    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+}
+
+proc paint_rect {layer x0 y0 x1 y1} {
+    set_box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Via procedures of the kit read the box in internal units
+proc kit_via {procedure x y {direction vert}} {
+    set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    units internal
+    if {$procedure eq "via1"} {
+        sg13g2::via1_draw $direction
+    } else {
+        sg13g2::${procedure}_draw
+    }
+    units microns
+}
+
+proc selection_box {layer} {
+    box values -1000 -1000 1000 1000
+    select clear
+    select area $layer
+    set area [select bbox]
+    select clear
+    if {[llength $area] != 4} {
+        error "no $layer found in [cellname list self]"
+    }
+    return $area
+}
+
+# Make one finger cell for each size and read its geometry about the gate centre
+proc make_unit {type width length} {
+    global unit
+    set key $type/$width/$length
+    if {[info exists unit($key)]} {
+        return $unit($key)
+    }
+    set made [magic::gencell_makecell sg13g2::sg13_hv_$type w $width l $length nf 1 \
+        guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+    set name [string map {. p} unit_${type}_w${width}_l${length}]
+    cellname rename $made $name
+    load $name
+    set gate [selection_box hv${type}]
+    set contacts [selection_box hv[string index $type 0]diffc]
+    set poly_contact [selection_box polycont]
+    lassign $gate gx0 gy0 gx1 gy1
+    set cx [expr {($gx0 + $gx1) / 2.0}]
+    set cy [expr {($gy0 + $gy1) / 2.0}]
+    lassign $contacts kx0 ky0 kx1 ky1
+    lassign $poly_contact px0 py0 px1 py1
+    set unit($key) [dict create \
+        name $name centre [list $cx $cy] \
+        stripe [expr {$kx1 - 0.08 - $cx}] \
+        diffusion [expr {$kx1 + 0.07 - $cx}] \
+        contact_low [expr {$ky0 - $cy}] contact_high [expr {$ky1 - $cy}] \
+        poly_low [expr {$gy0 - 0.18 - $cy}] \
+        gate_contact_low [expr {$py0 - $cy}] gate_contact_high [expr {$py1 - $cy}]]
+    return $unit($key)
+}
+
+# Order two devices' fingers so that their centroids coincide where the
+# counts allow: ABBA repeats for equal counts, an even spread otherwise
+proc interleave {count_a count_b} {
+    set order {}
+    set total [expr {$count_a + $count_b}]
+    if {$count_a == $count_b} {
+        for {set i 0} {$i < $total} {incr i} {
+            lappend order [expr {($i % 4 == 0 || $i % 4 == 3) ? 0 : 1}]
+        }
+    } else {
+        for {set i 0} {$i < $total} {incr i} {
+            set before [expr {($i * $count_a) / $total}]
+            set after [expr {(($i + 1) * $count_a) / $total}]
+            lappend order [expr {$after > $before ? 0 : 1}]
+        }
+    }
+    return $order
+}
+
+proc finger_of {device} {
+    global device_unit device_nets
+    return [list $device $device_unit($device) {*}$device_nets($device)]
+}
+
+# Expand a row's groups into fingers with their nets and drain side
+proc row_fingers {groups rail} {
+    global device_fingers
+    set expanded {}
+    foreach group $groups {
+        set style [lindex $group 0]
+        set devices [lrange $group 1 end]
+        set members {}
+        if {$style eq "matched"} {
+            lassign $devices device_a device_b
+            foreach pick [interleave $device_fingers($device_a) $device_fingers($device_b)] {
+                lappend members [finger_of [lindex $devices $pick]]
+            }
+            set first [lindex $members 0]
+            set last [lindex $members end]
+            set members [linsert $members 0 [list dummy [lindex $first 1] $rail $rail $rail]]
+            lappend members [list dummy [lindex $last 1] $rail $rail $rail]
+        } elseif {$style eq "plain"} {
+            foreach device $devices {
+                for {set k 0} {$k < $device_fingers($device)} {incr k} {
+                    lappend members [finger_of $device]
+                }
+            }
+        } else {
+            error "unknown group style $style"
+        }
+        lappend expanded $members
+    }
+
+    # Alternate each device's drain between the left and the right stripe
+    set result {}
+    array set count {}
+    foreach members $expanded {
+        set first_of_group 1
+        foreach member $members {
+            set device [lindex $member 0]
+            if {![info exists count($device)]} {set count($device) 0}
+            set side [expr {$count($device) % 2 == 0 ? "left" : "right"}]
+            incr count($device)
+            lappend result [concat $member $side $first_of_group]
+            set first_of_group 0
+        }
+    }
+    return $result
+}
+
+# Fingers as letters, one word per group, with d for a dummy
+proc finger_order {fingers} {
+    set words {}
+    set word ""
+    set letters {}
+    foreach finger $fingers {
+        lassign $finger device geometry drain gate source side first
+        if {$first && $word ne ""} {
+            lappend words $word
+            set word ""
+            set letters {}
+        }
+        if {$device eq "dummy"} {
+            append word d
+        } else {
+            add_unique letters $device
+            append word [string index ABCDEFGH [lsearch -exact $letters $device]]
+        }
+    }
+    lappend words $word
+    return [join $words " "]
+}
+
+proc add_unique {listname item} {
+    upvar $listname items
+    if {[lsearch -exact $items $item] < 0} {
+        lappend items $item
+    }
+}
+
+# Gate centres of a row's fingers, from its left edge
+proc finger_places {fingers} {
+    global finger_gap group_gap
+    set places {}
+    set x 0.0
+    set previous ""
+    foreach finger $fingers {
+        set half [dict get [lindex $finger 1] diffusion]
+        if {$previous eq ""} {
+            set x $half
+        } else {
+            set x [expr {$x + $previous + $finger_gap + $half}]
+            if {[lindex $finger 6]} {
+                set x [expr {$x + $group_gap}]
+            }
+        }
+        lappend places $x
+        set previous $half
+    }
+    return [list $places [expr {$x + $previous}]]
+}
+
+# Place a row's fingers with their vias and gate stubs; return the row's top
+proc draw_row {name fingers places x_offset y_bottom} {
+    global track_pitch tracks
+
+    # Vertical extent common to every finger
+    set low -1e9
+    set high 1e9
+    set poly_low 1e9
+    set gate_high -1e9
+    foreach finger $fingers {
+        set geometry [lindex $finger 1]
+        set low [expr {max($low, [dict get $geometry contact_low])}]
+        set high [expr {min($high, [dict get $geometry contact_high])}]
+        set poly_low [expr {min($poly_low, [dict get $geometry poly_low])}]
+        set gate_high [expr {max($gate_high, [dict get $geometry gate_contact_high])}]
+    }
+    set centre [snap [expr {$y_bottom - $poly_low}]]
+
+    # Source and drain tracks over the fingers, gate tracks above them
+    set diffusion_nets {}
+    set gate_nets {}
+    foreach finger $fingers {
+        lassign $finger device geometry drain gate source
+        add_unique diffusion_nets $drain
+        add_unique diffusion_nets $source
+        add_unique gate_nets $gate
+    }
+    set room [expr {int(floor(($high - $low - 0.3) / $track_pitch + 1e-6)) + 1}]
+    set count [llength $diffusion_nets]
+    if {$count > $room} {
+        error "row $name needs $count source and drain tracks but its shortest finger holds $room; draw fewer, wider fingers"
+    }
+    set middle [expr {$centre + ($low + $high) / 2.0}]
+    set track_y [dict create]
+    set i 0
+    foreach net $diffusion_nets {
+        dict set track_y $net [snap [expr {$middle + ($i - ($count - 1) / 2.0) * $track_pitch}]]
+        incr i
+    }
+    set i 0
+    foreach net $gate_nets {
+        dict set track_y gate:$net [snap [expr {$centre + $gate_high + 0.45 + $i * $track_pitch}]]
+        incr i
+    }
+
+    # Fingers, stripes to their tracks, gates up to theirs
+    set index 0
+    foreach finger $fingers x $places {
+        lassign $finger device geometry drain gate source side
+        set x [snap [expr {$x + $x_offset}]]
+        lassign [dict get $geometry centre] cx cy
+        getcell [dict get $geometry name] child [snap $cx] [snap $cy] parent $x $centre
+        identify ${name}_$index
+        incr index
+
+        set offset [dict get $geometry stripe]
+        if {$side eq "left"} {
+            set stripes [list $drain [expr {$x - $offset}] $source [expr {$x + $offset}]]
+        } else {
+            set stripes [list $drain [expr {$x + $offset}] $source [expr {$x - $offset}]]
+        }
+        foreach {net stripe_x} $stripes {
+            set y [dict get $track_y $net]
+            kit_via via1 $stripe_x $y
+            dict lappend tracks [list $net $y] $stripe_x
+        }
+
+        set y [dict get $track_y gate:$gate]
+        paint_rect m1 [expr {$x - 0.13}] [expr {$centre + [dict get $geometry gate_contact_low]}] \
+            [expr {$x + 0.13}] [expr {$y + 0.15}]
+        kit_via via1 $x $y
+        dict lappend tracks [list $gate $y] $x
+    }
+
+    return [expr {$centre + $gate_high + 0.45 + ([llength $gate_nets] - 1) * $track_pitch + 0.15}]
+}
+
+# Substrate or n-well ties along a band
+proc draw_ties {in_well x0 x1 y} {
+    global tie_height
+    set half [expr {$tie_height / 2.0}]
+    if {$in_well} {
+        set diffusion hvnsd
+        set contact hvnsc
+    } else {
+        set diffusion hvpsd
+        set contact hvpsc
+    }
+    paint_rect $diffusion $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    paint_rect $contact [expr {$x0 + 0.14}] [expr {$y - 0.08}] [expr {$x1 - 0.14}] [expr {$y + 0.08}]
+    paint_rect m1 [expr {$x0 + 0.09}] [expr {$y - 0.13}] [expr {$x1 - 0.09}] [expr {$y + 0.13}]
+}
+
+proc place_label {name layer x y {port 0}} {
+    set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    if {$port > 0} {
+        select area label
+        port make $port
+        select clear
+    }
+}
+
+# Write the block and its cells as .mag, and the whole tree as GDS
+proc write_block {top cells} {
+    writeall force {*}$cells
+    load $top
+    gds write $top
+}
