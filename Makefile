@@ -1,8 +1,8 @@
 # Rail-to-rail unity-gain buffer
 
 SIGNOFF ?= signoff
-PYTHON ?= python3
-PYTHON_EXE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -17,12 +17,23 @@ JOBS ?= 2
 
 .PHONY: sim check test layout extract signoff datasheet rules pending clean hold-at-capacitor results crossings
 
+# Python packages in a virtual environment of the project's own, made on first
+# use from whichever python3 comes first on PATH. Commands that signoff starts
+# (the model bench) find it first on PATH too.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # settling error at slow_hot, both modes
 sim: doc/settling_error.png
 
 # sim exits non-zero when any settle row misses, which make check reports;
 # the plot needs only fresh waveforms, and the plot script rejects missing ones
-doc/settling_error.png: circuit/*.spice benches/settle.sp signoff/buffer.toml tools/plot_step.py
+doc/settling_error.png: circuit/*.spice benches/settle.sp signoff/buffer.toml tools/plot_step.py $(VENV)/installed
 	rm -f $(SETTLE_RUNS)/$(SETTLE_CORNER)_low_power_*/step.txt
 	-$(SIGNOFF) sim signoff/buffer.toml settle --corner $(SETTLE_CORNER) --samples 0
 	$(PYTHON) tools/plot_step.py $(SETTLE_RUNS)/$(SETTLE_CORNER)_low_power_0/step.txt \
@@ -32,10 +43,10 @@ doc/settling_error.png: circuit/*.spice benches/settle.sp signoff/buffer.toml to
 # runs, the rules measured on the core, then the open items
 check: test layout signoff datasheet extract rules pending
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -v -s tests
 
-signoff:
+signoff: $(VENV)/installed
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -49,7 +60,7 @@ signoff:
 LAYOUT_ALL := core output_stage bias buffer
 LAYOUT_CELLS ?= $(LAYOUT_ALL)
 
-layout:
+layout: $(VENV)/installed
 	@if [ "$(LAYOUT_CELLS)" = "$(LAYOUT_ALL)" ]; then rm -rf build/layout; fi
 	mkdir -p build/layout
 	@for cell in $(LAYOUT_CELLS); do \
@@ -61,7 +72,7 @@ layout:
 			../../$$script </dev/null >$$cell.log 2>&1) || { cat build/layout/$$cell.log; exit 1; }; \
 		grep "^$$cell.tcl" build/layout/$$cell.log; \
 		test -s build/layout/$$cell.mag && test -s build/layout/$$cell.gds || exit 1; \
-		$(PYTHON_EXE) tools/extblock.py build/layout/$$cell.gds --cell $$cell || exit 1; \
+		$(PYTHON) tools/extblock.py build/layout/$$cell.gds --cell $$cell || exit 1; \
 	done
 
 # GDS and extracted netlist of the drawn core
@@ -70,9 +81,9 @@ extract:
 	test -s $(CORE_GDS)
 
 # picture of the drawn core, from the GDS that the extraction writes
-doc/core_layout.png: layout/core.tcl tools/plot_layout.py
+doc/core_layout.png: layout/core.tcl tools/plot_layout.py $(VENV)/installed
 	$(MAKE) layout extract
-	$(PYTHON_EXE) tools/plot_layout.py $(CORE_GDS) $@
+	$(PYTHON) tools/plot_layout.py $(CORE_GDS) $@
 
 pending:
 	@echo "== signoff/pending"
@@ -87,24 +98,24 @@ hold-at-capacitor:
 	$(SIGNOFF) sim signoff/buffer.toml hold --corner slow_cold --samples 0 --at tap=1
 
 # latch-up tie distance and wide-metal spacing on the drawn core
-rules:
+rules: $(VENV)/installed
 	@test -f $(CORE_GDS) || { echo "rules: no $(CORE_GDS); signoff extract signoff/core.toml core writes it" >&2; exit 1; }
 	$(PYTHON) tools/rules.py $(CORE_GDS) $(if $(CORE_CELL),--cell $(CORE_CELL))
 
 # README table from the last signoff run of each configuration
-results:
+results: $(VENV)/installed
 	$(PYTHON) -m tools.results_table
 
 # datasheet tables and plots from the last signoff runs and the model's
 # figures, failing on a missing run or model file
-datasheet:
+datasheet: $(VENV)/installed
 	$(PYTHON) -m tools.datasheet
 	$(PYTHON) -m tools.datasheet_plots
 
 # Each bench once at every crossing outside CI, on the schematic. A run that
 # misses a row exits non-zero but still leaves its values, so the loop goes on
 # and doc/crossings.md records the miss; a run that leaves no values fails.
-crossings:
+crossings: $(VENV)/installed
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@for corner in $$($(PYTHON) -m tools.crossings --list --config $(CROSSING_CONFIG)); do \

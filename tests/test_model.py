@@ -221,5 +221,5 @@ def test_model_bench_simulates_every_leaf_block():
     config = tomllib.loads((ROOT / "signoff" / "buffer.toml").read_text())
     model_bench = [entry for entry in config["bench"] if entry["name"] == "model"]
     assert len(model_bench) == 1
-    assert model_bench[0]["command"] == "python3 -m model.bench"
+    assert model_bench[0]["command"] == "build/venv/bin/python -m model.bench"
     assert model_bench[0]["cell"] == config["library"]["cells"]

@@ -102,6 +102,28 @@ def test_nplus_inside_an_nwell_is_not_measured(tmp_path):
     assert code == 0
 
 
+def finger_with_ties(length, ends):
+    """A 4 um wide N+ finger of the given length, 0.21 um (Act.b) from a 1 um
+    tie at its lower end and, for ends = 2, at its upper end too."""
+    gap = 0.21
+    boxes = [(ACTIV, (0, 0, 4, length))]
+    ties = [(-gap - 1, -gap)] + ([(length + gap, length + gap + 1)] if ends == 2 else [])
+    for low, high in ties:
+        boxes += [(ACTIV, (0, low, 4, high)), (PSD, (0, low, 4, high))]
+    return boxes
+
+
+@pytest.mark.parametrize("length, ends, farthest, count, code", [
+    (40, 2, 20.21, 1, 1), (40, 1, 40.21, 1, 1), (20, 2, 10.21, 0, 0), (20, 1, 20.21, 1, 1)],
+    ids=["40um_both_ends", "40um_one_end", "20um_both_ends", "20um_one_end"])
+def test_finger_tied_at_its_ends(tmp_path, length, ends, farthest, count, code):
+    print(f"\n{length} um finger tied at {ends} end(s), farthest N+ point {farthest} um")
+    result, rows = run(draw(tmp_path / "finger.gds", finger_with_ties(length, ends)))
+    assert figure(rows, "LU.b") == pytest.approx(farthest, abs=0.005)
+    assert violations(rows, "LU.b") == count
+    assert result == code
+
+
 # wide-metal spacing
 
 @pytest.mark.parametrize("layer, rule, width, space, count, code", [
