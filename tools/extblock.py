@@ -44,9 +44,9 @@ def add_extblock(path, cell_name=None):
             return kdb.Region()
         return kdb.Region(top.begin_shapes_rec(index))
 
-    # Resistor bodies are the poly shapes that PolyRes touches
+    # A resistor is its PolyRes body and the GatPoly heads that touch it
     dbu = layout.dbu
-    bodies = region(GATPOLY).interacting(region(POLYRES))
+    bodies = (region(GATPOLY).interacting(region(POLYRES)) + region(POLYRES)).merged()
     marker = bodies.sized(round(ENCLOSURE_UM / dbu))
     notch = round(NOTCH_UM / dbu)
     marker = marker.sized(notch).sized(-notch).merged()
