@@ -9,13 +9,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
 SETTLE_CORNER := slow_hot
-CORE_GDS ?= build/extracted/core.gds
-CORE_CELL ?=
+MACRO_GDS := build/layout/buffer.gds
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_BENCHES := follow loop settle gain cmrr devices cascode
 JOBS ?= 2
 
-.PHONY: sim check test layout extract signoff datasheet rules pending clean hold-at-capacitor results crossings
+.PHONY: sim check test layout signoff datasheet rules pending clean hold-at-capacitor results crossings
 
 # Python packages in a virtual environment of the project's own, made on first
 # use from whichever python3 comes first on PATH. Commands that signoff starts
@@ -39,9 +38,9 @@ doc/settling_error.png: circuit/*.spice benches/settle.sp signoff/buffer.toml to
 	$(PYTHON) tools/plot_step.py $(SETTLE_RUNS)/$(SETTLE_CORNER)_low_power_0/step.txt \
 		$(SETTLE_RUNS)/$(SETTLE_CORNER)_low_power_1/step.txt $@ --corner $(SETTLE_CORNER)
 
-# unit tests, the drawn core, every configuration, the datasheet from those
-# runs, the rules measured on the core, then the open items
-check: test layout signoff datasheet extract rules pending
+# unit tests, the drawn leaves and macro, every configuration, the datasheet
+# from those runs, the rules measured on the macro, then the open items
+check: test layout signoff datasheet rules pending
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v -s tests
@@ -65,7 +64,7 @@ layout: $(VENV)/installed
 	mkdir -p build/layout
 	@for cell in $(LAYOUT_CELLS); do \
 		script=layout/$$cell.tcl; \
-		if [ ! -f $$script ]; then echo "== layout $$cell: no $$script yet"; continue; fi; \
+		test -f $$script || { echo "layout: no $$script" >&2; exit 1; }; \
 		echo "== layout $$cell"; \
 		rm -f build/layout/$$cell.mag build/layout/$$cell.gds build/layout/$${cell}_*.mag; \
 		(cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
@@ -75,15 +74,10 @@ layout: $(VENV)/installed
 		$(PYTHON) tools/extblock.py build/layout/$$cell.gds --cell $$cell || exit 1; \
 	done
 
-# GDS and extracted netlist of the drawn core
-extract:
-	$(SIGNOFF) extract signoff/core.toml core
-	test -s $(CORE_GDS)
-
-# picture of the drawn core, from the GDS that the extraction writes
-doc/core_layout.png: layout/core.tcl tools/plot_layout.py $(VENV)/installed
-	$(MAKE) layout extract
-	$(PYTHON) tools/plot_layout.py $(CORE_GDS) $@
+# picture of the drawn macro, from the GDS that make layout writes
+doc/buffer_layout.png: layout/*.tcl tools/plot_layout.py $(VENV)/installed
+	$(MAKE) layout
+	$(PYTHON) tools/plot_layout.py build/layout/buffer.gds $@
 
 pending:
 	@echo "== signoff/pending"
@@ -97,10 +91,10 @@ clean:
 hold-at-capacitor:
 	$(SIGNOFF) sim signoff/buffer.toml hold --corner slow_cold --samples 0 --at tap=1
 
-# latch-up tie distance and wide-metal spacing on the drawn core
+# latch-up tie distance and wide-metal spacing on the whole macro
 rules: $(VENV)/installed
-	@test -f $(CORE_GDS) || { echo "rules: no $(CORE_GDS); signoff extract signoff/core.toml core writes it" >&2; exit 1; }
-	$(PYTHON) tools/rules.py $(CORE_GDS) $(if $(CORE_CELL),--cell $(CORE_CELL))
+	@test -f $(MACRO_GDS) || { echo "rules: no $(MACRO_GDS); make layout writes it" >&2; exit 1; }
+	$(PYTHON) tools/rules.py $(MACRO_GDS) --cell buffer
 
 # README table from the last signoff run of each configuration
 results: $(VENV)/installed

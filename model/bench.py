@@ -13,7 +13,6 @@ from scipy.optimize import least_squares
 
 from model import blocks
 from model import buffer as model
-from tools import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 LOAD = 4e-12
@@ -59,13 +58,9 @@ def mismatch_coefficients(pdk_root):
     return coefficients
 
 
-def wire_loads(path=ROOT / "circuit" / "buffer.spice"):
-    """Estimated wire capacitance on each net of the buffer."""
-    loads = {}
-    for instance in netlist.read(path)["buffer"].instances:
-        if instance.cell == "cparasitic":
-            loads[instance.nodes[0]] = loads.get(instance.nodes[0], 0) + netlist.value(instance.params["c"])
-    return loads
+def defines_buffer(path):
+    """Whether signoff's netlist holds the drawn macro's own extraction."""
+    return re.search(r"(?im)^\s*\.subckt\s+buffer\s", Path(path).read_text()) is not None
 
 
 def wrapper(folder, path=ROOT / "circuit" / "buffer.spice"):
@@ -127,7 +122,7 @@ def width_ratio(devices, diode):
     return sum(device.width for device in devices) / diode.width
 
 
-def loop_at(level, core, output, lines, diodes, roles, sink_devices, wires):
+def loop_at(level, core, output, lines, diodes, roles, sink_devices):
     """Loop parameters with the core at input level and the output stage at the same output level."""
     k = core.levels.index(level)
     j = output.levels.index(level)
@@ -151,9 +146,9 @@ def loop_at(level, core, output, lines, diodes, roles, sink_devices, wires):
     core_frequency, core_admittance = core.admittance[k]
     resistance_1 = 1 / core_admittance[0].real
     capacitance_1 = (at(core_frequency, core_admittance, crossover).imag
-                     + at(frequency, input_admittance - branch, crossover).imag) / omega + wires.get("stage1", 0)
+                     + at(frequency, input_admittance - branch, crossover).imag) / omega
     conductance_2, capacitance_2, line_capacitance, line_resistance = fit_output_node(frequency, output_admittance - branch)
-    capacitance_2 += LOAD + wires.get("out", 0) + wires.get("inn", 0)
+    capacitance_2 += LOAD
 
     return model.Loop(
         transconductance=gm, zero=zero, pole_a=pole_a, pole_b=pole_b,
@@ -183,8 +178,10 @@ def transistor_settle(corner):
     folder.mkdir(parents=True, exist_ok=True)
     bench = (ROOT / "benches" / "settle.sp").read_text().splitlines()
     body = [line for line in bench[1:] if not line.lower().startswith(".include")]
-    text = "\n".join([bench[0], f'.include "{corner.header}"', f'.include "{corner.cells}"',
-                      f'.include "{wrapper(folder)}"', *body])
+    includes = [f'.include "{corner.header}"', f'.include "{corner.cells}"']
+    if not defines_buffer(corner.cells):
+        includes.append(f'.include "{wrapper(folder)}"')
+    text = "\n".join([bench[0], *includes, *body])
     if ".param low_power=0" not in text:
         raise BenchError("the settle bench no longer starts in fast mode")
     output = blocks.simulate(folder, "settle", text)
@@ -193,7 +190,7 @@ def transistor_settle(corner):
 
 # Whole model at one mode
 
-def evaluate(corner, low_power, coefficients, wires, with_noise):
+def evaluate(corner, low_power, coefficients, with_noise):
     vdd = corner.vdd
     # The low-power mode is judged at the step's ends and at VDD/2 alone,
     # because each of its held operating points takes ngspice several seconds.
@@ -205,7 +202,7 @@ def evaluate(corner, low_power, coefficients, wires, with_noise):
     output = blocks.run_output_stage(corner, low_power, levels, noise_levels)
     lines, diodes = blocks.run_bias(corner, cells["bias"], low_power)
     sink_devices = blocks.driven(cells["output_stage"], "nsink", ("out", "vss"))
-    loops = {level: loop_at(level, core, output, lines, diodes, core.roles, sink_devices, wires) for level in levels}
+    loops = {level: loop_at(level, core, output, lines, diodes, core.roles, sink_devices) for level in levels}
 
     figures, details, curves = {}, {}, {}
     suffix = "_lp" if low_power else ""
@@ -338,10 +335,9 @@ def main():
     corner = corner_from_environment()
     print(f"model: corner {corner.name}, {corner.vdd} V, cells from {corner.cells}", flush=True)
     coefficients = mismatch_coefficients(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    wires = wire_loads()
 
-    figures, curves = evaluate(corner, 0, coefficients, wires, with_noise=True)
-    low_power, low_power_curves = evaluate(corner, 1, coefficients, wires, with_noise=False)
+    figures, curves = evaluate(corner, 0, coefficients, with_noise=True)
+    low_power, low_power_curves = evaluate(corner, 1, coefficients, with_noise=False)
     figures |= low_power
     write_parameters(corner.folder, {"fast": curves["loops"], "low_power": low_power_curves["loops"]},
                      {"fast": curves["details"], "low_power": low_power_curves["details"]})
