@@ -118,7 +118,7 @@ def at(frequency, values, target):
 
 def width_ratio(devices, diode):
     if {device.length for device in devices} != {diode.length}:
-        raise BenchError(f"{diode.name} and its copies differ in length")
+        raise BenchError(f"the diode of {diode.devices[0].name} and its copies differ in length")
     return sum(device.width for device in devices) / diode.width
 
 

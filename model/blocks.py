@@ -56,6 +56,10 @@ class Role:
         return sum(device.width * device.length for device in self.devices) * 1e12
 
     @property
+    def width(self):
+        return sum(device.width for device in self.devices)
+
+    @property
     def length(self):
         lengths = {device.length for device in self.devices}
         if len(lengths) != 1:
@@ -97,11 +101,11 @@ def core_roles(cell):
 
 
 def diode(cell, line):
-    """The diode-connected device that sets a bias line."""
+    """The diode-connected fingers that set a bias line, as one role."""
     found = [device for device, gate, channel in transistors(cell) if gate == line and line in channel]
-    if len(found) != 1:
-        raise BlockError(f"expected one diode on {line}, found {len(found)}")
-    return found[0]
+    if not found:
+        raise BlockError(f"no diode on {line}")
+    return Role(found[0].kind, found)
 
 
 def driven(cell, gate, channel):
@@ -299,7 +303,8 @@ LINES = ("ptail", "psource", "pcas", "nsink")
 def run_bias(corner, bias, low_power):
     """Current in the diode of each bias line, from the bias block alone."""
     diodes = {line: diode(bias, line) for line in LINES}
-    control = ["op"] + [f"let line_{line} = abs({probe('xbias', device, 'ids')})" for line, device in diodes.items()]
+    control = ["op"] + [f"let line_{line} = " + " + ".join(f"abs({probe('xbias', device, 'ids')})" for device in role.devices)
+                        for line, role in diodes.items()]
     control.append("print " + " ".join(f"line_{line}" for line in LINES))
     output = simulate(corner.folder / f"bias_{low_power}", "bias",
                       deck("bias.sp", corner.header, corner.cells, {"low_power": low_power}, control))

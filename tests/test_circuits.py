@@ -99,9 +99,10 @@ def bench_decks(config):
     return {bench["name"]: ROOT / bench["deck"] for bench in config["bench"] if "deck" in bench}
 
 
-def test_configuration_lists_leaf_cells_and_every_bench():
+def test_configuration_lists_the_macro_its_leaves_and_every_bench():
     config = read_toml("signoff/buffer.toml")
-    assert config["library"]["cells"] == LEAF_CELLS
+    assert config["library"]["cells"] == LEAF_CELLS + ["buffer"]
+    assert config["library"]["layout"] == "build/layout/{cell}.gds"
     benches = {bench["name"] for bench in config["bench"]}
     limits = read_toml("signoff/buffer.limits.toml")
     needed = {row["figure"].split(".")[0] for row in limits["spec"] + config["spec"]}
@@ -115,11 +116,12 @@ def benches_of(config):
 
 
 DECKS = sorted(set(benches_of("buffer.toml")) | set(benches_of("devices.toml")))
-BLOCK_DECKS = benches_of("core.toml")
+BLOCK_DECKS = benches_of("core.toml") + benches_of("output_stage.toml")
+LEAF_DECKS = BLOCK_DECKS + benches_of("bias.toml")
 
 
 def test_every_deck_belongs_to_a_configuration():
-    listed = set(DECKS) | set(BLOCK_DECKS)
+    listed = set(DECKS) | set(LEAF_DECKS) | set(benches_of("macro.toml"))
     for deck in sorted((ROOT / "benches").glob("*.sp")):
         print(f"checking that {deck.name} is run")
         assert deck in listed, f"{deck.name} is in no configuration"
@@ -132,6 +134,14 @@ def test_buffer_benches_read_nodes_and_sources_only():
         print(f"checking {name} for device probes")
         code = [line for line in deck.read_text().splitlines() if not line.startswith("*")]
         assert not any("@" in line for line in code), f"{name} reads a device"
+
+
+@pytest.mark.parametrize("deck", LEAF_DECKS, ids=[deck.stem for deck in LEAF_DECKS])
+def test_leaf_benches_read_nodes_and_sources_only(deck):
+    print(f"checking {deck.name} for device probes")
+    code = [line for line in deck.read_text().splitlines() if not line.startswith("*")]
+    assert not any("@" in line for line in code), f"{deck.name} reads a device"
+    assert re.search(r"^ib 0 ibias 5u$", deck.read_text(), re.M), "5 uA into ibias from the bench"
 
 
 def test_devices_configuration_matches_the_buffer():

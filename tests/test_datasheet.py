@@ -1,16 +1,21 @@
 """Known answers and bad input for the datasheet tables."""
 
 import json
+import os
 import shutil
+from datetime import datetime, timezone
 from pathlib import Path
 
 import pytest
 
-from tools import datasheet, model_figures, netlist
+from tools import datasheet, model_figures
 from tools.results_table import ResultsError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+AREA = CASES / "area"
+AREA_RUNS = [(AREA / f"{name}.toml", AREA / f"{name}_report.json")
+             for name in ("macro", "core", "bias", "output_stage")]
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold"]
 MAX_ROW = {"name": "settle_fast", "max": 400, "unit": "ns", "at": {"low_power": 0},
            "about": "Fast-mode settling, 0.6 V to 1.8 V step, 4 pF, 1 mV"}
@@ -102,38 +107,62 @@ def test_characteristics_of_known_runs():
     assert "not listed: model_agreement" in text
 
 
-def test_area_of_two_cells():
-    schematic = netlist.read(CASES / "area_cells.spice")
-    assert datasheet.device_area(schematic, "drawn") == pytest.approx(20)
-    assert datasheet.device_area(schematic, "estimated") == pytest.approx(130)
-    assert datasheet.device_area(schematic, "nested") == pytest.approx(30)
-    area = datasheet.estimate_area({"drawn": 80.0}, ["estimated"], schematic)
-    print(area)
-    assert area["factor"] == pytest.approx(4)
-    assert area["blocks"] == {"drawn": 80.0, "estimated": pytest.approx(520)}
-    assert area["total"] == pytest.approx(600)
-    text = datasheet.area_text(area, {"drawn": 80.0}, "2026-01-01")
+def test_characteristics_with_the_macro_drawn():
+    figures = model_figures.read_figures(CASES / "model", CORNERS)
+    text, _ = datasheet.characteristics([("macro_rows.toml", CASES / "macro_values.csv")], figures, "model run",
+                                        root=CASES)
     print(text)
-    assert "| macro, ESTIMATE | 600 |" in text and "packing factor 4" in text
+    settle = next(cells(line) for line in text.splitlines() if "(`settle_fast`)" in line)
+    assert settle[2:7] == ["180", "180", "250", "ns", "whole macro extracted"]
 
 
-def test_area_of_an_unknown_device_fails():
-    schematic = netlist.parse(".subckt odd a b\nxq a b a npn13g2 w=1u l=1u\n.ends odd\n")
-    with pytest.raises(ResultsError, match="npn13g2"):
-        datasheet.device_area(schematic, "odd")
-    repeated = netlist.parse(".subckt odd a b\nxm a b a a sg13_hv_nmos w=1u l=1u m=2\n.ends odd\n")
-    with pytest.raises(ResultsError, match="m="):
-        datasheet.device_area(repeated, "odd")
+def dated_copies(folder):
+    """Copy the area cases' reports, each dated a day later than the one before."""
+    runs = []
+    for day, (config, report) in enumerate(AREA_RUNS, start=1):
+        copy = folder / report.name
+        copy.write_bytes(report.read_bytes())
+        stamp = datetime(2026, 2, day, 12, tzinfo=timezone.utc).timestamp()
+        os.utime(copy, (stamp, stamp))
+        runs.append((config, copy))
+    return runs
+
+
+def test_area_of_the_macro_and_its_leaves(tmp_path):
+    text = datasheet.area_block(dated_copies(tmp_path))
+    print(text)
+    lines = [cells(line) for line in text.splitlines()]
+    assert lines[0] == ["Block", "Area (um²)", "Figure", "Run"]
+    assert lines[2] == ["buffer, the whole macro", "28000", "buffer.area_um2",
+                        f"`signoff run {AREA / 'macro.toml'}`, 2026-02-01"]
+    assert lines[3] == ["core", "5000", "core.area_um2", f"`signoff run {AREA / 'core.toml'}`, 2026-02-02"]
+    assert lines[4][:2] == ["bias", "13000"] and lines[4][3].endswith(", 2026-02-03")
+    assert lines[5][:2] == ["output_stage", "6000"] and lines[5][3].endswith(", 2026-02-04")
+    assert len(lines) == 6 and "ESTIMATE" not in text
 
 
 def test_drawn_area_from_a_report():
-    assert datasheet.drawn_area(CASES / "core_report.json", "core") == pytest.approx(5000)
+    assert datasheet.drawn_area(AREA / "core_report.json", "core") == pytest.approx(5000)
     with pytest.raises(ResultsError):
-        datasheet.drawn_area(CASES / "core_report_garbled.json", "core")
+        datasheet.drawn_area(AREA / "bias_report_garbled.json", "bias")
     with pytest.raises(ResultsError):
-        datasheet.drawn_area(CASES / "absent.json", "core")
+        datasheet.drawn_area(AREA / "absent.json", "core")
     with pytest.raises(ResultsError):
-        datasheet.drawn_area(CASES / "core_report.json", "bias")
+        datasheet.drawn_area(AREA / "core_report.json", "bias")
+
+
+@pytest.mark.parametrize("runs,reason", [
+    (AREA_RUNS[1:], "no run gives the area of buffer"),
+    (AREA_RUNS + [AREA_RUNS[1]], "core is in two runs"),
+    ([AREA_RUNS[0], (CASES / "rows.toml", AREA / "core_report.json")], "draws no cell"),
+    ([AREA_RUNS[0], (AREA / "core.toml", AREA / "absent.json")], "no report"),
+    ([AREA_RUNS[0], (AREA / "bias.toml", AREA / "bias_report_garbled.json")], "'about 13000'"),
+    ([AREA_RUNS[0], (AREA / "bias.toml", AREA / "core_report.json")], "no figure bias.area_um2"),
+])
+def test_area_without_a_measured_figure_fails(runs, reason):
+    print(f"expecting the area table to fail with {reason}")
+    with pytest.raises(ResultsError, match=reason):
+        datasheet.area_block(runs)
 
 
 def test_conditions_from_the_configuration_and_benches():
@@ -163,9 +192,12 @@ def skeleton(folder):
     return path
 
 
-def command(path, model=CASES / "model", values=CASES / "buffer_values.csv", report=CASES / "core_report.json"):
-    return ["--run", str(CASES / "buffer_rows.toml"), str(values), "--model", str(model),
-            "--core-report", str(report), "--datasheet", str(path)]
+def command(path, model=CASES / "model", values=CASES / "buffer_values.csv", area=AREA_RUNS):
+    arguments = ["--run", str(CASES / "buffer_rows.toml"), str(values), "--model", str(model),
+                 "--datasheet", str(path)]
+    for config, report in area:
+        arguments += ["--area", str(config), str(report)]
+    return arguments
 
 
 def test_command_writes_every_block(tmp_path, monkeypatch):
@@ -174,7 +206,7 @@ def test_command_writes_every_block(tmp_path, monkeypatch):
     assert datasheet.main(command(path)) == 0
     text = path.read_text()
     assert "stale text" not in text and text.startswith("# Datasheet\n")
-    assert "| macro, ESTIMATE |" in text and "| Supply, vdd to vss |" in text
+    assert "| buffer, the whole macro | 28000 |" in text and "| Supply, vdd to vss |" in text
     assert "(`model_yield_follow`)" in text
 
 
@@ -230,17 +262,17 @@ def test_bad_model_figures_fail_the_command(tmp_path, monkeypatch, change):
     assert path.read_text() == before
 
 
-@pytest.mark.parametrize("values,report", [
-    (CASES / "absent.csv", CASES / "core_report.json"),
-    (CASES / "values_garbled.csv", CASES / "core_report.json"),
-    (CASES / "buffer_values.csv", CASES / "absent.json"),
-    (CASES / "buffer_values.csv", CASES / "core_report_garbled.json"),
+@pytest.mark.parametrize("values,area", [
+    (CASES / "absent.csv", AREA_RUNS),
+    (CASES / "values_garbled.csv", AREA_RUNS),
+    (CASES / "buffer_values.csv", AREA_RUNS[:1] + [(AREA / "core.toml", AREA / "absent.json")]),
+    (CASES / "buffer_values.csv", AREA_RUNS[:1] + [(AREA / "bias.toml", AREA / "bias_report_garbled.json")]),
 ])
-def test_bad_values_or_report_fail_the_command(tmp_path, monkeypatch, values, report):
+def test_bad_values_or_report_fail_the_command(tmp_path, monkeypatch, values, area):
     monkeypatch.chdir(ROOT)
     path = skeleton(tmp_path)
     before = path.read_text()
-    assert datasheet.main(command(path, values=values, report=report)) == 1
+    assert datasheet.main(command(path, values=values, area=area)) == 1
     assert path.read_text() == before
 
 
@@ -264,7 +296,7 @@ def test_named_block_needs_only_its_own_inputs(tmp_path, monkeypatch):
     arguments = command(path, model=tmp_path / "absent") + ["--block", "conditions", "--block", "area"]
     assert datasheet.main(arguments) == 0
     text = path.read_text()
-    assert text.count("stale text") == 2 and "| macro, ESTIMATE |" in text
+    assert text.count("stale text") == 2 and "| buffer, the whole macro |" in text
     assert datasheet.main(command(path, model=tmp_path / "absent") + ["--block", "characteristics"]) == 1
 
 

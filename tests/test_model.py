@@ -182,6 +182,21 @@ def test_a_missing_role_fails():
         blocks.core_roles(blocks.cells(CASES / "core_without_nmos_pair_p.spice")["core"])
 
 
+def test_diode_drawn_in_fingers_is_one_role():
+    print("reading a bias line's diode drawn as four fingers, drain and source in either order")
+    bias = blocks.cells(CASES / "fingered_bias.spice")["bias"]
+    diode = blocks.diode(bias, "ptail")
+    assert sorted(device.name for device in diode.devices) == ["x0", "x1", "x2", "x3"]
+    assert diode.width == pytest.approx(40e-6)
+    assert diode.length == pytest.approx(2e-6)
+
+
+def test_line_without_a_diode_fails():
+    bias = blocks.cells(CASES / "fingered_bias.spice")["bias"]
+    with pytest.raises(blocks.BlockError, match="no diode on nsink"):
+        blocks.diode(bias, "nsink")
+
+
 def test_garbled_block_table_fails():
     with pytest.raises(blocks.BlockError):
         blocks.table(CASES / "garbled_ac.txt", "frequency", ["gm_re", "gm_im"])

@@ -65,12 +65,39 @@ def test_included_rows_come_first():
 
 
 def test_wording_follows_the_netlist_column():
-    assert "schematic netlists" in results_table.netlist_wording(["schematic"])
-    mixed = results_table.netlist_wording(["extracted", "schematic"])
+    assert results_table.netlist_wording(["schematic"]) == "simulated on the schematic netlists"
+    mixed = results_table.netlist_wording(["layout", "schematic"], ["core"])
     print(mixed)
     assert "schematic" not in mixed and "Netlist column" in mixed
+    whole = results_table.netlist_wording(["configured"], ["bias", "buffer", "core", "output_stage"])
+    assert whole == "simulated on the flat extraction of the whole macro (capacitance), every wire drawn"
     with pytest.raises(results_table.ResultsError):
         results_table.netlist_wording([])
+
+
+def test_label_of_each_netlist_word():
+    print("checking the Netlist column's text for each word that signoff writes")
+    every = ["bias", "buffer", "core", "output_stage"]
+    assert results_table.drawn_label("configured", every) == "whole macro extracted"
+    assert results_table.drawn_label("layout", ["buffer"]) == "whole macro extracted"
+    assert results_table.drawn_label("layout", ["core"]) == "extracted core"
+    assert results_table.drawn_label("schematic", ["core"]) == "extracted core, rest schematic"
+    assert results_table.drawn_label("schematic", []) == "schematic"
+
+
+@pytest.mark.parametrize("netlist,drawn", [("extracted", ["core"]), ("layout", []), ("schematic", ["buffer"])])
+def test_netlist_word_that_cannot_be_named_fails(netlist, drawn):
+    with pytest.raises(results_table.ResultsError):
+        results_table.drawn_label(netlist, drawn)
+
+
+def test_project_configurations_name_their_netlists():
+    root = Path(__file__).resolve().parent.parent
+    buffer = results_table.read_config("signoff/buffer.toml", root)["drawn"]
+    devices = results_table.read_config("signoff/devices.toml", root)["drawn"]
+    print(buffer, devices)
+    assert results_table.drawn_label("configured", buffer) == "whole macro extracted"
+    assert results_table.drawn_label("schematic", devices) == "schematic"
 
 
 def dated_copy(source, folder, day):
@@ -85,15 +112,16 @@ def test_each_row_names_its_run_and_netlist(tmp_path):
     extracted = dated_copy(CASES / "values_extracted.csv", tmp_path, 2)
     devices = dated_copy(CASES / "own_values.csv", tmp_path, 3)
     rows, values, made_by, heads = results_table.collect(
-        [(CASES / "rows.toml", extracted), (CASES / "devices_rows.toml", devices)])
+        [("drawn_rows.toml", extracted), ("devices_rows.toml", devices)], root=CASES)
     print(heads, made_by)
-    assert made_by == {"settle_fast": "rows, 2026-01-02", "cmrr": "rows, 2026-01-02",
+    assert made_by == {"settle_fast": "drawn_rows, 2026-01-02", "cmrr": "drawn_rows, 2026-01-02",
                        "line_ratio": "devices_rows, 2026-01-03"}
-    assert "2026-01-02" in heads[0] and "schematic netlists" not in heads[0]
-    assert "2026-01-03" in heads[1] and "schematic netlists" in heads[1]
+    assert "2026-01-02" in heads[0] and "Netlist column" in heads[0]
+    assert heads[1] == ("`signoff run devices_rows.toml` on 2026-01-03, simulated on the schematic netlists")
     lines = results_table.table(rows, values, pending=set(), runs=made_by).splitlines()
     assert lines[2] == ("| settle_fast | ≤ 400 ns | 205 | 270 at slow_hot low_power=0 "
-                        "| | met | extracted | rows, 2026-01-02 |")
+                        "| | met | extracted core | drawn_rows, 2026-01-02 |")
+    assert lines[3].endswith("| extracted core, rest schematic | drawn_rows, 2026-01-02 |")
     assert lines[6] == ("| line_ratio | 4.85 to 5.15 | 5.01 | 4.8 at slow_cold low_power=0 "
                         "| | unmet | schematic | devices_rows, 2026-01-03 |")
 
@@ -102,11 +130,30 @@ def test_drawn_cell_named_where_signoff_says_schematic(tmp_path):
     values = dated_copy(CASES / "values.csv", tmp_path, 4)
     rows, measured, made_by, heads = results_table.collect([("drawn_rows.toml", values)], root=CASES)
     print(heads)
-    assert "core extracted from the layout" in heads[0]
+    assert heads[0] == ("`signoff run drawn_rows.toml` on 2026-01-04, simulated with core extracted from the "
+                        "layout (capacitance) and the other cells as schematics")
     netlists = {item[2] for row in measured.values() for item in row}
     assert netlists == {"extracted core, rest schematic"}
     plain = results_table.collect([("rows.toml", values)], root=CASES)[1]
     assert {item[2] for row in plain.values() for item in row} == {"schematic"}
+
+
+def test_run_with_the_macro_drawn(tmp_path):
+    values = dated_copy(CASES / "macro_values.csv", tmp_path, 5)
+    rows, measured, made_by, heads = results_table.collect([("macro_rows.toml", values)], root=CASES)
+    print(heads)
+    assert heads[0] == ("`signoff run macro_rows.toml` on 2026-01-05, simulated on the flat extraction of the "
+                        "whole macro (capacitance), every wire drawn")
+    lines = results_table.table(rows, measured, pending=set(), runs=made_by).splitlines()
+    assert lines[2] == ("| settle_fast | ≤ 400 ns | 180 | 250 at slow_hot low_power=0 "
+                        "| | met | whole macro extracted | macro_rows, 2026-01-05 |")
+    assert lines[3] == ("| cmrr | ≥ 55 dB | 71 | 56 at slow_hot low_power=1 vin=0.4 "
+                        "| | met | whole macro extracted | macro_rows, 2026-01-05 |")
+
+
+def test_unknown_netlist_word_fails():
+    with pytest.raises(results_table.ResultsError, match="'extracted'"):
+        results_table.collect([("rows.toml", CASES / "values_unknown_netlist.csv")], root=CASES)
 
 
 def test_row_in_two_runs_fails():

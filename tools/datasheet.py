@@ -11,9 +11,10 @@ from tools import model_figures, netlist, results_table
 from tools.results_table import ResultsError, table_line, worst
 
 DATASHEET = "doc/datasheet.md"
-CORE_CONFIG = "signoff/core.toml"
-CORE_REPORT = "build/signoff/core/report.json"
-SCHEMATIC = "circuit/{cell}.spice"
+AREA_RUNS = [("signoff/macro.toml", "build/signoff/macro/report.json"),
+             ("signoff/core.toml", "build/signoff/core/report.json"),
+             ("signoff/bias.toml", "build/signoff/bias/report.json"),
+             ("signoff/output_stage.toml", "build/signoff/output_stage/report.json")]
 FOLLOW_BENCH = "benches/follow.sp"
 SETTLE_BENCH = "benches/settle.sp"
 LOAD_ROW = "phase_margin"
@@ -22,7 +23,6 @@ BLOCKS = ("conditions", "characteristics", "agreement", "area")
 MODES = {"0": "fast mode", "1": "low-power mode"}
 MODE_PHRASES = {"both modes", "fast mode", "low-power mode"}
 CORNER_PHRASES = {"every corner", "typical corner alone"}
-DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd"}
 
 
 def markers(block):
@@ -185,33 +185,6 @@ def agreement_block(runs, model_folder, root=None):
     return agreement_text(values, figures, corners)
 
 
-def device_area(cells, name):
-    """Return the summed device area of a subcircuit in um2: W*L of each MOS, w*l of each capacitor and resistor."""
-    if name not in cells:
-        raise ResultsError(f"no subcircuit {name}")
-    cell = cells[name]
-    if cell.primitives:
-        raise ResultsError(f"{name} holds a device that is not a kit subcircuit (line {cell.primitives[0][0]})")
-    total = 0.0
-    for instance in cell.instances:
-        if instance.cell in cells:
-            total += device_area(cells, instance.cell)
-            continue
-        if instance.cell not in DEVICES:
-            raise ResultsError(f"{name}: {instance.name} is a {instance.cell}, whose area is not known")
-        if "m" in instance.params:
-            raise ResultsError(f"{name}: {instance.name} has m=, which the area would miss")
-        try:
-            width = netlist.value(instance.params["w"])
-            length = netlist.value(instance.params["l"])
-        except KeyError:
-            raise ResultsError(f"{name}: {instance.name} lacks w or l") from None
-        except netlist.NetlistError as error:
-            raise ResultsError(f"{name}: {instance.name}: {error}") from None
-        total += width * length * 1e12
-    return total
-
-
 def drawn_area(report, cell):
     """Return the drawn area of a cell in um2 from a signoff report."""
     report = Path(report)
@@ -227,39 +200,14 @@ def drawn_area(report, cell):
     return float(area)
 
 
-def estimate_area(drawn, estimated, cells):
-    """Return the area of each block and of the macro.
-
-    drawn maps a drawn block to its drawn area. Every other block's device
-    area is scaled by the drawn blocks' packing factor, their drawn area over
-    their own device area.
-    """
-    if not drawn:
-        raise ResultsError("no drawn block to take a packing factor from")
-    devices = {name: device_area(cells, name) for name in list(drawn) + list(estimated)}
-    drawn_devices = sum(devices[name] for name in drawn)
-    if drawn_devices <= 0:
-        raise ResultsError("the drawn blocks hold no device area")
-    factor = sum(drawn.values()) / drawn_devices
-    blocks = {name: drawn[name] for name in drawn}
-    blocks.update({name: devices[name] * factor for name in estimated})
-    return {"blocks": blocks, "devices": devices, "factor": factor, "total": sum(blocks.values())}
-
-
-def area_text(area, drawn, made):
-    lines = [table_line(["Block", "Area (um²)", "How it is found"]), table_line(["---"] * 3)]
-    for name, value in area["blocks"].items():
-        if name in drawn:
-            how = (f"drawn, {name}.area_um2 of `signoff run {CORE_CONFIG}`, {made}, "
-                   f"holding {number(area['devices'][name])} um² of devices")
-        else:
-            how = (f"estimate, {number(area['devices'][name])} um² of devices times the packing "
-                   f"factor {area['factor']:.3g}")
-        lines.append(table_line([name, number(value), how]))
-    lines.append(table_line(["macro, ESTIMATE", number(area["total"]),
-                             f"drawn {' and '.join(drawn)} plus the estimates above"]))
-    return ("\n".join(lines) + f"\n\nThe packing factor {area['factor']:.3g} is the drawn area of "
-            f"{' and '.join(drawn)} over its own device area.")
+def area_text(areas):
+    """Return the area table from (cell, area, configuration, report) of each drawn cell."""
+    lines = [table_line(["Block", "Area (um²)", "Figure", "Run"]), table_line(["---"] * 4)]
+    for cell, area, config, report in areas:
+        block = f"{cell}, the whole macro" if cell == results_table.MACRO else cell
+        lines.append(table_line([block, number(area), f"{cell}.area_um2",
+                                 f"`signoff run {config}`, {results_table.run_date(report)}"]))
+    return "\n".join(lines)
 
 
 def deck_setting(path, pattern):
@@ -314,19 +262,21 @@ def conditions_text(config, root=None, follow=FOLLOW_BENCH, settle=SETTLE_BENCH)
     return "\n".join(lines)
 
 
-def area_block(config, core_report, root=None):
-    settings = results_table.read_config(config, root)
-    drawn_cells, cells = settings["drawn"], settings["cells"]
-    print(f"reading {core_report} and the schematics of {', '.join(cells)}")
-    schematics = {}
-    for cell in cells:
-        try:
-            schematics.update(netlist.read(Path(root or ".") / SCHEMATIC.format(cell=cell)))
-        except netlist.NetlistError as error:
-            raise ResultsError(str(error)) from None
-    drawn = {cell: drawn_area(core_report, cell) for cell in drawn_cells}
-    estimated = [cell for cell in cells if cell not in drawn]
-    return area_text(estimate_area(drawn, estimated, schematics), drawn, results_table.run_date(core_report))
+def area_block(area_runs, root=None):
+    """Return the area table, from the report of each (configuration, report.json) pair."""
+    areas = []
+    for config, report in area_runs:
+        drawn = results_table.read_config(config, root)["drawn"]
+        if not drawn:
+            raise ResultsError(f"{config} draws no cell")
+        print(f"reading the area of {', '.join(drawn)} in {report}")
+        for cell in drawn:
+            if any(cell == other[0] for other in areas):
+                raise ResultsError(f"the area of {cell} is in two runs")
+            areas.append((cell, drawn_area(report, cell), config, report))
+    if not any(cell == results_table.MACRO for cell, *_ in areas):
+        raise ResultsError(f"no run gives the area of {results_table.MACRO}, the whole macro")
+    return area_text(areas)
 
 
 def characteristics_block(runs, model_folder, root=None):
@@ -342,14 +292,14 @@ def characteristics_block(runs, model_folder, root=None):
     return text
 
 
-def build(runs, model_folder, core_report, blocks=BLOCKS, root=None):
+def build(runs, model_folder, area_runs, blocks=BLOCKS, root=None):
     """Return block name -> text for the named generated parts of the datasheet."""
     root_path = Path(root or ".")
     makers = {"conditions": lambda: conditions_text(runs[0][0], root, root_path / FOLLOW_BENCH,
                                                     root_path / SETTLE_BENCH),
               "characteristics": lambda: characteristics_block(runs, model_folder, root),
               "agreement": lambda: agreement_block(runs, model_folder, root),
-              "area": lambda: area_block(runs[0][0], core_report, root)}
+              "area": lambda: area_block(area_runs, root)}
     return {block: makers[block]() for block in blocks}
 
 
@@ -373,7 +323,8 @@ def main(argv=None):
     parser.add_argument("--run", nargs=2, action="append", metavar=("CONFIG", "VALUES"),
                         help="a configuration and the values.csv of its run, the buffer's first")
     parser.add_argument("--model", default=model_figures.DEFAULT_FOLDER)
-    parser.add_argument("--core-report", default=CORE_REPORT)
+    parser.add_argument("--area", nargs=2, action="append", metavar=("CONFIG", "REPORT"),
+                        help="a configuration and the report.json of its run, once for each, one drawing the macro")
     parser.add_argument("--datasheet", default=DATASHEET)
     parser.add_argument("--block", action="append", choices=BLOCKS,
                         help="write only this part, once for each; every part when none is named")
@@ -381,7 +332,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     runs = args.run or results_table.DEFAULT_RUNS
     try:
-        texts = build(runs, args.model, args.core_report, args.block or BLOCKS)
+        texts = build(runs, args.model, args.area or AREA_RUNS, args.block or BLOCKS)
         write(args.datasheet, texts, args.check)
     except (ResultsError, model_figures.ModelError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

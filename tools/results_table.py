@@ -15,6 +15,9 @@ BEGIN = "<!-- results begin: written by tools/results_table.py -->"
 END = "<!-- results end -->"
 DEFAULT_RUNS = [("signoff/buffer.toml", "build/signoff/buffer/spec/values.csv"),
                 ("signoff/devices.toml", "build/signoff/devices/spec/values.csv")]
+MACRO = "buffer"
+WHOLE_MACRO = "whole macro extracted"
+EXTRACTED = {"layout", "configured"}
 
 
 class ResultsError(ValueError):
@@ -55,10 +58,25 @@ def read_config(path, root=None):
 
 
 def drawn_label(netlist, drawn):
-    """Return the Netlist column's text: signoff calls a run with some cells drawn schematic."""
+    """Return the Netlist column's text for a netlist word of signoff's values.
+
+    signoff says schematic when any cell of a bench has no layout, so a run
+    with some cells drawn says schematic too. A run with every cell of its
+    benches drawn says layout (kind analog) or configured (kind models).
+    """
+    if netlist == "schematic" and MACRO in drawn:
+        raise ResultsError(f"a value says schematic, yet {MACRO} is drawn")
     if netlist == "schematic" and drawn:
         return f"extracted {', '.join(drawn)}, rest schematic"
-    return netlist
+    if netlist == "schematic":
+        return netlist
+    if netlist not in EXTRACTED:
+        raise ResultsError(f"netlist {netlist!r} is none of schematic, {', '.join(sorted(EXTRACTED))}")
+    if not drawn:
+        raise ResultsError(f"a value says {netlist}, yet no cell is drawn")
+    if MACRO in drawn:
+        return WHOLE_MACRO
+    return f"extracted {', '.join(drawn)}"
 
 
 def load_rows(paths, root=None):
@@ -143,11 +161,14 @@ def netlist_wording(netlists, drawn=()):
     """Return how the figures were simulated, from the netlist column of the values."""
     if not netlists:
         raise ResultsError("no netlist is named in the values")
-    if set(netlists) == {"schematic"} and drawn:
-        return (f"simulated with {', '.join(drawn)} extracted from the layout (capacitance) "
-                "and the other cells as schematics with estimated wire loads")
+    labels = {drawn_label(netlist, drawn) for netlist in netlists}
+    if labels == {WHOLE_MACRO}:
+        return "simulated on the flat extraction of the whole macro (capacitance), every wire drawn"
+    if labels == {"schematic"}:
+        return "simulated on the schematic netlists"
     if set(netlists) == {"schematic"}:
-        return "simulated on the schematic netlists with estimated wire loads"
+        return (f"simulated with {', '.join(drawn)} extracted from the layout (capacitance) "
+                "and the other cells as schematics")
     return "simulated on the netlists that the Netlist column names for each row"
 
 

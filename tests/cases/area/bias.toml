@@ -1,0 +1,4 @@
+# Area case: bias drawn
+[library]
+cells = ["bias"]
+layout = "build/layout/{cell}.gds"

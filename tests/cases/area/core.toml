@@ -1,0 +1,4 @@
+# Area case: core drawn
+[library]
+cells = ["core"]
+layout = "build/layout/{cell}.gds"

@@ -1,0 +1,4 @@
+# Area case: buffer drawn
+[library]
+cells = ["buffer"]
+layout = "build/layout/{cell}.gds"

@@ -1,0 +1,4 @@
+# Area case: output_stage drawn
+[library]
+cells = ["output_stage"]
+layout = "build/layout/{cell}.gds"

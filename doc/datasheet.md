@@ -235,11 +235,11 @@ in the table.
 
 ## Area
 
-The core is drawn, and its area is measured on the layout. The bias block and
-the output stage are not drawn yet, so the macro's area is an estimate. Each
-undrawn block's device area (W·L of every MOS, w·l of every MIM capacitor and
-rppd resistor, from its schematic) is scaled by the packing factor of the
-drawn core, which is its drawn area over its own device area.
+The macro and each of its three blocks are drawn, so every area below is
+measured on the layout by signoff's LVS check. You find the macro's area in
+the run of signoff/macro.toml, and each block's in the run of its own
+configuration. The macro's area also covers the wiring between the blocks,
+so it exceeds the sum of the three.
 
 <!-- area begin: written by tools/datasheet.py -->
 | Block | Area (um²) | How it is found |
