@@ -28,12 +28,12 @@ xmcascode4_off cascode4 lpb vss vss sg13_hv_nmos w=1u l=0.6u
 * ptail generator, one cascoded unit into a ptail unit (40u/2u, low overdrive)
 xmn_ptail_copy ptail_mid nbias vss vss sg13_hv_nmos w=20u l=2u
 xmn_ptail_cascode ptail ibias ptail_mid vss sg13_hv_nmos w=20u l=2u
-xmp_ptail_diode ptail ptail vdd vdd sg13_hv_pmos w=40u l=2u
+xmp_ptail_diode ptail ptail vdd vdd sg13_hv_pmos w=40u l=2u ng=4
 
 * psource generator, one cascoded unit into a psource unit (13u/2u, gm/ID near 8)
 xmn_psource_copy psource_mid nbias vss vss sg13_hv_nmos w=20u l=2u
 xmn_psource_cascode psource ibias psource_mid vss sg13_hv_nmos w=20u l=2u
-xmp_psource_diode psource psource vdd vdd sg13_hv_pmos w=13u l=2u
+xmp_psource_diode psource psource vdd vdd sg13_hv_pmos w=13u l=2u ng=2
 
 * pcas generator, one cascoded unit into a narrow diode, so that the folded
 * sources keep about 0.35 V of VSD under the PMOS cascodes
@@ -42,15 +42,15 @@ xmn_pcas_cascode pcas ibias pcas_mid vss sg13_hv_nmos w=20u l=2u
 xmp_pcas_diode pcas pcas vdd vdd sg13_hv_pmos w=2u l=2u
 
 * nsink generator, one psource unit cascoded by pcas into a sink unit (40u/4u)
-xmp_nsink_copy nsink_mid psource vdd vdd sg13_hv_pmos w=13u l=2u
+xmp_nsink_copy nsink_mid psource vdd vdd sg13_hv_pmos w=13u l=2u ng=2
 xmp_nsink_cascode nsink pcas nsink_mid vdd sg13_hv_pmos w=11u l=0.5u
-xmn_nsink_diode nsink nsink vss vss sg13_hv_nmos w=40u l=4u
+xmn_nsink_diode nsink nsink vss vss sg13_hv_nmos w=40u l=4u ng=2
 
 * ncas generator, one psource unit into a replica of a cascode (3u/1u per
 * unit) on a long device. Its length splits the room between the mirror's
 * VDS,sat and the diode-side cascode's, which at fast process, 85 C and 2.7 V
 * is only about 0.1 V; each keeps 45 mV or more at every corner and crossing.
-xmp_ncas_copy ncas_mid psource vdd vdd sg13_hv_pmos w=13u l=2u
+xmp_ncas_copy ncas_mid psource vdd vdd sg13_hv_pmos w=13u l=2u ng=2
 xmp_ncas_cascode ncas pcas ncas_mid vdd sg13_hv_pmos w=11u l=0.5u
 xmn_ncas_diode ncas ncas ncas_low vss sg13_hv_nmos w=3u l=1u
 xmn_ncas_low ncas_low ncas vss vss sg13_hv_nmos w=1u l=6u
@@ -88,8 +88,8 @@ xmdiode_gate_off diode_gate lpb vss vss sg13_hv_nmos w=1u l=0.6u
 * constant, which lets vswitch settle within 10 us of enable and within the
 * 10 us pseudo-transient that ngspice falls back on when an op fails.
 xc_ptail vdd ptail vdd vdd sg13_hv_pmos w=40u l=10u ng=2
-xc_psource vdd psource vdd vdd sg13_hv_pmos w=25u l=10u
-xc_pcas vdd pcas vdd vdd sg13_hv_pmos w=25u l=10u
+xc_psource vdd psource vdd vdd sg13_hv_pmos w=25u l=10u ng=2
+xc_pcas vdd pcas vdd vdd sg13_hv_pmos w=25u l=10u ng=2
 xc_vswitch vss vswitch vss vss sg13_hv_nmos w=160u l=10u ng=8
 xc_ncas vss ncas vss vss sg13_hv_nmos w=100u l=10u ng=5
 
@@ -97,7 +97,7 @@ xc_ncas vss ncas vss vss sg13_hv_nmos w=100u l=10u ng=5
 * partly inverted, near 8 pF. Each output step reaches nsink through the
 * sink's drain, and the line's recovery leaves a tail of about 150 ns in the
 * settling; at this size the tail peaks near 0.5 mV, clear of the 1 mV band.
-xc_nsink vss nsink vss vss sg13_hv_nmos w=280u l=10u ng=14
+xc_nsink vss nsink vss vss sg13_hv_nmos w=280u l=10u ng=13
 
 * power-down, lines to their off rail and the reference current to vss
 * Only xmoff_nbias carries current (the 5 uA reference), at a few mV. vswitch

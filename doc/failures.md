@@ -250,3 +250,55 @@ size goes with the line's kick over its time constant. The nsink capacitor is
 now twice as large (about 8 pF), which lowers the kick and lengthens the
 recovery. The tail now peaks at 0.46 mV to 0.57 mV over the corners, nsink
 moves 9.0 mV to 10.7 mV, and low-power start-up at slow_cold takes 6.9 us.
+
+## Poly resistors without their EXTBlock
+
+Magic writes the rppd resistors of the bias block and the output stage
+without EXTBlock (111/0), which the kit's rules need around the resistor's
+poly, so the drawn cells failed LVS ("the resistor has no EXTBlock") and
+Rppd.d. tools/extblock.py adds the marker to every GDS that `make layout`
+writes. Its first version marked only the GatPoly heads that touch PolyRes,
+but in the generator's rppd the body is PolyRes alone, so the body stayed
+bare. The marker now covers the PolyRes body and its heads, grown by 0.18 um
+and merged across sections that lie side by side. A marker set in the cell
+through Magic's mask hints was tried as well and dropped, because Magic keeps
+the hints in the GDS but writes an empty value to the .mag, so the macro's
+GDS, written from the leaves' .mag files, lost them.
+
+## Miller capacitor clipped to 30 um
+
+The kit's cap_cmim generator limits each side to 30 um unless its wmax and
+lmax are raised, and it clips a larger request without a message. The
+output stage asks for 39.2 um with wmax and lmax at 75 um, which MIM.g
+allows (at most 5625 um²).
+
+## Offset resistor that the generator cannot fold
+
+The rppd generator's folded form (snake) left both ends of the 385 um
+resistor on one net at w = 3.01 um in Magic's extraction. The resistor is
+drawn as 20 straight sections of 19.25 um, joined on Metal1, which LVS merges
+into one of 385 um. Each joint adds two contact ends, so the extracted
+resistor simulates 1.36 % above one straight resistor at typical (198.3 kOhm
+against 195.6 kOhm), 1.24 % with wcs and 1.51 % with bcs resistors, which
+raises the vswitch offset by about 5 mV.
+
+## Model bench on the drawn bias block
+
+The model found each bias line's diode by its connections in the extracted
+bias block and expected one device. The drawn ptail diode is four fingers of
+10 um, which Magic extracts as four devices, so the bench stopped with
+"expected one diode on ptail, found 4". A diode is now every finger with its
+gate and drain on the line, its width their sum and its current the sum of
+their currents.
+
+## Macro over its area budget in one row
+
+The first floorplan set the three leaves side by side under a routing
+channel. With the bias block at 172.6 um by 81.7 um, the core at 71.9 um by
+77.7 um and the output stage at 90.8 um by 63.5 um, the macro came to
+341.3 um by 100.5 um, 34300 um² against the budget of 30000 um², and the
+channel alone took 18.8 um over the whole width. The bias block now lies
+below the channel with its ports up, and the core and the output stage lie
+above it upside down with their ports down, so the channel runs for 167 um
+instead of 341 um. Nets with their pins at opposite edges share a track
+where they do not overlap along it.
