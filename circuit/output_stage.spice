@@ -5,8 +5,9 @@
 xmp_driver out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
 
 * NMOS sink, twenty nsink units, L of 4 um so that DIBL moves its current by
-* at most 13.3 % across the output range
-xmn_sink out nsink vss vss sg13_hv_nmos w=800u l=4u ng=20
+* at most 13.3 % across the output range; 20 um fingers, because every part of
+* a finger must lie within 20 um of a substrate tie
+xmn_sink out nsink vss vss sg13_hv_nmos w=800u l=4u ng=40
 
 * Miller capacitor, 2.3 pF, bottom plate on the low-impedance output
 xcc comp_cap out cap_cmim w=39.2u l=39.2u
