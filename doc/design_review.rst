@@ -10,7 +10,9 @@ second step, which hands one tail between the pairs through a current switch,
 was reviewed again (DR9 to DR12). A review of the first circuit itself, by
 reading every netlist and bench and rerunning them with mismatch and at the
 crossings, found R1 to R7, and comparing the model with the transistors found
-R8. No limit was eased for any case.
+R8. The plan of the fourth step (the drawn macro) and the fifth (flat gm
+across the handover) was reviewed once more (DR13 to DR17). No limit was
+eased for any case.
 
 Unless a row names another run, figures come from ``signoff run
 signoff/buffer.toml`` with the core extracted from its layout and the bias
@@ -296,4 +298,76 @@ Third step: the model
      - The rising tail now peaks at 0.46 mV to 0.57 mV (waveforms of the
        settle bench, fast mode), and nsink moves 9.0 mV to 10.7 mV. Rows settle_fast at most 219.5 ns,
        model_agreement, startup at most 6.9 us. Fixed.
+
+Fourth and fifth steps: the drawn macro and flat gm
+---------------------------------------------------
+
+Figures of this section come from ``make check`` on 2026-12-25, with every
+buffer row on the flat extraction of the whole macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR13
+     - An expansive NMOS tail mirror (a diode degenerated with rppd over a
+       smaller tail device), tuned to the full tail at typical, delivers
+       1.14 to 1.21 of the tail at slow_cold and leaves the output-side
+       cascode 0.66 to 0.93 of a unit.
+     - Breaks the cascode floor
+     - The mirror stays 1:1 by construction. Any cut of the handover peak is
+       a current subtracted only while both pairs conduct.
+     - Belongs to the fifth step, which is not built yet. Today's circuit
+       has no expansive mirror, and row output_cascode_current holds at
+       1.82 units or more (fast_cold, low-power mode). Open.
+   * - DR14
+     - Low-power mode cannot reach a gm ratio of 0.9 with a wider PMOS pair,
+       and a single 1 um NMOS tail mirror's current rises 27 % to 37 % with
+       its VDS across the NMOS pair's range.
+     - Target unreachable as set
+     - Targets of 0.87 (fast mode) and 0.85 (low-power mode), the PMOS pair
+       sized from both modes, and a longer NMOS tail mirror with its lag
+       checked again.
+     - Belongs to the fifth step, which is not built yet. Row
+       input_gm_flatness holds its present limit of 0.75 at 0.776 or more.
+       Open.
+   * - DR15
+     - With every block drawn, signoff simulates only extracted netlists, so
+       a planted fault that patches a schematic alone changes nothing that
+       is simulated and the faults check fails.
+     - Blocks the flow
+     - nbias_held_off and miller_half_area patch the schematic and the
+       leaf's layout script together, and ``make layout`` builds the slip
+       into the macro's GDS. The output stage adds a layout fault of its
+       own, Cc's plates swapped.
+     - Faults check of signoff/buffer.toml on the macro: miller_half_area
+       is caught by phase_margin (32.1° at fast_cold, 4 pF, fast mode,
+       VDD − 0.4 V), nbias_held_off by startup_follows (2128 mV at typical,
+       low-power mode). The Miller fault moves the model's phase margin at
+       fast_cold from 66.5° to 42.2° (``signoff sim signoff/buffer.toml model
+       --corner fast_cold`` on a patched copy). cc_plates_swapped is caught
+       by LVS in signoff/output_stage.toml. Fixed.
+   * - DR16
+     - The sink as 20 fingers of 40 um with ties only around it puts the
+       middle of an inner finger 20.21 um from a tie, beyond LU.b.
+     - Blocks the rules check
+     - The sink is drawn as 40 fingers of 20 um in two rows with a
+       substrate tie strip between them.
+     - ``make rules`` on the macro's GDS: the farthest N+ point lies
+       15.3 um from a tie. Known-answer cases of 20 um and 40 um fingers
+       tied at one end and at both ends in tests/test_rules.py. Fixed.
+   * - DR17
+     - The leaves alone come to about 24,700 um², before the wiring, the
+       pins and the space between the blocks.
+     - Erodes margin
+     - Budget of 30,000 um². Cc sits over the sink, and the leaves face one
+       routing channel in two rows.
+     - [[goal]] on buffer.area_um2 in signoff/macro.toml: 28,752 um². The
+       leaves measure 5598 um² (core), 13,871 um² (bias) and 5816 um²
+       (output stage). Fixed.
 

@@ -53,7 +53,7 @@ def document(rows, corners, values, missing, run_text):
     netlists = sorted({item[2] for corner_values in values.values()
                        for measured in corner_values.values() for item in measured})
     if netlists == ["schematic"]:
-        source = "Every figure below is from the schematic netlists with estimated wire loads."
+        source = "Every figure below is from the schematic netlists, without the drawn wiring between the blocks."
     elif netlists:
         source = f"The figures below are from these netlists: {', '.join(netlists)}."
     else:

@@ -58,16 +58,25 @@ passives). Two configurations judge the buffer:
 
 | Configuration | Netlist | Rows |
 |---|---|---|
-| signoff/buffer.toml | extracted core (capacitance), schematic bias and output stage | the specification's rows, the model's agreement, and the project's rows on settling, bias-line excursion, CMRR with mismatch, start-up, hold and the mirror's pole |
+| signoff/buffer.toml | the whole macro, extracted flat with the capacitance of every device and wire | the specification's rows, the model's agreement, and the project's rows on settling, bias-line excursion, CMRR with mismatch, start-up, hold and the mirror's pole |
 | signoff/devices.toml | schematic | device operating points: the tails at the handover centre, the off pair's share, input gm flatness, generator currents and mode ratio, the output-side cascode current |
 
 The benches of signoff/buffer.toml read node voltages and source currents
-only, because the extracted core's devices are renumbered. A capacitance-only
+only, because the extracted devices are renumbered. A capacitance-only
 extraction leaves every DC operating point unchanged, so the device figures
-are judged on the schematic. The core alone is signed off by
-signoff/core.toml (DRC, LVS, extraction and its first-stage gain). The
-crossings of the ranges that the locked corners leave out are recorded in
-doc/crossings.md.
+are judged on the schematic. Four configurations of kind analog sign off
+the layouts, each with DRC, LVS, the extraction and one row on its own cell,
+at typical, slow_cold and fast_cold:
+
+| Configuration | Cell | Row |
+|---|---|---|
+| signoff/core.toml | core | first-stage gain, with the bias block and the output stage as schematics |
+| signoff/bias.toml | bias | the fast-mode against low-power-mode current of every generated line, through replica loads |
+| signoff/output_stage.toml | output_stage | the output stage's gain with out at 0.2 V and VDD − 0.2 V, the bias block and the core as schematics |
+| signoff/macro.toml | buffer | fast-mode settling of the whole extracted macro, the LEF check and the area budget of 30000 um² |
+
+The crossings of the ranges that the locked corners leave out are recorded
+in doc/crossings.md.
 
 <!-- results begin: written by tools/results_table.py -->
 Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated with core extracted from the layout (capacitance) and the other cells as schematics with estimated wire loads, and from `signoff run signoff/devices.toml` on 2026-12-25, simulated on the schematic netlists with estimated wire loads. The Model column holds the model's worst over the corners, from its figures of 2026-12-25 in the run of signoff/buffer.toml.
@@ -108,8 +117,8 @@ Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated with cor
 ![Settling error](doc/settling_error.png)
 
 The plot above shows how far out lies from its final value after each edge
-of the settle bench, on a log scale against the 1 mV band, with the core
-extracted, at slow_hot in both modes. `make sim` simulates it afresh, and
+of the settle bench, on a log scale against the 1 mV band, with the whole
+macro extracted, at slow_hot in both modes. `make sim` simulates it afresh, and
 `make datasheet` draws it from the last `signoff run`.
 
 The datasheet, doc/datasheet.md, is the user's view of the buffer: how to
@@ -135,56 +144,79 @@ line, the step response that follows from them, and the input-referred noise.
 
 The model takes no typed parameter. The bench `model` of
 signoff/buffer.toml (model/bench.py) simulates the blocks at signoff's corner
-on the same netlists as every other bench, the drawn core extracted: the core
-between its bias block and output stage (swept, held at five input levels,
-and stepped), the output stage with its output held, and the bias block
-alone (model/decks/). It fits the model's parameters to those runs, draws
-100000 fixed-seed mismatch samples for the yields, and runs the whole
-buffer's settle transient to print settle_error_pct, the row
-model_agreement. The datasheet compares the model with the transistors at
-every corner, and its yields with the 40-sample mismatch runs.
+on each drawn block's own extraction: the core between its bias block and
+output stage (swept, held at five input levels, and stepped), the output
+stage with its output held, and the bias block alone (model/decks/). The
+wiring between the blocks is left out of these runs. The bench fits the
+model's parameters to them, draws 100000 fixed-seed mismatch samples for the
+yields, and runs the settle transient of the whole extracted macro to print
+settle_error_pct, the row model_agreement. The datasheet compares the model
+with the transistors at every corner, and its yields with the 40-sample
+mismatch runs.
 
-## Core layout
+## Layout
 
-![Core layout](doc/core_layout.png)
+![Macro layout](doc/buffer_layout.png)
 
-The core is drawn in Magic by layout/core.tcl from the kit's device
-generators, and `make layout` builds build/layout/core.mag from it. Every
-finger is a cell of its own, placed in rows from the bottom up:
+The macro is the cell `buffer`, drawn in Magic by layout/buffer.tcl from the
+three blocks, each drawn by a script of its own from the kit's device
+generators: layout/core.tcl, layout/bias.tcl and layout/output_stage.tcl.
+They share the row, tie and via procedures of layout/common.tcl. Each script
+states its devices, their nets and the order of their fingers in tables at
+its top, and draws every wire at coordinates that follow from those tables
+and its stated pitches. `make layout` runs the four scripts in that order
+into build/layout, adds EXTBlock over the rppd resistors to each GDS
+(tools/extblock.py, because Magic leaves it out), and writes the macro's
+LEF, build/layout/buffer.lef.
 
-| Row | Devices | Arrangement |
-|---|---|---|
-| mirror | xmn_mir_in, xmn_mir_out, xmn_cas_in, xmn_cas_out | mirror as ABBA between dummies, cascodes in turn |
-| npair | xmn_inp, xmn_inn, xmn_tail_in, xmn_tail | pair as ABBA ABBA and tail mirror as ABBA, each between dummies |
-| ppair | xmp_inp, xmp_inn, xmp_switch | pair as ABBA ABBA ABBA ABBA between dummies, then the switch, in an n-well on tail_p |
-| source | xmp_src_in, xmp_src_out | interleaved between dummies, in the n-well on vdd |
-| tail | xmp_cas_in, xmp_cas_out, xmp_tail | in turn, in the n-well on vdd |
-| keep | xmp_keepalive | alone, in the n-well on vdd |
+The bias block lies at the bottom with its ports at its top edge. The core
+and the output stage lie above it upside down, so that all their ports face
+one routing channel between the two rows. The channel holds 15 Metal4 tracks
+with Metal3 stubs down and up to the ports:
+
+| Tracks, from the bias block up | Nets |
+|---|---|
+| supply and controls | vdd, ibias, low_power, enable, with lp and lpb on the right part of two of them |
+| lower shield | vss |
+| bias bundle | ncas, ptail, psource, pcas, vswitch, nsink |
+| upper shield | vss |
+| stage1 | stage1 from the core to the driver's gate, with inn on its left part |
+| output | vss, then out to the right edge, with inp on its left part |
+
+The bias lines thus run from the bias block to the core as one bundle
+between two vss shields, stage1 runs above the upper shield, and out runs
+from the output stage to its pin at the right edge over a vss track of its
+own, beside no bias line or stage1. Every pin is labelled on Metal4 at the
+macro's edge. The script stops if two stubs of different nets would meet or
+two nets that share a track would overlap along it.
+
+| Block | Drawing |
+|---|---|
+| core | one cell per finger, in rows from the bottom up: the NMOS mirror as ABBA with its cascodes, the NMOS pair as ABBA ABBA and the tail mirror as ABBA, the PMOS pair as ABBA ABBA ABBA ABBA with the switch in the n-well on tail_p, the folded sources interleaved, then the cascodes, the PMOS tail and the keep-alive device in the n-well on vdd, dummies at the ends of every matched group |
+| bias | at the bottom, the vswitch and ncas capacitors with the offset resistor between them, drawn as 20 straight rppd sections that LVS merges; above them the nsink and ptail capacitors, with the Metal2 bus of every line over the nsink capacitor; above that, on the left, one NMOS row with the reference diode's five units and the NMOS copy of every line interdigitated between dummies, their cascodes in the same order, and the nsink diode, and on the right, in the n-well, the psource diode with the nsink and ncas copies, the vswitch parts and the ptail and pcas diodes, each group interdigitated between dummies, with the psource and pcas capacitors; the inverters, mode gates and off switches in short rows at the top. Every capacitor is tied to its own line's rail |
+| output_stage | the sink as two rows of 20 fingers of 20 um around a substrate tie strip, the driver and the bypass PMOS in one n-well, Rz beside it, and Cc over the sink with its bottom plate on out and its top plate on comp_cap; the driver's and the sink's drains meet on one short out strap |
 
 NMOS dummies have every terminal on vss, and PMOS dummies on their well's
-net, so LVS drops them. A substrate tie runs below, between and above the
-NMOS rows, and an n-well tie along each PMOS row. Sources and drains reach
-Metal2 tracks over their row, gates reach Metal2 tracks above it, and each
-net that leaves its row has a vertical Metal3 trunk. The ports are labelled
-on their trunks at the top edge, in the order of circuit/core.spice.
+net, so LVS drops them. To change a size, edit the device's line in the
+table at the top of its script (total width and length as in the schematic,
+and the drawn finger count, which the schematic's ng repeats) and run
+`make layout`. The scripts stop if a finger width falls off the 0.005 um
+grid or a row cannot hold its tracks.
 
-To change a size, edit the device's line in the table at the top of
-layout/core.tcl (total width and length as in circuit/core.spice, and the
-drawn finger count) and run `make layout`. The script stops if a finger
-width falls off the 0.005 um grid or a row's shortest finger cannot hold its
-source and drain tracks. LVS compares total widths, so the drawn finger
-count may differ from ng in the schematic; today they agree.
+`make rules` measures LU.b and the wide-metal spacing rules on the whole
+macro's GDS, and `make doc/buffer_layout.png` draws the picture above from
+it. The figures of the layout, from `make check` on 2026-12-25:
 
-The drawn core is about 70 um by 80 um, and `signoff run signoff/core.toml` on
-2026-12-25 gives core.area_um2 = 5598 with DRC clean and LVS matched. The
-project's rules script measured the same core's GDS on that day: the farthest
-N+ point lies 7.1 um from a substrate tie (LU.b, at most 20 um), and no
-wide-metal spacing rule applies or is violated.
+| Cell | Area (um²) | Configuration |
+|---|---|---|
+| buffer | 28752 | signoff/macro.toml, LEF check passed, budget 30000 |
+| core | 5598 | signoff/core.toml |
+| bias | 13871 | signoff/bias.toml |
+| output_stage | 5816 | signoff/output_stage.toml |
 
-`signoff run signoff/core.toml` checks the core alone: DRC, LVS, the
-extraction and the first-stage gain with the bias block and the output stage
-around it. `make doc/core_layout.png` draws the picture above from the GDS
-that the extraction writes.
+Each is DRC clean and LVS matched. The farthest N+ point of the macro lies
+15.3 um from a substrate tie (LU.b, at most 20 um), in the sink, and every
+wide-metal spacing rule holds.
 
 ## Ports
 
@@ -206,13 +238,23 @@ bench with `tap=1`, run by `make hold-at-capacitor`).
 
 ## Using it
 
-`make check` runs what CI runs: the unit tests, the core's layout from its
-script, `signoff run` on each configuration in signoff/, the datasheet's
-tables and plots from those runs (`make datasheet`), the extraction of the
-core, the project's own measurement of the latch-up tie distance (LU.b) and
-the wide-metal spacing rules on the core's GDS (`make rules`), and then prints
-signoff/pending. `make sim` simulates the follower's 0.6 V to 1.8 V step and
-back at slow_hot in both modes and writes doc/settling_error.png.
+Two commands set up and run everything, in a fresh clone too:
+
+- `make sim` simulates the follower's 0.6 V to 1.8 V step and back at
+  slow_hot in both modes and writes doc/settling_error.png.
+- `make check` runs what CI runs: the unit tests, the four layouts from
+  their scripts, `signoff run` on each configuration in signoff/, the
+  datasheet's tables and plots from those runs (`make datasheet`), the
+  project's own measurement of the latch-up tie distance (LU.b) and the
+  wide-metal spacing rules on the macro's GDS (`make rules`), and then prints
+  signoff/pending. It takes about 12 minutes on 8 cores.
+
+On first use, make creates a Python virtual environment in build/venv from
+requirements.txt with whichever python3 comes first on PATH, and every
+Python step, the model bench under signoff included, runs in it. On a
+Debian python3 that needs the python3-venv package, which .ci/run installs
+where it is missing.
+
 `make results` writes the table above from the last runs. `make crossings`
 runs the follow, loop, settle, gain, cmrr, devices and cascode benches once at
 each crossing of the specification's ranges that the locked corners leave
@@ -222,17 +264,17 @@ out, on the schematic, and writes doc/crossings.md (about 20 minutes with
 The project needs:
 
 - ngspice 45 with the kit's OSDI models,
-- Magic 8.3 for the core's layout, and KLayout's Python module for the rules
-  script and the layout picture,
+- Magic 8.3 for the layouts and their LEF,
 - the IHP SG13G2 kit under `$PDK_ROOT`,
 - signoff, the sign-off command,
-- Python 3.11 with numpy, scipy, matplotlib, pytest and klayout.
+- python3 (3.11 or later) with its venv module; pip then installs numpy,
+  scipy, matplotlib, pytest and klayout into build/venv.
 
 signoff judges the project. Its last line is the verdict, and only SIGNOFF
-PASS is signed off. All three configurations end SIGNOFF PASS, and
-signoff/pending is empty. Note that signoff calls a run in which only the
-core is extracted a run "on the schematic"; the table above names the drawn
-core in its Netlist column.
+PASS is signed off. All six configurations end SIGNOFF PASS, and
+signoff/pending is empty. Note that signoff calls a run of
+signoff/buffer.toml "configured" netlists; the table above names the whole
+extracted macro in its Netlist column.
 
 ## Files
 
@@ -241,12 +283,15 @@ core in its Netlist column.
 | circuit/bias.spice | stacked reference with its mode switch, cascoded generators, vswitch offset, decoupling, inverters |
 | circuit/core.spice | PMOS tail, current switch and NMOS tail mirror, input pairs, folded sources, cascodes, NMOS mirror |
 | circuit/output_stage.spice | driver, sink, Cc, switched Rz, power-down clamp |
-| circuit/buffer.spice | top-level wiring and estimated wire loads between the blocks |
-| layout/core.tcl | the core's layout script |
+| circuit/buffer.spice | top-level wiring of the three blocks, which the macro's LVS compares against |
+| layout/common.tcl | row, tie and via procedures that every layout script sources |
+| layout/core.tcl, layout/bias.tcl, layout/output_stage.tcl | each block's layout script |
+| layout/buffer.tcl | the macro: the three blocks placed, the channel, the pins and the LEF |
+| requirements.txt | the Python packages of build/venv |
 | model/ | the buffer's model, its bench and the block decks that it simulates |
 | benches/ | one ngspice deck for each figure group |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the crossings' configuration, run by `make crossings` only |
 | tests/ | unit tests, their cases and the planted faults |
-| tools/ | netlist reader, results table, datasheet tables and plots, model figure reader, layout plot, crossings record, rules script |
+| tools/ | netlist reader, results table, datasheet tables and plots, model figure reader, layout plot, EXTBlock marker, crossings record, rules script |
 | doc/ | datasheet, design review, failures, crossings, plots |

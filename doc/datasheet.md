@@ -37,6 +37,18 @@ testbench with the feedback taken at the capacitor, where the hold rows fail.
 | inn | input | inverting input, tied to out ahead of the sampling switch |
 | out | output | drives the sampling switch and capacitor, within the load range below |
 
+## Placing the macro
+
+The macro is the cell `buffer` of build/layout/buffer.gds, with its abstract
+in build/layout/buffer.lef, both written by `make layout`. The LEF's SIZE
+gives its outline, and the `buffer` line of the area table below its area.
+Every pin is on Metal4 at the macro's
+edge: vdd, vss, ibias, enable, low_power, inn and inp on the left edge, and
+out alone on the right edge, so that you can run out to the sampling switch
+away from the inputs and the reference. Metal5 and TopMetal1 carry the Miller
+capacitor over the output stage and are blocked there, and the LEF covers
+all other metal of the macro with obstructions.
+
 ## Operating conditions
 
 The buffer is specified over the conditions below, and every figure in this
@@ -73,9 +85,9 @@ README's results table, under the same row names.
 
 The Source column says what was simulated:
 
-- extracted core, rest schematic: the drawn core, extracted with its wiring
-  capacitance, in every buffer run, and the bias block and the output stage
-  as schematics with estimated wire loads,
+- whole macro extracted: the drawn macro, extracted flat with the
+  capacitance of every device and wire, the wiring between the blocks
+  included,
 - schematic: device operating points on the schematic netlists, because a
   capacitance-only extraction leaves every DC operating point unchanged,
 - model: the Python model, whose parameters come from block simulations at
@@ -297,13 +309,15 @@ corner and at the corner and input level of the largest density in the noise
 row. The marker is the stretch limit at the frequency where the row is
 judged.
 
-### Core layout
+### Layout
 
-![Core layout](core_layout.png)
+![Macro layout](buffer_layout.png)
 
-The drawn core holds the input pairs, the current switch with its NMOS tail
-mirror, the folded sources, the cascodes and the NMOS mirror. The README
-describes its rows and how it is drawn.
+The bias block lies at the bottom, and the core (left) and the output stage
+(right) lie above the routing channel, upside down, so that every port of
+the three blocks faces the channel. The Miller capacitor sits over the sink,
+in the output stage's upper part. The picture shows the layers up to
+Metal4 and the MIM, and the README describes how each block is drawn.
 
 ## Logic
 
@@ -315,7 +329,8 @@ digital flow.
 
 `make datasheet` writes the tables between the marker comments and every
 plot from the last `signoff run` of signoff/buffer.toml and
-signoff/devices.toml, the core's report from signoff/core.toml, and the
+signoff/devices.toml, the reports of signoff/macro.toml and of each block's
+own configuration for the areas, and the
 model's figures and curves (build/signoff/buffer/spec/model/CORNER/). It
 fails when a run, a model file or a column is missing or garbled, instead of
 leaving a blank. `python3 -m tools.datasheet --check` reads every input and
