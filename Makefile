@@ -32,7 +32,8 @@ sim: doc/settling_error.png
 
 # sim exits non-zero when any settle row misses, which make check reports;
 # the plot needs only fresh waveforms, and the plot script rejects missing ones
-doc/settling_error.png: circuit/*.spice benches/settle.sp signoff/buffer.toml tools/plot_step.py $(VENV)/installed
+doc/settling_error.png: circuit/*.spice layout/*.tcl benches/settle.sp signoff/buffer.toml tools/plot_step.py $(VENV)/installed
+	$(MAKE) layout
 	rm -f $(SETTLE_RUNS)/$(SETTLE_CORNER)_low_power_*/step.txt
 	-$(SIGNOFF) sim signoff/buffer.toml settle --corner $(SETTLE_CORNER) --samples 0
 	$(PYTHON) tools/plot_step.py $(SETTLE_RUNS)/$(SETTLE_CORNER)_low_power_0/step.txt \
