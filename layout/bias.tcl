@@ -322,11 +322,7 @@ proc draw_narrow_row {name fingers places x_offset y_bottom} {
             dict lappend tracks [list $net $y] $stripe_x
         }
 
-        set y [dict get $track_y gate:$gate]
-        paint_rect m1 [expr {$x - 0.13}] [expr {$centre + [dict get $geometry gate_contact_low]}] \
-            [expr {$x + 0.13}] [expr {$y + 0.15}]
-        kit_via via1 $x $y
-        dict lappend tracks [list $gate $y] $x
+        gate_to_track $x $centre $geometry $gate [dict get $track_y gate:$gate]
     }
     return [expr {$centre + $gate_high + 0.45 + ([llength $gate_nets] - 1) * $track_pitch + 0.15}]
 }
@@ -529,7 +525,7 @@ proc drop_block {name} {
 
 proc build_bias {} {
     global rows narrow_rows lower_band bus_band nmos_side pmos_side bus_nets ports
-    global device_unit device_fingers capacitor resistor section unit plans width blocks metal3
+    global device_unit device_fingers capacitor resistor section plans width blocks metal3
     global bus_y bus_points clearance tie_height block_gap band_gap well_gap bus_margin
     global drop_pitch drop_room port_left port_pitch supply_width
     set blocks [dict create]
@@ -696,18 +692,11 @@ proc build_bias {} {
     puts "bias.tcl: [llength $metal3] lines on Metal3, cell [snap [expr {$x1 - $x0}]] um by [snap [expr {$y1 - $y0}]] um"
 
     set cells [list bias [dict get $section cell]]
-    foreach key [array names unit] {
-        lappend cells [dict get $unit($key) name]
-    }
     foreach name [array names capacitor] {
         lappend cells [dict get $capacitor($name) cell]
     }
     return $cells
 }
 
-if {[catch {build_bias} cells]} {
-    puts stderr "bias.tcl: $cells"
-    exit 1
-}
-write_block bias $cells
+run_block bias build_bias
 quit -noprompt

@@ -208,10 +208,6 @@ proc build_buffer {} {
     return buffer
 }
 
-if {[catch {build_buffer} cells]} {
-    puts stderr "buffer.tcl: $cells"
-    exit 1
-}
-write_block buffer $cells
+run_block buffer build_buffer
 lef write buffer -hide
 quit -noprompt

@@ -215,6 +215,15 @@ proc finger_places {fingers} {
     return [list $places [expr {$x + $previous}]]
 }
 
+# Gate contact of a finger up to its Metal2 track
+proc gate_to_track {x centre geometry gate y} {
+    global tracks
+    paint_rect m1 [expr {$x - 0.13}] [expr {$centre + [dict get $geometry gate_contact_low]}] \
+        [expr {$x + 0.13}] [expr {$y + 0.15}]
+    kit_via via1 $x $y
+    dict lappend tracks [list $gate $y] $x
+}
+
 # Place a row's fingers with their vias and gate stubs; return the row's top
 proc draw_row {name fingers places x_offset y_bottom} {
     global track_pitch tracks
@@ -282,11 +291,7 @@ proc draw_row {name fingers places x_offset y_bottom} {
             dict lappend tracks [list $net $y] $stripe_x
         }
 
-        set y [dict get $track_y gate:$gate]
-        paint_rect m1 [expr {$x - 0.13}] [expr {$centre + [dict get $geometry gate_contact_low]}] \
-            [expr {$x + 0.13}] [expr {$y + 0.15}]
-        kit_via via1 $x $y
-        dict lappend tracks [list $gate $y] $x
+        gate_to_track $x $centre $geometry $gate [dict get $track_y gate:$gate]
     }
 
     return [expr {$centre + $gate_high + 0.45 + ([llength $gate_nets] - 1) * $track_pitch + 0.15}]
@@ -318,8 +323,17 @@ proc place_label {name layer x y {port 0}} {
     }
 }
 
-# Write the block and its cells as .mag, and the whole tree as GDS
-proc write_block {top cells} {
+# Build a block, then write it with its finger cells as .mag and the whole
+# tree as GDS; a build error stops Magic with a non-zero exit
+proc run_block {top build} {
+    global unit
+    if {[catch {$build} cells]} {
+        puts stderr "$top.tcl: $cells"
+        exit 1
+    }
+    foreach key [array names unit] {
+        lappend cells [dict get $unit($key) name]
+    }
     writeall force {*}$cells
     load $top
     gds write $top

@@ -75,7 +75,7 @@ set inner_nets {tail_p tail_n switch_drain fold_in fold_out mirror_in mirror_out
 source [file join [file dirname [info script]] common.tcl]
 
 proc build_core {} {
-    global sizes terminals floorplan ports inner_nets clearance tie_height unit
+    global sizes terminals floorplan ports inner_nets clearance tie_height
     global device_unit device_nets device_fingers tracks
     global track_width trunk_width rail_width trunk_pitch
 
@@ -260,16 +260,8 @@ proc build_core {} {
     }
     puts "core.tcl: [llength $trunk_nets] trunks, top at $top um"
 
-    set cells core
-    foreach key [array names unit] {
-        lappend cells [dict get $unit($key) name]
-    }
-    return $cells
+    return core
 }
 
-if {[catch {build_core} cells]} {
-    puts stderr "core.tcl: $cells"
-    exit 1
-}
-write_block core $cells
+run_block core build_core
 quit -noprompt

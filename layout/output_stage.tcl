@@ -139,7 +139,7 @@ proc via_stack {x y from to} {
 }
 
 proc build_output_stage {} {
-    global sizes terminals resistors capacitor ports trunk_places clearance tie_height unit
+    global sizes terminals resistors capacitor ports trunk_places clearance tie_height
     global device_unit device_nets device_fingers tracks sink_rows sink_tie_gap
     global supply_trunk_width trunk_width port_trunk_gap driver_left clamp_gap
     global resistor_gap resistor_end_gap resistor_rise bypass_gap bypass_offset
@@ -446,16 +446,8 @@ proc build_output_stage {} {
     foreach name [array names resistor] {
         lappend cells [dict get $resistor($name) name]
     }
-    foreach key [array names unit] {
-        lappend cells [dict get $unit($key) name]
-    }
     return $cells
 }
 
-if {[catch {build_output_stage} cells]} {
-    puts stderr "output_stage.tcl: $cells"
-    puts stderr $errorInfo
-    exit 1
-}
-write_block output_stage $cells
+run_block output_stage build_output_stage
 quit -noprompt
