@@ -347,7 +347,7 @@ buffer row on the flat extraction of the whole macro.
        own, Cc's plates swapped.
      - Faults check of signoff/buffer.toml on the macro: miller_half_area
        is caught by phase_margin (32.1° at fast_cold, 4 pF, fast mode,
-       VDD − 0.4 V), nbias_held_off by startup_follows (2128 mV at typical,
+       VDD − 0.4 V), nbias_held_off by startup_follows (2123 mV at typical,
        low-power mode). The Miller fault moves the model's phase margin at
        fast_cold from 66.5° to 42.2° (``signoff sim signoff/buffer.toml model
        --corner fast_cold`` on a patched copy). cc_plates_swapped is caught

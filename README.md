@@ -79,39 +79,39 @@ The crossings of the ranges that the locked corners leave out are recorded
 in doc/crossings.md.
 
 <!-- results begin: written by tools/results_table.py -->
-Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated with core extracted from the layout (capacitance) and the other cells as schematics with estimated wire loads, and from `signoff run signoff/devices.toml` on 2026-12-25, simulated on the schematic netlists with estimated wire loads. The Model column holds the model's worst over the corners, from its figures of 2026-12-25 in the run of signoff/buffer.toml.
+Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the flat extraction of the whole macro (capacitance), every wire drawn, and from `signoff run signoff/devices.toml` on 2026-12-25, simulated on the schematic netlists. The Model column holds the model's worst over the corners, from its figures of 2026-12-25 in the run of signoff/buffer.toml.
 
 | Row | Limit | Typical | Worst corner | Model | Status | Netlist | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | ≤ 10 mV | 0.2977 | 0.2977 at typical low_power=1 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| function | ≤ 10 mV | 0.2977 | 0.5436 at fast_cold low_power=1 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| settle_fast | ≤ 400 ns | 179 | 219.5 at slow_hot low_power=0 | 222 at slow_hot | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| settle_low_power | ≤ 2500 ns | 763 | 895.9 at slow_hot low_power=1 | 898.8 at slow_hot | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| phase_margin | ≥ 55 deg | 71.34 | 65.13 at fast_cold cload=4p low_power=0 vin={vdd-0.4} | 66.02 at fast_cold | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| startup | ≤ 20 us | 6.132 | 6.91 at slow_cold low_power=1 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| open_loop_gain | ≥ 60 dB | 103.7 | 97.84 at fast_cold low_power=1 | 116.6 at slow_hot | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| cmrr | ≥ 55 dB | 98.1 | 92.21 at fast_cold low_power=1 vin=0.4 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| follower_error_yield | ≥ 0.975 | | 1 at slow_cold low_power=0, mean of 40 samples | 1 at typical | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| supply_fast | ≤ 250 uA | 211.6 | 211.6 at typical low_power=0 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| supply_low_power | ≤ 50 uA | 43.51 | 43.51 at typical low_power=1 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| model_agreement | ≤ 20 % | 0.003126 | 2.252 at slow_cold | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| noise | ≤ 40 nV/rtHz | 32.08 | 38.46 at slow_hot low_power=0 vin=0.4 | 38.45 at slow_hot | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| fall_fast | ≤ 400 ns | 165.7 | 218.3 at slow_hot low_power=0 | 239 at slow_hot | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| fall_low_power | ≤ 2500 ns | 978.2 | 1149 at slow_hot low_power=1 | 1042 at slow_hot | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| bias_kick | ≤ 20 mV | 10.49 | 10.66 at slow_hot low_power=1 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| cmrr_mismatch | ≥ 55 dB | 72.81 | 72.81 at typical low_power=0 vin=0.4 sample 30 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| startup_follows | ≤ 10 mV | 0.295 | 0.5403 at fast_cold low_power=1 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| hold_fast | ≤ 400 ns | 154 | 186.9 at slow_hot low_power=0 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| hold_low_power | ≤ 2500 ns | 564.9 | 643.6 at slow_hot low_power=1 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| mirror_pole | ≥ 47 MHz | 66.46 | 59.96 at slow_hot low_power=0 | | met | extracted core, rest schematic | buffer, 2026-12-25 |
-| tail_p_saturation | ≥ 50 mV | 1359 | 536.1 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
-| tail_n_saturation | ≥ 50 mV | 212 | 194.6 at fast_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
+| function_typical | ≤ 10 mV | 0.2952 | 0.2952 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| function | ≤ 10 mV | 0.2952 | 0.5386 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| settle_fast | ≤ 400 ns | 179.2 | 219.5 at slow_hot low_power=0 | 219.7 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| settle_low_power | ≤ 2500 ns | 760.3 | 891.8 at slow_hot low_power=1 | 887.9 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| phase_margin | ≥ 55 deg | 71.74 | 65.76 at fast_cold cload=4p low_power=0 vin={vdd-0.4} | 66.48 at fast_cold | met | whole macro extracted | buffer, 2026-12-25 |
+| startup | ≤ 20 us | 6.595 | 7.499 at slow_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| open_loop_gain | ≥ 60 dB | 103.7 | 97.86 at fast_cold low_power=1 | 116.6 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| cmrr | ≥ 55 dB | 98.13 | 92.29 at fast_cold low_power=1 vin=0.4 | | met | whole macro extracted | buffer, 2026-12-25 |
+| follower_error_yield | ≥ 0.975 | | 1 at slow_cold low_power=0, mean of 40 samples | 1 at typical | met | whole macro extracted | buffer, 2026-12-25 |
+| supply_fast | ≤ 250 uA | 211.2 | 211.2 at typical low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| supply_low_power | ≤ 50 uA | 43.46 | 43.46 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| model_agreement | ≤ 20 % | 1.184 | 2.874 at fast_cold | | met | whole macro extracted | buffer, 2026-12-25 |
+| noise | ≤ 40 nV/rtHz | 32.07 | 38.43 at slow_hot low_power=0 vin=0.4 | 38.42 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| fall_fast | ≤ 400 ns | 166.4 | 218 at slow_hot low_power=0 | 237 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| fall_low_power | ≤ 2500 ns | 975.8 | 1168 at slow_hot low_power=1 | 1027 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| bias_kick | ≤ 20 mV | 11.21 | 11.48 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| cmrr_mismatch | ≥ 55 dB | 74.08 | 74.08 at typical low_power=0 vin=0.4 sample 6 | | met | whole macro extracted | buffer, 2026-12-25 |
+| startup_follows | ≤ 10 mV | 0.2925 | 0.5353 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| hold_fast | ≤ 400 ns | 153.8 | 186.6 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| hold_low_power | ≤ 2500 ns | 561.8 | 639.6 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| mirror_pole | ≥ 47 MHz | 66.42 | 60.02 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| tail_p_saturation | ≥ 50 mV | 1362 | 540 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
+| tail_n_saturation | ≥ 50 mV | 209.9 | 191.9 at fast_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
 | tail_n_off_share | ≤ 0.01 | 0.002166 | 0.002632 at slow_hot low_power=1 | | met | schematic | devices, 2026-12-25 |
-| tail_p_off_share | ≤ 0.01 | 3.221e-07 | 6.365e-06 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
-| input_gm_flatness | ≥ 0.75 | 0.7787 | 0.7755 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-25 |
-| generator_current | ≤ 3 % | 0.6879 | 0.9906 at fast_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
-| line_ratio | 4.85 to 5.15 | 5.016 | 5.035 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-25 |
-| output_cascode_current | ≥ 1 units | 2.101 | 1.803 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
+| tail_p_off_share | ≤ 0.01 | 3.207e-07 | 6.347e-06 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
+| input_gm_flatness | ≥ 0.75 | 0.779 | 0.7756 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-25 |
+| generator_current | ≤ 3 % | 0.6865 | 0.8857 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
+| line_ratio | 4.85 to 5.15 | 5.01 | 5.022 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-25 |
+| output_cascode_current | ≥ 1 units | 2.06 | 1.757 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
 <!-- results end -->
 
 ![Settling error](doc/settling_error.png)

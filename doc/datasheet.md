@@ -99,84 +99,84 @@ kit's devices make no noise in a transient run.
 <!-- characteristics begin: written by tools/datasheet.py -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Follower error (`function_typical`) | fast mode, 0.2 V to VDD − 0.2 V, at typical | 0.1139 | 0.1139 | 0.1139 | mV | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error (`function_typical`) | low-power mode, 0.2 V to VDD − 0.2 V, at typical | 0.2977 | 0.2977 | 0.2977 | mV | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error (`function`) | fast mode, 0.2 V to VDD − 0.2 V | 0.04056 | 0.1139 | 0.2174 | mV | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error (`function`) | low-power mode, 0.2 V to VDD − 0.2 V | 0.08576 | 0.2977 | 0.5436 | mV | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling (`settle_fast`) | fast mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 145.2 | 179 | 219.5 | ns | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode settling (`settle_low_power`) | low-power mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 636.4 | 763 | 895.9 | ns | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`phase_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 65.13 | 71.62 | 96.15 | deg | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`phase_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.35 | 71.34 | 92.99 | deg | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Start-up to 1 mV of the final output (`startup`) | fast mode, after the supply ramp and after enable | 1.683 | 1.825 | 1.983 | us | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Start-up to 1 mV of the final output (`startup`) | low-power mode, after the supply ramp and after enable | 5.785 | 6.132 | 6.91 | us | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain (`open_loop_gain`) | fast mode, least over inputs 0.2 V to VDD − 0.2 V | 100.9 | 113.2 | 116.3 | dB | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain (`open_loop_gain`) | low-power mode, least over inputs 0.2 V to VDD − 0.2 V | 97.84 | 103.7 | 116.4 | dB | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz (`cmrr`) | fast mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 98.1 | 98.1 | 114.1 | dB | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz (`cmrr`) | low-power mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 92.21 | 100.7 | 120.4 | dB | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | fast mode, at slow_cold | 1 | | 1 | | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | low-power mode, at slow_cold | 1 | | 1 | | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply current (`supply_fast`) | fast mode, largest over the input range, at typical | 211.6 | 211.6 | 211.6 | uA | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply current (`supply_low_power`) | low-power mode, largest over the input range, at typical | 43.51 | 43.51 | 43.51 | uA | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling time (`model_agreement`) | model against transistors, difference in percent | 0.003126 | 0.003126 | 2.252 | % | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Input-referred noise density at 100 kHz (`noise`) | fast mode, estimate from .noise | 22.44 | 32.08 | 38.46 | nV/rtHz | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling (`fall_fast`) | fast mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 165.7 | 165.7 | 218.3 | ns | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode settling (`fall_low_power`) | low-power mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 833.5 | 978.2 | 1149 | ns | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Largest excursion of any bias line from its value before the edge (`bias_kick`) | fast mode, during both steps | 9.406 | 10.23 | 10.28 | mV | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Largest excursion of any bias line from its value before the edge (`bias_kick`) | low-power mode, during both steps | 8.958 | 10.49 | 10.66 | mV | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | fast mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 72.81 | 72.81 | 135.4 | dB | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | low-power mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 75.44 | 76.99 | 140.4 | dB | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Output against the input at the end of each start-up (`startup_follows`) | fast mode, input moved while disabled | 0.0394 | 0.1107 | 0.2144 | mV | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Output against the input at the end of each start-up (`startup_follows`) | low-power mode, input moved while disabled | 0.0854 | 0.295 | 0.5403 | mV | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode recovery of the sampling capacitor after a hold (`hold_fast`) | fast mode, inn tied ahead of the switch, 1 mV | 127.8 | 154 | 186.9 | ns | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode recovery of the sampling capacitor after a hold (`hold_low_power`) | low-power mode, inn tied ahead of the switch, 1 mV | 495.8 | 564.9 | 643.6 | ns | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Pole of the NMOS mirror's diode side (`mirror_pole`) | fast mode, at least twice the largest loop crossover (23.2 MHz, fast_cold, 0.5 pF) | 59.96 | 66.46 | 73.98 | MHz | extracted core, rest schematic | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | fast mode | 536.1 | 1359 | 1719 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | low-power mode | 736.1 | 1585 | 1910 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | fast mode | 194.6 | 212 | 249.9 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | low-power mode | 216.3 | 232.3 | 271.3 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | fast mode | 1.041e−05 | 0.001189 | 0.002057 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | low-power mode | 5.203e−05 | 0.002166 | 0.002632 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | fast mode | 1.898e−10 | 2.193e−08 | 7.213e−07 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | low-power mode | 9.107e−10 | 3.221e−07 | 6.365e−06 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Input gm of both pairs (`input_gm_flatness`) | fast mode, least against largest, 0.2 V to VDD − 0.2 V | 0.7755 | 0.7787 | 0.7911 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Input gm of both pairs (`input_gm_flatness`) | low-power mode, least against largest, 0.2 V to VDD − 0.2 V | 0.7988 | 0.7988 | 0.8495 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Worst error of a bias generator's current against its nominal (`generator_current`) | fast mode | 0.6879 | 0.6879 | 0.9906 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Worst error of a bias generator's current against its nominal (`generator_current`) | low-power mode | 0.6879 | 0.6879 | 0.9906 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Fast-mode against low-power-mode current of each bias line (`line_ratio`) | fast mode, the ratio furthest from 5 | 5.008 | 5.016 | 5.035 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Fast-mode against low-power-mode current of each bias line (`line_ratio`) | low-power mode, the ratio furthest from 5 | 5.008 | 5.016 | 5.035 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Least current of the output-side summing cascodes (`output_cascode_current`) | fast mode, from 50 mV of the final output to the next edge, in bias units | 2.468 | 2.665 | 2.78 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Least current of the output-side summing cascodes (`output_cascode_current`) | low-power mode, from 50 mV of the final output to the next edge, in bias units | 1.803 | 2.101 | 2.295 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Settling, rising step (`model_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 143.2 | 179.1 | 222 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step (`model_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 166.5 | 199.6 | 239 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, rising step (`model_settle_lp_ns`) | low-power mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 636.1 | 762.7 | 898.8 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step (`model_fall_lp_ns`) | low-power mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 791.8 | 916.8 | 1042 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, rising step, transistors in the model bench (`tran_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 145.2 | 179 | 219.5 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step, transistors in the model bench (`tran_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 165.7 | 165.7 | 218.3 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, model against transistors (`settle_error_pct`) | fast mode, rising step | 0.003126 | 0.003126 | 2.252 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, model against transistors (`fall_error_pct`) | fast mode, falling step | 2.375 | 20.44 | 20.44 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Slew rate, tail current into Cc (`model_slew_vus`) | fast mode | 7.853 | 8.641 | 9.605 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Slew rate, tail current into Cc (`model_slew_lp_vus`) | low-power mode | 1.572 | 1.73 | 1.923 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Loop crossover, largest (`model_crossover_mhz`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 8.059 | 9.766 | 12.22 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 2.327 | 3.06 | 4.116 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.02 | 72.2 | 79.38 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 70.21 | 73.99 | 81.34 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain, least (`model_gain_db`) | fast mode, inputs 0.2 V to VDD − 0.2 V | 116.6 | 120.2 | 125 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain, least (`model_gain_lp_db`) | low-power mode, inputs 0.2 V to VDD − 0.2 V | 122.3 | 124.5 | 126 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_p_mv`) | fast mode, PMOS pair alone conducting | 1.448 | 1.501 | 1.525 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_n_mv`) | fast mode, NMOS pair alone conducting | 1.499 | 1.501 | 1.521 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_p_lp_mv`) | low-power mode, PMOS pair alone conducting | 1.649 | 1.774 | 1.846 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_n_lp_mv`) | low-power mode, NMOS pair alone conducting | 1.589 | 1.601 | 1.61 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Input-referred noise density, largest (`model_noise_nv`) | fast mode, 100 kHz, inputs 0.4 V, VDD/2, VDD − 0.4 V | 25.16 | 32.07 | 38.45 | nV/rtHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Follower error (`function_typical`) | fast mode, 0.2 V to VDD − 0.2 V, at typical | 0.1128 | 0.1128 | 0.1128 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Follower error (`function_typical`) | low-power mode, 0.2 V to VDD − 0.2 V, at typical | 0.2952 | 0.2952 | 0.2952 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Follower error (`function`) | fast mode, 0.2 V to VDD − 0.2 V | 0.04038 | 0.1128 | 0.2158 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Follower error (`function`) | low-power mode, 0.2 V to VDD − 0.2 V | 0.08483 | 0.2952 | 0.5386 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode settling (`settle_fast`) | fast mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 145.7 | 179.2 | 219.5 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode settling (`settle_low_power`) | low-power mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 635.3 | 760.3 | 891.8 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin (`phase_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 65.76 | 72.2 | 96.69 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin (`phase_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.82 | 71.74 | 93.4 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Start-up to 1 mV of the final output (`startup`) | fast mode, after the supply ramp and after enable | 1.807 | 1.955 | 2.123 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Start-up to 1 mV of the final output (`startup`) | low-power mode, after the supply ramp and after enable | 6.242 | 6.595 | 7.499 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Open-loop DC gain (`open_loop_gain`) | fast mode, least over inputs 0.2 V to VDD − 0.2 V | 100.9 | 113.2 | 116.3 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Open-loop DC gain (`open_loop_gain`) | low-power mode, least over inputs 0.2 V to VDD − 0.2 V | 97.86 | 103.7 | 116.4 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR at 10 Hz (`cmrr`) | fast mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 98.13 | 98.13 | 114.1 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR at 10 Hz (`cmrr`) | low-power mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 92.29 | 100.8 | 119.9 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | fast mode, at slow_cold | 1 | | 1 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | low-power mode, at slow_cold | 1 | | 1 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Supply current (`supply_fast`) | fast mode, largest over the input range, at typical | 211.2 | 211.2 | 211.2 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Supply current (`supply_low_power`) | low-power mode, largest over the input range, at typical | 43.46 | 43.46 | 43.46 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode settling time (`model_agreement`) | model against transistors, difference in percent | 0.1013 | 1.184 | 2.874 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Input-referred noise density at 100 kHz (`noise`) | fast mode, estimate from .noise | 22.44 | 32.07 | 38.43 | nV/rtHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode settling (`fall_fast`) | fast mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 166.4 | 166.4 | 218 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode settling (`fall_low_power`) | low-power mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 832 | 975.8 | 1168 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Largest excursion of any bias line from its value before the edge (`bias_kick`) | fast mode, during both steps | 10.07 | 10.89 | 11.04 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Largest excursion of any bias line from its value before the edge (`bias_kick`) | low-power mode, during both steps | 9.656 | 11.21 | 11.48 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | fast mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 74.08 | 74.08 | 134.4 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | low-power mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 76.65 | 78.47 | 128.5 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Output against the input at the end of each start-up (`startup_follows`) | fast mode, input moved while disabled | 0.039 | 0.1096 | 0.2127 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Output against the input at the end of each start-up (`startup_follows`) | low-power mode, input moved while disabled | 0.0845 | 0.2925 | 0.5353 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode recovery of the sampling capacitor after a hold (`hold_fast`) | fast mode, inn tied ahead of the switch, 1 mV | 127.7 | 153.8 | 186.6 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode recovery of the sampling capacitor after a hold (`hold_low_power`) | low-power mode, inn tied ahead of the switch, 1 mV | 493.5 | 561.8 | 639.6 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Pole of the NMOS mirror's diode side (`mirror_pole`) | fast mode, at least twice the largest loop crossover (23.2 MHz, fast_cold, 0.5 pF) | 60.02 | 66.42 | 74.05 | MHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | fast mode | 540 | 1362 | 1723 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | low-power mode | 738.4 | 1587 | 1913 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | fast mode | 191.9 | 209.9 | 247.2 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | low-power mode | 213.8 | 230.7 | 269.4 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | fast mode | 1.044e−05 | 0.001191 | 0.002057 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | low-power mode | 5.19e−05 | 0.002166 | 0.002632 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | fast mode | 1.895e−10 | 2.185e−08 | 7.201e−07 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | low-power mode | 9.076e−10 | 3.207e−07 | 6.347e−06 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Input gm of both pairs (`input_gm_flatness`) | fast mode, least against largest, 0.2 V to VDD − 0.2 V | 0.7756 | 0.779 | 0.7913 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Input gm of both pairs (`input_gm_flatness`) | low-power mode, least against largest, 0.2 V to VDD − 0.2 V | 0.7989 | 0.7989 | 0.8495 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Worst error of a bias generator's current against its nominal (`generator_current`) | fast mode | 0.6707 | 0.6865 | 0.8857 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Worst error of a bias generator's current against its nominal (`generator_current`) | low-power mode | 0.6707 | 0.6865 | 0.8857 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Fast-mode against low-power-mode current of each bias line (`line_ratio`) | fast mode, the ratio furthest from 5 | 4.989 | 5.01 | 5.022 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Fast-mode against low-power-mode current of each bias line (`line_ratio`) | low-power mode, the ratio furthest from 5 | 4.989 | 5.01 | 5.022 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Least current of the output-side summing cascodes (`output_cascode_current`) | fast mode, from 50 mV of the final output to the next edge, in bias units | 2.447 | 2.596 | 2.767 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Least current of the output-side summing cascodes (`output_cascode_current`) | low-power mode, from 50 mV of the final output to the next edge, in bias units | 1.757 | 2.06 | 2.286 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Settling, rising step (`model_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 141.5 | 177.1 | 219.7 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, falling step (`model_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 164.9 | 197.7 | 237 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, rising step (`model_settle_lp_ns`) | low-power mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 627 | 753.3 | 887.9 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, falling step (`model_fall_lp_ns`) | low-power mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 784 | 906.3 | 1027 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, rising step, transistors in the model bench (`tran_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 145.7 | 179.2 | 219.5 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, falling step, transistors in the model bench (`tran_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 166.4 | 166.4 | 218 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, model against transistors (`settle_error_pct`) | fast mode, rising step | 0.1013 | 1.184 | 2.874 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, model against transistors (`fall_error_pct`) | fast mode, falling step | 3.189 | 18.83 | 18.83 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Slew rate, tail current into Cc (`model_slew_vus`) | fast mode | 7.888 | 8.681 | 9.652 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Slew rate, tail current into Cc (`model_slew_lp_vus`) | low-power mode | 1.579 | 1.738 | 1.933 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Loop crossover, largest (`model_crossover_mhz`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 8.163 | 9.885 | 12.39 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 2.358 | 3.101 | 4.164 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.48 | 72.63 | 79.91 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 70.46 | 74.35 | 81.71 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Open-loop DC gain, least (`model_gain_db`) | fast mode, inputs 0.2 V to VDD − 0.2 V | 116.6 | 120.3 | 125 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Open-loop DC gain, least (`model_gain_lp_db`) | low-power mode, inputs 0.2 V to VDD − 0.2 V | 122.4 | 124.6 | 126.1 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Random offset, sigma (`model_offset_sigma_p_mv`) | fast mode, PMOS pair alone conducting | 1.445 | 1.499 | 1.523 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Random offset, sigma (`model_offset_sigma_n_mv`) | fast mode, NMOS pair alone conducting | 1.497 | 1.499 | 1.518 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Random offset, sigma (`model_offset_sigma_p_lp_mv`) | low-power mode, PMOS pair alone conducting | 1.643 | 1.769 | 1.84 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Random offset, sigma (`model_offset_sigma_n_lp_mv`) | low-power mode, NMOS pair alone conducting | 1.585 | 1.597 | 1.606 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Input-referred noise density, largest (`model_noise_nv`) | fast mode, 100 kHz, inputs 0.4 V, VDD/2, VDD − 0.4 V | 25.18 | 32.07 | 38.42 | nV/rtHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Follower error yield, within 10 mV (`model_yield_follow`) | fast mode, 0.2 V to VDD − 0.2 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Follower error yield, within 10 mV (`model_yield_follow_lp`) | low-power mode, 0.2 V to VDD − 0.2 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR yield, at least 55 dB (`model_yield_cmrr_low`) | fast mode, input 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR yield, at least 55 dB (`model_yield_cmrr_high`) | fast mode, input VDD − 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR yield, at least 55 dB (`model_yield_cmrr_low_lp`) | low-power mode, input 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR yield, at least 55 dB (`model_yield_cmrr_high_lp`) | low-power mode, input VDD − 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_db`) | fast mode, input 0.4 V | 75.03 | 75.03 | 104.4 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_db`) | fast mode, input VDD − 0.4 V | 82.8 | 85.76 | 85.76 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_lp_db`) | low-power mode, input 0.4 V | 76.29 | 81.38 | 100.1 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_lp_db`) | low-power mode, input VDD − 0.4 V | 77.73 | 80.25 | 80.34 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_db`) | fast mode, input 0.4 V | 75.04 | 75.04 | 104.4 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_db`) | fast mode, input VDD − 0.4 V | 82.81 | 85.76 | 85.76 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_lp_db`) | low-power mode, input 0.4 V | 76.32 | 81.39 | 100.1 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_lp_db`) | low-power mode, input VDD − 0.4 V | 77.78 | 80.28 | 80.36 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 <!-- characteristics end -->
 
 ## The model and how far it agrees
@@ -207,23 +207,23 @@ mode, 4 pF, least margin and largest noise over the input levels).
 <!-- agreement begin: written by tools/datasheet.py -->
 | Corner | Rising step (ns) | Falling step (ns) | Phase margin (deg) | Noise (nV/rtHz) | Open-loop gain (dB) |
 | --- | --- | --- | --- | --- | --- |
-| typical | 179.1 against 179, 0.003126 % | 199.6 against 165.7, 20.44 % | 72.2 against 71.62 | 32.07 against 32.08 | 120.2 against 113.2 |
-| slow_cold | 219.3 against 214.5, 2.252 % | 221.2 against 205.4, 7.715 % | 79.38 against 78.62 | 26.15 against 26.15 | 125 against 116.3 |
-| slow_hot | 222 against 219.5, 1.12 % | 239 against 218.3, 9.507 % | 77.16 against 76.42 | 38.45 against 38.46 | 116.6 against 115.6 |
-| fast_cold | 143.2 against 145.2, 1.403 % | 166.5 against 170.5, 2.375 % | 66.02 against 65.13 | 25.16 against 25.16 | 122.4 against 100.9 |
+| typical | 177.1 against 179.2, 1.184 % | 197.7 against 166.4, 18.83 % | 72.63 against 72.2 | 32.07 against 32.07 | 120.3 against 113.2 |
+| slow_cold | 217 against 214.6, 1.146 % | 219.3 against 205.2, 6.868 % | 79.91 against 79.25 | 26.14 against 26.14 | 125 against 116.3 |
+| slow_hot | 219.7 against 219.5, 0.1013 % | 237 against 218, 8.724 % | 77.3 against 76.91 | 38.42 against 38.43 | 116.6 against 115.6 |
+| fast_cold | 141.5 against 145.7, 2.874 % | 164.9 against 170.4, 3.189 % | 66.48 against 65.76 | 25.18 against 25.18 | 122.5 against 100.9 |
 
 | Corner | Mode | Figure | Model, 100000 samples | Transistors, 40 samples |
 | --- | --- | --- | --- | --- |
 | slow_cold | fast mode | follower error yield, within 10 mV | 1 | 1 |
-| typical | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 75.03 dB | 1, 72.81 dB |
-| typical | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 85.76 dB | 1, 83.68 dB |
-| slow_hot | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 77.96 dB | 1, 75.69 dB |
-| slow_hot | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 84.41 dB | 1, 82.46 dB |
+| typical | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 75.04 dB | 1, 74.08 dB |
+| typical | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 85.76 dB | 1, 82.5 dB |
+| slow_hot | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 77.97 dB | 1, 76.94 dB |
+| slow_hot | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 84.42 dB | 1, 81.25 dB |
 | slow_cold | low-power mode | follower error yield, within 10 mV | 1 | 1 |
-| typical | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 81.38 dB | 1, 79.89 dB |
-| typical | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 80.25 dB | 1, 76.99 dB |
-| slow_hot | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 90.85 dB | 1, 90.32 dB |
-| slow_hot | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 78.45 dB | 1, 75.44 dB |
+| typical | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 81.39 dB | 1, 81.01 dB |
+| typical | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 80.28 dB | 1, 78.47 dB |
+| slow_hot | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 90.84 dB | 1, 90.69 dB |
+| slow_hot | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 78.49 dB | 1, 76.65 dB |
 <!-- agreement end -->
 
 The rising step, which the row model_agreement judges, agrees within a few
@@ -254,14 +254,12 @@ configuration. The macro's area also covers the wiring between the blocks,
 so it exceeds the sum of the three.
 
 <!-- area begin: written by tools/datasheet.py -->
-| Block | Area (um²) | How it is found |
-| --- | --- | --- |
-| core | 5598 | drawn, core.area_um2 of `signoff run signoff/core.toml`, 2026-12-25, holding 1582 um² of devices |
-| bias | 27080 | estimate, 7653 um² of devices times the packing factor 3.54 |
-| output_stage | 17261 | estimate, 4878 um² of devices times the packing factor 3.54 |
-| macro, ESTIMATE | 49940 | drawn core plus the estimates above |
-
-The packing factor 3.54 is the drawn area of core over its own device area.
+| Block | Area (um²) | Figure | Run |
+| --- | --- | --- | --- |
+| buffer, the whole macro | 28752 | buffer.area_um2 | `signoff run signoff/macro.toml`, 2026-12-25 |
+| core | 5598 | core.area_um2 | `signoff run signoff/core.toml`, 2026-12-25 |
+| bias | 13871 | bias.area_um2 | `signoff run signoff/bias.toml`, 2026-12-25 |
+| output_stage | 5816 | output_stage.area_um2 | `signoff run signoff/output_stage.toml`, 2026-12-25 |
 <!-- area end -->
 
 ## Plots
