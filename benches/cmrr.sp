@@ -28,11 +28,6 @@ xcm vdd 0 ibias_cm enable low_power inp_cm inn_cm out_cm buffer
 cl_cm out_cm 0 {cload}
 vinject_cm inn_cm out_cm dc 0 ac 1
 
-* KLU finds the flat macro's operating point about three times faster,
-* which the 40 mismatch samples of each case repeat; it slows the gain
-* bench's sweep instead, and breaks .noise
-.option klu
-
 .control
 set num_threads=1
 save v(out_dm) v(inn_dm) v(out_cm) v(inp_cm) v(inn_cm)

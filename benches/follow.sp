@@ -17,11 +17,6 @@ rin src inp 1k
 xdut vdd 0 ibias enable low_power inp out out buffer
 cl out 0 {cload}
 
-* KLU finds the flat macro's operating point about three times faster,
-* which the 40 mismatch samples of each case repeat; it slows the gain
-* bench's sweep instead, and breaks .noise
-.option klu
-
 .control
 set num_threads=1
 save v(inp) v(out)
