@@ -302,3 +302,14 @@ below the channel with its ports up, and the core and the output stage lie
 above it upside down with their ports down, so the channel runs for 167 um
 instead of 341 um. Nets with their pins at opposite edges share a track
 where they do not overlap along it.
+
+## KLU in the mismatch benches
+
+The follow and cmrr benches were given `.option klu`, which found the flat
+macro's operating point about three times faster in a trial run. On the
+clean-clone run of 2026-12-25, one of the 320 cmrr mismatch runs (typical,
+low-power mode, input at VDD − 0.4 V, sample 40) then gave no value: its
+operating point failed with "timestep too small" and the AC analysis
+stopped on ibias_dm. The row could not be judged, so the run failed. Both
+benches are back on ngspice's default sparse solver, with which every
+sample converges.
