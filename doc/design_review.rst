@@ -112,8 +112,9 @@ First circuit and its plan
        take many minutes.
      - Breaks CI time
      - Step of at most 10 ns; the longer bench of DR9 simulates 97 us.
-     - Each startup run logs its analysis time; the longest took 36.5 s, and
-       the whole of CI stays under 10 minutes on 8 cores. Covered.
+     - Each startup run logs its analysis time; on the whole extracted
+       macro the longest took 91.1 s in the clean-clone run of 2026-12-25,
+       whose whole CI took 1078 s on 8 cores. Covered.
    * - SR1
      - inn tied at the sampling capacitor opens the loop while the ADC holds,
        and the output rails before the switch closes.

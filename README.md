@@ -99,11 +99,11 @@ Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the f
 | fall_fast | ≤ 400 ns | 166.4 | 218 at slow_hot low_power=0 | 237 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
 | fall_low_power | ≤ 2500 ns | 975.8 | 1168 at slow_hot low_power=1 | 1027 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
 | bias_kick | ≤ 20 mV | 11.21 | 11.48 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| cmrr_mismatch | ≥ 55 dB | 74.08 | 74.08 at typical low_power=0 vin=0.4 sample 6 | | met | whole macro extracted | buffer, 2026-12-25 |
-| startup_follows | ≤ 10 mV | 0.2925 | 0.5353 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
 | hold_fast | ≤ 400 ns | 153.8 | 186.6 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
 | hold_low_power | ≤ 2500 ns | 561.8 | 639.6 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
 | mirror_pole | ≥ 47 MHz | 66.42 | 60.02 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| cmrr_mismatch | ≥ 55 dB | 74.08 | 74.08 at typical low_power=0 vin=0.4 sample 6 | | met | whole macro extracted | buffer, 2026-12-25 |
+| startup_follows | ≤ 10 mV | 0.2925 | 0.5353 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
 | tail_p_saturation | ≥ 50 mV | 1362 | 540 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
 | tail_n_saturation | ≥ 50 mV | 209.9 | 191.9 at fast_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
 | tail_n_off_share | ≤ 0.01 | 0.002166 | 0.002632 at slow_hot low_power=1 | | met | schematic | devices, 2026-12-25 |
@@ -247,7 +247,9 @@ Two commands set up and run everything, in a fresh clone too:
   datasheet's tables and plots from those runs (`make datasheet`), the
   project's own measurement of the latch-up tie distance (LU.b) and the
   wide-metal spacing rules on the macro's GDS (`make rules`), and then prints
-  signoff/pending. It takes about 12 minutes on 8 cores.
+  signoff/pending. On 8 cores the clean-clone run of 2026-12-25 took
+  1078 s, 930 s of them in signoff/buffer.toml, whose cmrr bench alone runs
+  336 times on two copies of the extracted macro.
 
 On first use, make creates a Python virtual environment in build/venv from
 requirements.txt with whichever python3 comes first on PATH, and every

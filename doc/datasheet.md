@@ -123,13 +123,13 @@ kit's devices make no noise in a transient run.
 | Low-power-mode settling (`fall_low_power`) | low-power mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 832 | 975.8 | 1168 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Largest excursion of any bias line from its value before the edge (`bias_kick`) | fast mode, during both steps | 10.07 | 10.89 | 11.04 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Largest excursion of any bias line from its value before the edge (`bias_kick`) | low-power mode, during both steps | 9.656 | 11.21 | 11.48 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode recovery of the sampling capacitor after a hold (`hold_fast`) | fast mode, inn tied ahead of the switch, 1 mV | 127.7 | 153.8 | 186.6 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode recovery of the sampling capacitor after a hold (`hold_low_power`) | low-power mode, inn tied ahead of the switch, 1 mV | 493.5 | 561.8 | 639.6 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Pole of the NMOS mirror's diode side (`mirror_pole`) | fast mode, at least twice the largest loop crossover (23.2 MHz, fast_cold, 0.5 pF) | 60.02 | 66.42 | 74.05 | MHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | fast mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 74.08 | 74.08 | 134.4 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | low-power mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 76.65 | 78.47 | 128.5 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Output against the input at the end of each start-up (`startup_follows`) | fast mode, input moved while disabled | 0.039 | 0.1096 | 0.2127 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Output against the input at the end of each start-up (`startup_follows`) | low-power mode, input moved while disabled | 0.0845 | 0.2925 | 0.5353 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode recovery of the sampling capacitor after a hold (`hold_fast`) | fast mode, inn tied ahead of the switch, 1 mV | 127.7 | 153.8 | 186.6 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode recovery of the sampling capacitor after a hold (`hold_low_power`) | low-power mode, inn tied ahead of the switch, 1 mV | 493.5 | 561.8 | 639.6 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Pole of the NMOS mirror's diode side (`mirror_pole`) | fast mode, at least twice the largest loop crossover (23.2 MHz, fast_cold, 0.5 pF) | 60.02 | 66.42 | 74.05 | MHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | fast mode | 540 | 1362 | 1723 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
 | PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | low-power mode | 738.4 | 1587 | 1913 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
 | NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | fast mode | 191.9 | 209.9 | 247.2 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
