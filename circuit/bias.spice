@@ -97,6 +97,8 @@ xc_ncas vss ncas vss vss sg13_hv_nmos w=100u l=10u ng=5
 * partly inverted, near 8 pF. Each output step reaches nsink through the
 * sink's drain, and the line's recovery leaves a tail of about 150 ns in the
 * settling; at this size the tail peaks near 0.5 mV, clear of the 1 mV band.
+* Thirteen fingers of 21.5 um, so that it and xc_ptail fit side by side
+* under the bus within the block's width; its guard ring ties both ends.
 xc_nsink vss nsink vss vss sg13_hv_nmos w=280u l=10u ng=13
 
 * power-down, lines to their off rail and the reference current to vss

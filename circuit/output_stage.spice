@@ -5,8 +5,9 @@
 xmp_driver out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
 
 * NMOS sink, twenty nsink units, L of 4 um so that DIBL moves its current by
-* at most 13.3 % across the output range; 20 um fingers, because every part of
-* a finger must lie within 20 um of a substrate tie
+* at most 13.3 % across the output range; 20 um fingers between substrate
+* tie strips, because a 40 um finger tied at both ends has points 20.2 um
+* from a tie, past the 20 um of LU.b
 xmn_sink out nsink vss vss sg13_hv_nmos w=800u l=4u ng=40
 
 * Miller capacitor, 2.3 pF, bottom plate on the low-impedance output

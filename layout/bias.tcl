@@ -279,18 +279,8 @@ proc plan_row {groups} {
 # the row's top.
 proc draw_narrow_row {name fingers places x_offset y_bottom} {
     global track_pitch tracks
-    set poly_low 1e9
-    set gate_high -1e9
-    set diffusion_nets {}
-    set gate_nets {}
-    foreach finger $fingers {
-        lassign $finger device geometry drain gate source
-        set poly_low [expr {min($poly_low, [dict get $geometry poly_low])}]
-        set gate_high [expr {max($gate_high, [dict get $geometry gate_contact_high])}]
-        add_unique diffusion_nets $drain
-        add_unique diffusion_nets $source
-        add_unique gate_nets $gate
-    }
+    lassign [row_extent $fingers] - - poly_low gate_high
+    lassign [row_nets $fingers] diffusion_nets gate_nets
     set track_y [dict create]
     set i 0
     foreach net $diffusion_nets {
@@ -298,19 +288,12 @@ proc draw_narrow_row {name fingers places x_offset y_bottom} {
         incr i
     }
     set centre [snap [expr {$y_bottom + 0.15 + ($i - 1) * $track_pitch + 0.5 - $poly_low}]]
-    set i 0
-    foreach net $gate_nets {
-        dict set track_y gate:$net [snap [expr {$centre + $gate_high + 0.45 + $i * $track_pitch}]]
-        incr i
-    }
+    set top [gate_tracks track_y $gate_nets [expr {$centre + $gate_high + 0.45}]]
 
     set index 0
     foreach finger $fingers x $places {
         lassign $finger device geometry drain gate source
-        set x [snap [expr {$x + $x_offset}]]
-        lassign [dict get $geometry centre] cx cy
-        getcell [dict get $geometry name] child [snap $cx] [snap $cy] parent $x $centre
-        identify ${name}_$index
+        set x [place_finger ${name}_$index $geometry [expr {$x + $x_offset}] $centre]
         incr index
 
         set offset [dict get $geometry stripe]
@@ -324,7 +307,7 @@ proc draw_narrow_row {name fingers places x_offset y_bottom} {
 
         gate_to_track $x $centre $geometry $gate [dict get $track_y gate:$gate]
     }
-    return [expr {$centre + $gate_high + 0.45 + ([llength $gate_nets] - 1) * $track_pitch + 0.15}]
+    return $top
 }
 
 # Capacitor with its lower-left corner at x y. Returns its lines: the ends

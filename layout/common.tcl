@@ -224,11 +224,22 @@ proc gate_to_track {x centre geometry gate y} {
     dict lappend tracks [list $gate $y] $x
 }
 
-# Place a row's fingers with their vias and gate stubs; return the row's top
-proc draw_row {name fingers places x_offset y_bottom} {
-    global track_pitch tracks
+# Nets of a row's fingers in order of first use: sources and drains, gates
+proc row_nets {fingers} {
+    set diffusion_nets {}
+    set gate_nets {}
+    foreach finger $fingers {
+        lassign $finger device geometry drain gate source
+        add_unique diffusion_nets $drain
+        add_unique diffusion_nets $source
+        add_unique gate_nets $gate
+    }
+    return [list $diffusion_nets $gate_nets]
+}
 
-    # Vertical extent common to every finger
+# Vertical extent of a row about its gate centre: the source and drain
+# contacts that every finger has, the lowest poly and the highest gate contact
+proc row_extent {fingers} {
     set low -1e9
     set high 1e9
     set poly_low 1e9
@@ -240,17 +251,40 @@ proc draw_row {name fingers places x_offset y_bottom} {
         set poly_low [expr {min($poly_low, [dict get $geometry poly_low])}]
         set gate_high [expr {max($gate_high, [dict get $geometry gate_contact_high])}]
     }
+    return [list $low $high $poly_low $gate_high]
+}
+
+# One gate track a net from y up, into the caller's track dictionary; returns
+# the top of the last
+proc gate_tracks {dictname gate_nets y} {
+    global track_pitch
+    upvar $dictname track_y
+    set i 0
+    foreach net $gate_nets {
+        dict set track_y gate:$net [snap [expr {$y + $i * $track_pitch}]]
+        incr i
+    }
+    return [expr {$y + ($i - 1) * $track_pitch + 0.15}]
+}
+
+# A finger cell with its gate centre at x, centre; returns x on the grid
+proc place_finger {name geometry x centre} {
+    set x [snap $x]
+    lassign [dict get $geometry centre] cx cy
+    getcell [dict get $geometry name] child [snap $cx] [snap $cy] parent $x $centre
+    identify $name
+    return $x
+}
+
+# Place a row's fingers with their vias and gate stubs; return the row's top
+proc draw_row {name fingers places x_offset y_bottom} {
+    global track_pitch tracks
+
+    lassign [row_extent $fingers] low high poly_low gate_high
     set centre [snap [expr {$y_bottom - $poly_low}]]
 
     # Source and drain tracks over the fingers, gate tracks above them
-    set diffusion_nets {}
-    set gate_nets {}
-    foreach finger $fingers {
-        lassign $finger device geometry drain gate source
-        add_unique diffusion_nets $drain
-        add_unique diffusion_nets $source
-        add_unique gate_nets $gate
-    }
+    lassign [row_nets $fingers] diffusion_nets gate_nets
     set room [expr {int(floor(($high - $low - 0.3) / $track_pitch + 1e-6)) + 1}]
     set count [llength $diffusion_nets]
     if {$count > $room} {
@@ -263,20 +297,13 @@ proc draw_row {name fingers places x_offset y_bottom} {
         dict set track_y $net [snap [expr {$middle + ($i - ($count - 1) / 2.0) * $track_pitch}]]
         incr i
     }
-    set i 0
-    foreach net $gate_nets {
-        dict set track_y gate:$net [snap [expr {$centre + $gate_high + 0.45 + $i * $track_pitch}]]
-        incr i
-    }
+    set top [gate_tracks track_y $gate_nets [expr {$centre + $gate_high + 0.45}]]
 
     # Fingers, stripes to their tracks, gates up to theirs
     set index 0
     foreach finger $fingers x $places {
         lassign $finger device geometry drain gate source side
-        set x [snap [expr {$x + $x_offset}]]
-        lassign [dict get $geometry centre] cx cy
-        getcell [dict get $geometry name] child [snap $cx] [snap $cy] parent $x $centre
-        identify ${name}_$index
+        set x [place_finger ${name}_$index $geometry [expr {$x + $x_offset}] $centre]
         incr index
 
         set offset [dict get $geometry stripe]
@@ -293,8 +320,7 @@ proc draw_row {name fingers places x_offset y_bottom} {
 
         gate_to_track $x $centre $geometry $gate [dict get $track_y gate:$gate]
     }
-
-    return [expr {$centre + $gate_high + 0.45 + ([llength $gate_nets] - 1) * $track_pitch + 0.15}]
+    return $top
 }
 
 # Substrate or n-well ties along a band

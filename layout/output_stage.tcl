@@ -307,12 +307,9 @@ proc build_output_stage {} {
     # NMOS bypass above the tracks, stripes down to them, gate up to its trunk
     set geometry $device_unit(xmbypass_n)
     lassign $device_nets(xmbypass_n) drain gate source
-    set bypass_x [snap [expr {$junction_x + $bypass_offset}]]
     set low_track [expr {max([track_y $drain], [track_y $source])}]
     set centre [snap [expr {$low_track + 0.15 + $bypass_gap - [dict get $geometry poly_low]}]]
-    lassign [dict get $geometry centre] cx cy
-    getcell [dict get $geometry name] child [snap $cx] [snap $cy] parent $bypass_x $centre
-    identify bypass_n_0
+    set bypass_x [place_finger bypass_n_0 $geometry [expr {$junction_x + $bypass_offset}] $centre]
     set offset [dict get $geometry stripe]
     foreach net [list $drain $source] stripe_x [list [expr {$bypass_x - $offset}] [expr {$bypass_x + $offset}]] {
         set stripe_x [snap $stripe_x]
