@@ -146,7 +146,7 @@ set bus_nets {
     switch_ref fixed_gate switch_gate ncas nsink vswitch ptail psource pcas vdd
 }
 
-set ports {vdd vss ibias enable low_power ncas ptail psource pcas vswitch nsink lp lpb}
+set ports {vdd vss ibias enable low_power ncas ptail psource pcas vswitch nsink}
 
 # Metal3 drops to the bus, one for each bus net of a block, in the order of
 # the bus and drop_pitch apart. The first is drop_margin from the block's

@@ -11,21 +11,21 @@ source [file join [file dirname [info script]] common.tcl]
 # above the channel upside down, so that their ports face it too.
 #   cell          instance  row     x     ports
 set leaves {
-    bias          xbias     bottom  0     {vdd vss ibias enable low_power ncas ptail psource pcas vswitch nsink lp lpb}
-    core          xcore     top     0     {vdd vss inp inn ncas ptail psource pcas vswitch stage1}
-    output_stage  xout      top     75    {vdd vss nsink stage1 out enable lp lpb}
+    bias          xbias     bottom  0     {vdd vss ibias enable low_power ncas ptail psource pcas vswitch nsink}
+    core          xcore     top     0     {vdd vss inp inn ncas ptail psource pcas vswitch stage1 mirror_out}
+    output_stage  xout      top     75    {vdd vss nsink stage1 mirror_out out enable}
 }
 
 # Channel tracks in Metal4 from the bottom up: the width in um, then each
 # net that runs on it with the macro edge that its pin is taken to. Nets that
 # share a track lie apart along it. The bias lines run as one bundle between
-# two vss shields, stage1 above the upper shield, and out on the top track
-# over a vss shield of its own, to the right edge.
+# two vss shields, stage1 and the Miller return above the upper shield, and
+# out on the top track over a vss shield of its own, to the right edge.
 #   width  nets and pins
 set channel {
     0.6    {vdd left}
-    0.3    {ibias left  lp -}
-    0.3    {low_power left  lpb -}
+    0.3    {ibias left}
+    0.3    {low_power left}
     0.3    {enable left}
     0.6    {vss left}
     0.3    {ncas -}
@@ -36,6 +36,7 @@ set channel {
     0.3    {nsink -}
     0.6    {vss -}
     0.3    {inn left  stage1 -}
+    0.3    {mirror_out -}
     0.6    {vss -}
     0.3    {inp left  out right}
 }

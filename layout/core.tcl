@@ -16,12 +16,12 @@ set sizes {
     xmn_tail     nmos  15     2     2
     xmn_inp      nmos  40     2     4
     xmn_inn      nmos  40     2     4
-    xmp_src_in   pmos  71.5   2     11
-    xmp_src_out  pmos  71.5   2     11
+    xmp_src_in   pmos  97.5   2     10
+    xmp_src_out  pmos  97.5   2     10
     xmp_cas_in   pmos  60     0.5   6
     xmp_cas_out  pmos  60     0.5   6
-    xmn_cas_in   nmos  40     2     4
-    xmn_cas_out  nmos  40     2     4
+    xmn_cas_in   nmos  60     1     6
+    xmn_cas_out  nmos  60     1     6
     xmn_mir_in   nmos  20     6     2
     xmn_mir_out  nmos  20     6     2
 }
@@ -69,8 +69,8 @@ set floorplan {
     {endwell}
 }
 
-set ports {vdd vss inp inn ncas ptail psource pcas vswitch stage1}
-set inner_nets {tail_p tail_n switch_drain fold_in fold_out mirror_in mirror_out mirror_gate}
+set ports {vdd vss inp inn ncas ptail psource pcas vswitch stage1 mirror_out}
+set inner_nets {tail_p tail_n switch_drain fold_in fold_out mirror_in mirror_gate}
 
 source [file join [file dirname [info script]] common.tcl]
 

@@ -9,8 +9,6 @@ units microns
 set sizes {
     xmp_driver    pmos  200    0.5   20
     xmn_sink      nmos  800    4     40
-    xmbypass_p    pmos  10     0.5   1
-    xmbypass_n    nmos  5      0.6   1
     xmclamp       pmos  2      0.5   1
 }
 
@@ -19,22 +17,13 @@ set sizes {
 set terminals {
     xmp_driver    out           stage1        vdd
     xmn_sink      out           nsink         vss
-    xmbypass_p    comp_mid      lp            comp_cap
-    xmbypass_n    comp_mid      lpb           comp_cap
     xmclamp       stage1        enable        vdd
-}
-
-# Nulling resistors in rppd, drawn left to right: width, length, left and right ends
-#   name          w      l      left          right
-set resistors {
-    xrz_fast      1      9.5    stage1        comp_mid
-    xrz_low       1      23     comp_mid      comp_cap
 }
 
 # Miller capacitor in cap_cmim: side in um, top and bottom plate
 #   name          side   top           bottom
 set capacitor {
-    xcc           39.2   comp_cap      out
+    xcc           33     mirror_out    out
 }
 
 # Sink rows, with a substrate tie strip below, between and above them
@@ -43,7 +32,7 @@ set sink_tie_gap 1.0
 
 # Ports in the order of the schematic. The supplies and out have their trunks
 # over the driver at these x; the other trunks follow from their devices.
-set ports {vdd vss nsink stage1 out enable lp lpb}
+set ports {vdd vss nsink stage1 mirror_out out enable}
 set trunk_places {vss 5.0 out 12.0 vdd 20.0}
 set supply_trunk_width 2.0
 set port_trunk_gap 1.8
@@ -51,11 +40,7 @@ set port_trunk_gap 1.8
 # Spacings in um
 set driver_left 1.2
 set clamp_gap 1.0
-set resistor_gap 4.5
-set resistor_end_gap 1.0
-set resistor_rise 2.5
-set bypass_gap 0.6
-set bypass_offset 2.0
+set site_rise 2.5
 set plate_margin 1.0
 set plate_site_gap 2.5
 set plate_site_offset 3.0
@@ -83,16 +68,6 @@ proc make_sink_row {width length fingers} {
         diffusion_left $dx0 diffusion_right $dx1 \
         first_stripe [expr {$kx0 + 0.08}] pitch $pitch stripes [expr {$fingers + 1}] \
         contact_low $ky0 contact_high $ky1 bar_low $gy0]
-}
-
-# Pad centres and the reach of pSD along the resistor, as the generator draws them
-proc make_resistor {name width length} {
-    set made [magic::gencell_makecell sg13g2::rppd w $width l $length bar 0 guard 0 doports 0]
-    cellname rename $made $name
-    load $name
-    lassign [selection_box m2] mx0 my0 mx1 my1
-    lassign [selection_box rppd] rx0 ry0 rx1 ry1
-    return [dict create name $name pad [expr {$my1 - 0.185}] reach [expr {$ry1 + 0.61}]]
 }
 
 # cap_cmim takes sides up to 30 um unless its limits are raised
@@ -139,11 +114,10 @@ proc via_stack {x y from to} {
 }
 
 proc build_output_stage {} {
-    global sizes terminals resistors capacitor ports trunk_places clearance tie_height
+    global sizes terminals capacitor ports trunk_places clearance tie_height
     global device_unit device_nets device_fingers tracks sink_rows sink_tie_gap
     global supply_trunk_width trunk_width port_trunk_gap driver_left clamp_gap
-    global resistor_gap resistor_end_gap resistor_rise bypass_gap bypass_offset
-    global plate_margin plate_site_gap plate_site_offset strap_width
+    global site_rise plate_margin plate_site_gap plate_site_offset strap_width
 
     # Finger cells
     foreach {name type width length fingers} $sizes {
@@ -176,10 +150,6 @@ proc build_output_stage {} {
     }
     set sink [make_sink_row $device_finger_width(xmn_sink) $device_length(xmn_sink) \
         [expr {$device_fingers(xmn_sink) / $sink_rows}]]
-    foreach {name resistor_width resistor_length left right} $resistors {
-        set resistor($name) [make_resistor output_stage_[string range $name 1 end] \
-            $resistor_width $resistor_length]
-    }
     lassign $capacitor cap_name cap_side cap_top cap_bottom
     set cap_cell [make_capacitor output_stage_cc $cap_side]
 
@@ -247,11 +217,11 @@ proc build_output_stage {} {
     set trunk_x($sink_gate) [lindex $gate_points 0]
     say "sink in $sink_rows rows of [dict get $sink stripes] stripes, [snap $width] um wide, top at [snap $sink_top] um"
 
-    # Driver and bypass PMOS in one row, the clamp beside it, in the n-well on vdd
+    # Driver in one row, the clamp beside it, in the n-well on vdd
     set well_bottom [expr {$sink_top + $clearance(ties,well)}]
     set tie_y [snap [expr {$well_bottom + $clearance(well,ties) + $half_tie}]]
     set row_bottom [expr {$tie_y + $half_tie + $clearance(ties,row)}]
-    set driver_fingers [row_fingers {{plain xmp_driver} {plain xmbypass_p}} vdd]
+    set driver_fingers [row_fingers {{plain xmp_driver}} vdd]
     lassign [finger_places $driver_fingers] driver_places driver_width
     set row_top [draw_row driver $driver_fingers $driver_places $driver_left $row_bottom]
     say "row driver, [finger_order $driver_fingers]"
@@ -266,68 +236,16 @@ proc build_output_stage {} {
     set well_top [expr {$row_top + $clearance(row,endwell)}]
     paint_rect nwell [expr {$driver_left - 0.9}] $well_bottom [expr {$well_right + 0.9}] $well_top
 
-    # Gate trunks just right of the well, stage1 later on the first resistor's end
+    # Gate trunks just right of the well: the clamp's enable, then stage1 and
+    # the Miller return, whose plate site lies on its trunk above the sink
     set x [expr {$well_right + 0.9 + $port_trunk_gap / 2.0}]
-    foreach net [list [lindex $device_nets(xmbypass_p) 1] [lindex $device_nets(xmclamp) 1]] {
+    foreach net [list [lindex $device_nets(xmclamp) 1] [lindex $device_nets(xmp_driver) 1]] {
         set trunk_x($net) [snap $x]
         set x [expr {$x + $port_trunk_gap}]
     }
-
-    # Nulling resistors in line to the right of the well, each end up to its net
-    set x [expr {$well_right + 0.9 + $resistor_gap}]
-    set resistor_y [snap [expr {$sink_top + $resistor_rise}]]
-    set ends {}
-    foreach {name resistor_width resistor_length left right} $resistors {
-        set cell $resistor($name)
-        set reach [dict get $cell reach]
-        set pad [dict get $cell pad]
-        set centre [snap [expr {$x + $reach}]]
-        getcell [dict get $cell name] 90 child 0 0 parent $centre $resistor_y
-        identify [string range $name 1 end]
-        lappend ends [list $left [snap [expr {$centre - $pad}]]] [list $right [snap [expr {$centre + $pad}]]]
-        set x [expr {$centre + $reach + $resistor_end_gap}]
-    }
-    set resistor_right $x
-    set junction_x [lindex $ends 2 1]
-    foreach end $ends {
-        lassign $end net end_x
-        if {[lsearch -exact $ports $net] >= 0} {
-            set trunk_x($net) $end_x
-            paint_rect m2 [expr {$end_x - 0.2}] [expr {$resistor_y - 0.2}] [expr {$end_x + 0.2}] [expr {$resistor_y + 0.2}]
-            kit_via via2 $end_x $resistor_y
-            dict lappend lines $net $resistor_y
-        } else {
-            set y [track_y $net]
-            paint_rect m2 [expr {$end_x - 0.15}] $resistor_y [expr {$end_x + 0.15}] $y
-            add_point $net $y $end_x
-        }
-    }
-    say "resistors from [snap [expr {$well_right + 0.9 + $resistor_gap}]] um to [snap $resistor_right] um at y $resistor_y um"
-
-    # NMOS bypass above the tracks, stripes down to them, gate up to its trunk
-    set geometry $device_unit(xmbypass_n)
-    lassign $device_nets(xmbypass_n) drain gate source
-    set low_track [expr {max([track_y $drain], [track_y $source])}]
-    set centre [snap [expr {$low_track + 0.15 + $bypass_gap - [dict get $geometry poly_low]}]]
-    set bypass_x [place_finger bypass_n_0 $geometry [expr {$junction_x + $bypass_offset}] $centre]
-    set offset [dict get $geometry stripe]
-    foreach net [list $drain $source] stripe_x [list [expr {$bypass_x - $offset}] [expr {$bypass_x + $offset}]] {
-        set stripe_x [snap $stripe_x]
-        set y [track_y $net]
-        paint_rect m1 [expr {$stripe_x - 0.13}] [expr {$y - 0.15}] [expr {$stripe_x + 0.13}] \
-            [expr {$centre + [dict get $geometry contact_low] + 0.2}]
-        kit_via via1 $stripe_x $y
-        add_point $net $y $stripe_x
-    }
-    set gate_y [snap [expr {$centre + [dict get $geometry gate_contact_high] + 0.45}]]
-    paint_rect m1 [expr {$bypass_x - 0.13}] [expr {$centre + [dict get $geometry gate_contact_low]}] \
-        [expr {$bypass_x + 0.13}] [expr {$gate_y + 0.15}]
-    kit_via via1 $bypass_x $gate_y
-    paint_rect m2 [expr {$bypass_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$bypass_x + 0.2}] [expr {$gate_y + 0.2}]
-    kit_via via2 $bypass_x $gate_y
-    set trunk_x($gate) $bypass_x
-    dict lappend lines $gate $gate_y
-    set band_top [expr {$gate_y + 0.2}]
+    set return_x [snap $x]
+    set return_y [snap [expr {$sink_top + $site_rise}]]
+    set band_top [expr {$return_y + 0.7}]
 
     # Miller capacitor over the sink, each plate to the landing site of its net
     set plate_half [expr {$cap_side / 2.0 + 0.6}]
@@ -356,13 +274,15 @@ proc build_output_stage {} {
         [expr {$x + 0.15}] [expr {[lindex $drain_ys end] + 0.3}]
     via_stack $x $plate_y m3 m5
 
-    # The other plate's net lands past the resistors on its own Metal2 track
+    # The other plate's net is a port, landed on its own trunk
     set net [expr {$cap_top eq $sink_drain ? $cap_bottom : $cap_top}]
-    set x [snap [expr {$resistor_right + $plate_site_offset}]]
-    set y [track_y $net]
-    set site($net) [list $x $y]
-    add_point $net $y $x
-    via_stack $x $y m2 m5
+    if {[lsearch -exact $ports $net] < 0} {
+        error "Cc's plate on $net must be a port"
+    }
+    set trunk_x($net) $return_x
+    set site($net) [list $return_x $return_y]
+    dict lappend lines $net $return_y
+    via_stack $return_x $return_y m3 m5
 
     # Top plate by a TopMetal1 strap and TopVia1, bottom plate by a Metal5 tab
     set top_half [expr {$cap_side / 2.0 - 0.2}]
@@ -427,23 +347,12 @@ proc build_output_stage {} {
         incr number
     }
 
-    # Inner nets named on their tracks
-    foreach net {comp_mid comp_cap} {
-        set y [track_y $net]
-        set xs [lsort -real [dict get $tracks [list $net $y]]]
-        place_label $net m2 [lindex $xs end] $y
-    }
-
     select top cell
     lassign [select bbox] x0 y0 x1 y1
     select clear
     say "cell [snap [expr {$x1 - $x0}]] um by [snap [expr {$y1 - $y0}]] um, top at $top um"
 
-    set cells [list output_stage [dict get $sink name] $cap_cell]
-    foreach name [array names resistor] {
-        lappend cells [dict get $resistor($name) name]
-    }
-    return $cells
+    return [list output_stage [dict get $sink name] $cap_cell]
 }
 
 run_block output_stage build_output_stage
