@@ -95,11 +95,15 @@ def fit_rolloff(frequency, transconductance, top):
                         bounds=(np.log(2 * np.pi * 1e5), np.log(2 * np.pi * 1e11)))
 
 
-def fit_miller(frequency, branch, top=300e6):
-    """Cc, Rz and the driver's gate-drain capacitance from the stage1-to-out branch."""
-    return fit_response(frequency, branch, top,
-                        lambda s, miller, nulling, drain_gate: model.miller_branch(s, miller, nulling) + s * drain_gate,
-                        [2e-12, 3e3, 50e-15])
+def fit_capacitance(frequency, admittance, top=100e6):
+    """A capacitance from an admittance that is s C up to top."""
+    return fit_response(frequency, admittance, top, lambda s, capacitance: s * capacitance, [1e-12])[0]
+
+
+def fit_return(frequency, admittance, top=100e6):
+    """Conductance and capacitance of the Miller return to ground."""
+    return fit_response(frequency, admittance, top, lambda s, conductance, capacitance: conductance + s * capacitance,
+                        [max(admittance[0].real, 1e-9), 0.3e-12])
 
 
 def fit_output_node(frequency, admittance, top=100e6):
@@ -129,9 +133,19 @@ def loop_at(level, core, output, lines, diodes, roles, sink_devices):
     frequency, forward = output.forward[j]
     _, input_admittance = output.input[j]
     _, output_admittance = output.output[j]
+    _, through_miller = output.miller[j]
     driver = -forward[0].real
     branch = forward + driver
-    miller, nulling, drain_gate = fit_miller(frequency, branch)
+    drain_gate = fit_capacitance(frequency, branch)
+    miller = fit_capacitance(frequency, through_miller)
+
+    # The return's impedance and transfer come from a test current with stage1
+    # held; its open voltage per volt of input is the feedforward current over
+    # its admittance, read at the lowest frequency where both are real.
+    back = core.returns[k]
+    return_conductance, return_capacitance = fit_return(back.frequency, 1 / back.impedance)
+    return_transconductance = (back.transfer[0] / back.impedance[0]).real
+    feedforward = (back.open_voltage[0] / back.impedance[0]).real
 
     # The loop closes through inn, whose signal passes the NMOS mirror. Above
     # a few times the crossover that Gm / Cc sets, the mirror and cascode
@@ -142,19 +156,21 @@ def loop_at(level, core, output, lines, diodes, roles, sink_devices):
     crossover = gm / (2 * np.pi * miller)
     zero, pole_a, pole_b = fit_rolloff(core_frequency, transconductance, top=5 * crossover)
     # node capacitances read near that crossover
-    omega = 2 * np.pi * crossover
     core_frequency, core_admittance = core.admittance[k]
     resistance_1 = 1 / core_admittance[0].real
     capacitance_1 = (at(core_frequency, core_admittance, crossover).imag
-                     + at(frequency, input_admittance - branch, crossover).imag) / omega
-    conductance_2, capacitance_2, line_capacitance, line_resistance = fit_output_node(frequency, output_admittance - branch)
+                     + at(frequency, input_admittance - branch, crossover).imag) / (2 * np.pi * crossover)
+    conductance_2, capacitance_2, line_capacitance, line_resistance = fit_output_node(
+        frequency, output_admittance - branch - through_miller)
     capacitance_2 += LOAD
 
     return model.Loop(
         transconductance=gm, zero=zero, pole_a=pole_a, pole_b=pole_b,
         current_limit=lines["ptail"] * width_ratio(roles["tail"].devices, diodes["ptail"]),
         resistance_1=resistance_1, capacitance_1=capacitance_1,
-        miller=miller, nulling=nulling, drain_gate=drain_gate, driver=driver,
+        miller=miller, return_conductance=return_conductance, return_capacitance=return_capacitance,
+        return_transconductance=return_transconductance, feedforward=feedforward,
+        drain_gate=drain_gate, driver=driver,
         conductance_2=conductance_2, capacitance_2=capacitance_2,
         line_capacitance=line_capacitance, line_resistance=line_resistance,
         sink=lines["nsink"] * width_ratio(sink_devices, diodes["nsink"]))
@@ -246,13 +262,16 @@ def evaluate(corner, low_power, coefficients, with_noise):
     curves["step"] = (times, rising, falling)
 
     # loop at the phase-margin levels, least margin over them
-    frequency = np.logspace(3, 9, 1201)
-    margins = {}
+    frequency = np.logspace(3, 10, 1401)
+    margins, gain_margins = {}, {}
     for level in loop_levels:
-        margins[level] = model.crossover_and_margin(frequency, model.open_loop(frequency, loops[level]))
+        gain = model.open_loop(frequency, loops[level])
+        margins[level] = model.crossover_and_margin(frequency, gain)
+        gain_margins[level] = model.gain_margin(frequency, gain)
     least = min(margins, key=lambda level: margins[level][1])
     figures[f"model_crossover{suffix}_mhz"] = max(crossover for crossover, _ in margins.values()) / 1e6
     figures[f"model_phase_margin{suffix}_deg"] = margins[least][1]
+    figures[f"model_gain_margin{suffix}_db"] = min(gain_margins.values())
     curves["loop"] = (frequency, model.open_loop(frequency, loops[least]), least)
 
     # DC gain and offset against the input level

@@ -193,7 +193,18 @@ class CoreRun:
     levels: list
     transconductance: list
     admittance: list
+    returns: list
     noise: list
+
+
+@dataclass
+class ReturnNode:
+    """The Miller return with stage1 held: its voltage with the port open per volt of input, its
+    impedance to a test current, and the current that test current sends into stage1."""
+    frequency: np.ndarray
+    open_voltage: np.ndarray
+    impedance: np.ndarray
+    transfer: np.ndarray
 
 
 def run_core(corner, core, low_power, levels, noise_levels, delta=10e-6, delta_cm=10e-3):
@@ -219,11 +230,20 @@ def run_core(corner, core, low_power, levels, noise_levels, delta=10e-6, delta_c
                  f"alter vheld_n dc={out:.9g}", f"alter vhold_gm dc={stage1:.9g}",
                  f"alter vheld_np dc={level:.6g}", f"alter vheld_nn dc={out:.9g}", f"alter vhold_gn dc={stage1:.9g}",
                  f"alter vheld_yp dc={level:.6g}", f"alter vheld_yn dc={out:.9g}", f"alter vhold_y dc={stage1:.9g}",
+                 f"alter vheld_xp dc={level:.6g}", f"alter vheld_xn dc={out:.9g}", f"alter vhold_x dc={stage1:.9g}",
                  "ac dec 20 10k 1g",
                  "let gm_re = -real(i(vhold_gm))", "let gm_im = -imag(i(vhold_gm))",
                  "let gn_re = real(i(vhold_gn))", "let gn_im = imag(i(vhold_gn))",
                  "let y_re = -real(i(vhold_y))", "let y_im = -imag(i(vhold_y))",
-                 f"wrdata core_ac_{index}.txt gm_re gm_im gn_re gn_im y_re y_im"]
+                 "let open_re = real(v(mirror_gm))", "let open_im = imag(v(mirror_gm))",
+                 f"wrdata core_ac_{index}.txt gm_re gm_im gn_re gn_im y_re y_im open_re open_im",
+                 # the test current runs alone, because the copies share their bias lines
+                 "alter vheld_p acmag=0", "alter vheld_nn acmag=0", "alter vhold_y acmag=0", "alter itest acmag=1",
+                 "ac dec 20 10k 1g",
+                 "let z_re = real(v(mirror_x))", "let z_im = imag(v(mirror_x))",
+                 "let t_re = real(i(vhold_x))", "let t_im = imag(i(vhold_x))",
+                 f"wrdata core_return_{index}.txt z_re z_im t_re t_im",
+                 "alter vheld_p acmag=1", "alter vheld_nn acmag=1", "alter vhold_y acmag=1", "alter itest acmag=0"]
         if level in noise_levels:
             runs += ["noise v(held_current) vheld_p lin 1 100k 100k",
                      f"let held_noise_{index} = inoise_spectrum", f"print held_noise_{index}"]
@@ -234,11 +254,18 @@ def run_core(corner, core, low_power, levels, noise_levels, delta=10e-6, delta_c
     for name, role in roles.items():
         devices[name] = {quantity: sum(np.abs(sweep[probe("xcore", device, quantity)][judged]) for device in role.devices)
                          for quantity in QUANTITIES}
-    transconductance, admittance, noise = [], [], {}
+    transconductance, admittance, returns, noise = [], [], [], {}
     for index, level in enumerate(levels):
-        ac = table(folder / f"core_ac_{index}.txt", "frequency", ["gm_re", "gm_im", "gn_re", "gn_im", "y_re", "y_im"])
+        ac = table(folder / f"core_ac_{index}.txt", "frequency",
+                   ["gm_re", "gm_im", "gn_re", "gn_im", "y_re", "y_im", "open_re", "open_im"])
         transconductance.append((ac["frequency"], ac["gm_re"] + 1j * ac["gm_im"], ac["gn_re"] + 1j * ac["gn_im"]))
         admittance.append((ac["frequency"], ac["y_re"] + 1j * ac["y_im"]))
+        back = table(folder / f"core_return_{index}.txt", "frequency", ["z_re", "z_im", "t_re", "t_im"])
+        if not np.allclose(back["frequency"], ac["frequency"]):
+            raise BlockError(f"the return run at level {level} has other frequencies than the held copies")
+        returns.append(ReturnNode(frequency=back["frequency"], open_voltage=ac["open_re"] + 1j * ac["open_im"],
+                                  impedance=back["z_re"] + 1j * back["z_im"],
+                                  transfer=back["t_re"] + 1j * back["t_im"]))
         if level in noise_levels:
             noise[level] = values(output, [f"held_noise_{index}"])[f"held_noise_{index}"]
     return CoreRun(vin=sweep["v(inp)"][judged], error=(sweep["v(out)"] - sweep["v(inp)"])[judged],
@@ -246,17 +273,19 @@ def run_core(corner, core, low_power, levels, noise_levels, delta=10e-6, delta_c
                    delta_dm=(sweep["v(stage1_dm)"] - sweep["v(stage1)"])[judged] / delta,
                    delta_cm=(sweep["v(stage1_cm)"] - sweep["v(stage1)"])[judged] / delta_cm,
                    devices=devices, roles=roles, levels=list(levels),
-                   transconductance=transconductance, admittance=admittance, noise=noise)
+                   transconductance=transconductance, admittance=admittance, returns=returns, noise=noise)
 
 
 @dataclass
 class OutputRun:
-    """Admittances of the output stage at each output level, with stage1 at balance."""
+    """Admittances of the output stage at each output level, with stage1 at balance, and the
+    current that out drives through Cc into the held Miller return."""
     levels: list
     balance: list
     forward: list
     input: list
     output: list
+    miller: list
     noise: dict
 
 
@@ -277,24 +306,26 @@ def run_output_stage(corner, low_power, levels, noise_levels):
                     f"wrdata output_drive_{index}.txt forward_re forward_im input_re input_im",
                     "alter vdrive acmag=0", "alter vload acmag=1", "ac dec 20 10k 1g",
                     "let output_re = -real(i(vload))", "let output_im = -imag(i(vload))",
-                    f"wrdata output_load_{index}.txt output_re output_im"]
+                    "let return_re = real(i(vreturn))", "let return_im = imag(i(vreturn))",
+                    f"wrdata output_load_{index}.txt output_re output_im return_re return_im"]
         if level in noise_levels:
             control += ["alter vload acmag=0", "alter vdrive acmag=1",
                         "noise v(out_current) vdrive lin 1 100k 100k",
                         f"let out_noise_{index} = onoise_spectrum", f"print out_noise_{index}"]
     output = simulate(folder, "output_stage", deck("output_stage.sp", corner.header, corner.cells, parameters, control))
-    balance, forward, admittance_in, admittance_out, noise = [], [], [], [], {}
+    balance, forward, admittance_in, admittance_out, miller, noise = [], [], [], [], [], {}
     for index, level in enumerate(levels):
         balance.append(values(output, [f"balance_{index}"])[f"balance_{index}"])
         ac = table(folder / f"output_drive_{index}.txt", "frequency", ["forward_re", "forward_im", "input_re", "input_im"])
-        ac |= table(folder / f"output_load_{index}.txt", "frequency", ["output_re", "output_im"])
+        ac |= table(folder / f"output_load_{index}.txt", "frequency", ["output_re", "output_im", "return_re", "return_im"])
         forward.append((ac["frequency"], ac["forward_re"] + 1j * ac["forward_im"]))
         admittance_in.append((ac["frequency"], ac["input_re"] + 1j * ac["input_im"]))
         admittance_out.append((ac["frequency"], ac["output_re"] + 1j * ac["output_im"]))
+        miller.append((ac["frequency"], ac["return_re"] + 1j * ac["return_im"]))
         if level in noise_levels:
             noise[level] = values(output, [f"out_noise_{index}"])[f"out_noise_{index}"]
     return OutputRun(levels=list(levels), balance=balance, forward=forward, input=admittance_in,
-                     output=admittance_out, noise=noise)
+                     output=admittance_out, miller=miller, noise=noise)
 
 
 LINES = ("ptail", "psource", "pcas", "nsink")

@@ -117,7 +117,10 @@ def gaussian_yield(sigma, limit, mean=0.0):
 
 @dataclass
 class Loop:
-    """Small-signal loop about one output level, with the first stage's large-signal limit."""
+    """Small-signal loop about one output level, with the first stage's large-signal limit.
+
+    Cc runs from out to the Miller return, the source of the output-side NMOS
+    cascode, which passes the return's voltage into stage1 as a current."""
     transconductance: float
     zero: float
     pole_a: float
@@ -126,7 +129,10 @@ class Loop:
     resistance_1: float
     capacitance_1: float
     miller: float
-    nulling: float
+    return_conductance: float
+    return_capacitance: float
+    return_transconductance: float
+    feedforward: float
     drain_gate: float
     driver: float
     conductance_2: float
@@ -142,11 +148,6 @@ class Loop:
     slew_capacitances: tuple = ()
 
 
-def miller_branch(s, miller, nulling):
-    """Admittance of the compensation capacitor in series with its nulling resistor."""
-    return s * miller / (1 + s * nulling * miller)
-
-
 def sink_line(s, capacitance, resistance):
     """Admittance that out sees through the sink's gate line: a capacitance behind a resistance."""
     return s * capacitance / (1 + s * resistance * capacitance)
@@ -157,16 +158,43 @@ def first_stage_rolloff(s, loop):
     return (1 + s / loop.zero) / ((1 + s / loop.pole_a) * (1 + s / loop.pole_b))
 
 
+def return_admittance(s, loop):
+    """Admittance of the Miller return to ground: the cascode's source and the node's own capacitance."""
+    return loop.return_conductance + s * loop.return_capacitance
+
+
+def miller_feedback(s, loop):
+    """Current into stage1 per volt of out, through Cc and the cascode, with out the only source."""
+    return loop.return_transconductance * s * loop.miller / (return_admittance(s, loop) + s * loop.miller)
+
+
 def open_loop(frequency, loop):
-    """out / (inp - inn) of the two-stage amplifier, from the nodal equations of stage1 and out."""
+    """out / (inp - inn) of the two-stage amplifier, from the nodal equations of stage1, the Miller return and out.
+
+    Gm is measured with the return open, so the part of the input current that enters at the return
+    (the feedforward) reaches stage1 through the cascode; Cc diverts some of it, which the return's
+    voltage against its open value carries."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    branch = miller_branch(s, loop.miller, loop.nulling) + s * loop.drain_gate
-    transconductance = loop.transconductance * first_stage_rolloff(s, loop)
-    node_1 = 1 / loop.resistance_1 + s * loop.capacitance_1 + branch
-    node_2 = (loop.conductance_2 + s * loop.capacitance_2 + branch
-              + sink_line(s, loop.line_capacitance, loop.line_resistance))
-    # node_1 v1 - branch vo = -Gm ve ; (driver - branch) v1 + node_2 vo = 0
-    return transconductance * (loop.driver - branch) / (node_1 * node_2 + branch * (loop.driver - branch))
+    gm = loop.transconductance * first_stage_rolloff(s, loop)
+    admittance = return_admittance(s, loop)
+    open_return = loop.feedforward / admittance
+    t = loop.return_transconductance
+    size = s.shape
+    # unknowns v1, vx, vo per unit input; rows are stage1, the return and out
+    matrix = np.zeros(size + (3, 3), dtype=complex)
+    right = np.zeros(size + (3,), dtype=complex)
+    matrix[..., 0, 0] = 1 / loop.resistance_1 + s * (loop.capacitance_1 + loop.drain_gate)
+    matrix[..., 0, 1] = -t
+    matrix[..., 0, 2] = -s * loop.drain_gate
+    right[..., 0] = -gm - t * open_return
+    matrix[..., 1, 1] = admittance + s * loop.miller
+    matrix[..., 1, 2] = -s * loop.miller
+    right[..., 1] = loop.feedforward
+    matrix[..., 2, 0] = loop.driver - s * loop.drain_gate
+    matrix[..., 2, 1] = -s * loop.miller
+    matrix[..., 2, 2] = (loop.conductance_2 + s * (loop.capacitance_2 + loop.drain_gate + loop.miller)
+                         + sink_line(s, loop.line_capacitance, loop.line_resistance))
+    return np.linalg.solve(matrix, right[..., None])[..., 2, 0]
 
 
 def crossover_and_margin(frequency, gain):
@@ -181,6 +209,18 @@ def crossover_and_margin(frequency, gain):
     phase = np.unwrap(np.angle(gain))
     margin = 180 + np.degrees(phase[k] + fraction * (phase[k + 1] - phase[k]))
     return crossover, margin
+
+
+def gain_margin(frequency, gain):
+    """Minus the loop gain in dB where its phase first falls through -180 deg."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
+    if len(below) == 0:
+        raise ValueError("the loop phase never falls through -180 deg")
+    k = below[0]
+    fraction = (phase[k] + 180) / (phase[k] - phase[k + 1])
+    magnitude = np.log(np.abs(gain[k])) + fraction * (np.log(np.abs(gain[k + 1])) - np.log(np.abs(gain[k])))
+    return -20 * magnitude / np.log(10)
 
 
 def slew_rate(current_limit, miller):
@@ -212,7 +252,7 @@ def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001, state
     rise = start - end
     product = loop.pole_a * loop.pole_b
     capacitance = np.array([[loop.capacitance_1 + loop.drain_gate, 0, -loop.drain_gate],
-                            [0, loop.miller, -loop.miller],
+                            [0, loop.return_capacitance + loop.miller, -loop.miller],
                             [-loop.drain_gate, -loop.miller, loop.capacitance_2 + loop.drain_gate + loop.miller]])
 
     def source(time):
@@ -234,8 +274,8 @@ def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001, state
         stage_current = product * (x1 + x2 / loop.zero) + edge_current(time, loop.edge_currents)
         driver = max(-loop.driver * v1, -loop.sink)
         into_line = (vo - line) / loop.line_resistance
-        currents = np.array([stage_current - v1 / loop.resistance_1 - (v1 - vx) / loop.nulling,
-                             (v1 - vx) / loop.nulling,
+        currents = np.array([stage_current - v1 / loop.resistance_1 + loop.return_transconductance * vx,
+                             -loop.return_conductance * vx,
                              driver - loop.conductance_2 * vo - into_line + edge_current(time, loop.edge_feedthrough)])
         # while the pairs are steered, the tails' own capacitance takes part of
         # the current as the output moves, which couples out into stage1
@@ -247,7 +287,7 @@ def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001, state
     vo = start
     v1 = -vo * loop.conductance_2 / loop.driver
     held = v1 / loop.resistance_1
-    state = [v1, v1, vo, vo, held / product, 0.0]
+    state = [v1, 0.0, vo, vo, held / product, 0.0]
     times = np.linspace(0, duration, points)
     solved = solve_ivp(derivative, (0, duration), state, method="LSODA", t_eval=times,
                        max_step=edge / 5, rtol=1e-8, atol=1e-10)
@@ -274,6 +314,6 @@ def settling_time(times, output, band, final=None):
 def input_noise(core_density, output_current_density, frequency, loop):
     """Input-referred density: the core's own, and the output stage's current referred through Cc and Gm."""
     s = 2j * np.pi * frequency
-    output_referred = output_current_density * np.abs(1 / loop.resistance_1 + s * loop.miller) / (
+    output_referred = output_current_density * np.abs(1 / loop.resistance_1 + miller_feedback(s, loop)) / (
         loop.driver * loop.transconductance)
     return np.hypot(core_density, output_referred)

@@ -18,10 +18,12 @@ CASES = ROOT / "tests" / "cases" / "blocks"
 
 
 def single_pole_loop(current_limit=1.0):
-    """A follower whose second stage is so fast that it settles with tau = Cc / Gm."""
+    """A follower whose second stage is so fast that it settles with tau = Cc / Gm, with a return
+    node so stiff that Cc acts as if it were tied to stage1."""
     return model.Loop(transconductance=100e-6, zero=1e12, pole_a=1e11, pole_b=1.1e11,
-                      current_limit=current_limit, resistance_1=1e12, capacitance_1=10e-15,
-                      miller=1e-12, nulling=100.0, drain_gate=0.0, driver=10e-3,
+                      current_limit=current_limit, resistance_1=1e12, capacitance_1=1e-12,
+                      miller=1e-12, return_conductance=10e-3, return_capacitance=0.0,
+                      return_transconductance=10e-3, feedforward=0.0, drain_gate=0.0, driver=10e-3,
                       conductance_2=1e-9, capacitance_2=1e-12,
                       line_capacitance=1e-21, line_resistance=1.0, sink=1.0)
 
@@ -87,18 +89,34 @@ def test_large_step_slews_at_current_over_miller_capacitance():
 
 # Loop
 
-def test_two_pole_loop_crossover_and_margin():
-    print("checking a loop with Gm/Cc = 10 MHz and its second pole at 10 MHz")
+def test_indirect_loop_crossover_and_margin():
+    print("checking Gm/Cc = 15.9 MHz with the return's zero at four times that")
     loop = single_pole_loop()
-    # the second stage's pole sits at gm6 / C2 = 2 pi 10 MHz, its zero far above
-    loop.miller = 100e-6 / (2 * math.pi * 10e6)
-    loop.capacitance_2 = loop.driver / (2 * math.pi * 10e6)
-    frequency = np.logspace(4, 9, 5001)
+    # a driver so strong that stage1 barely moves, so out / vin is
+    # Gm / (s Cc) * (1 + s Cc / g) with the return's g = t = 4 Gm
+    loop.driver = 10.0
+    loop.return_conductance = loop.return_transconductance = 4 * loop.transconductance
+    frequency = np.logspace(5, 10, 5001)
     crossover, margin = model.crossover_and_margin(frequency, model.open_loop(frequency, loop))
-    # |L| = 1 where (f/10M) sqrt(1 + (f/10M)^2) = 1, so f = 10 MHz * 0.786
-    expected = 10e6 * math.sqrt((math.sqrt(5) - 1) / 2)
-    assert crossover == pytest.approx(expected, rel=0.02)
-    assert margin == pytest.approx(90 - math.degrees(math.atan(expected / 10e6)), abs=1.5)
+    # |L| = 1 where (1 / x) sqrt(1 + (x / 4)^2) = 1, x = omega Cc / Gm, so x^2 = 16 / 15
+    x = math.sqrt(16 / 15)
+    assert crossover == pytest.approx(x * 1e8 / (2 * math.pi), rel=0.01)
+    assert margin == pytest.approx(90 + math.degrees(math.atan(x / 4)), abs=0.5)
+
+
+def test_gain_margin_of_three_equal_poles():
+    print("checking 8 / (1 + s / p)^3, whose phase reaches -180 deg at sqrt(3) p with |L| = 1")
+    frequency = np.logspace(3, 9, 6001)
+    pole = 2 * math.pi * 1e6
+    gain = 8 / (1 + 2j * np.pi * frequency / pole) ** 3
+    assert model.gain_margin(frequency, gain) == pytest.approx(0.0, abs=0.05)
+    assert model.gain_margin(frequency, gain / 10) == pytest.approx(20.0, abs=0.05)
+
+
+def test_gain_margin_needs_a_crossing():
+    frequency = np.logspace(3, 6, 10)
+    with pytest.raises(ValueError):
+        model.gain_margin(frequency, 10 / (1 + 2j * np.pi * frequency / 1e4))
 
 
 def test_crossover_needs_a_crossing():

@@ -5,24 +5,31 @@ vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 vlp low_power 0 {low_power*vdd}
 ib 0 ibias 5u
-xbias vdd 0 ibias enable low_power ncas ptail psource pcas vswitch nsink lp lpb bias
+xbias vdd 0 ibias enable low_power ncas ptail psource pcas vswitch nsink bias
 
 * held copies at the follower's DC levels, set from the sweep at each level.
 * Their stage1 is held, so the currents in vhold_gm and vhold_gn give the
 * transconductance from inp and from inn, and the current in vhold_y the
 * output admittance. The inn side reaches stage1 only through the NMOS
 * mirror, so the two differ in phase. They take no signal from the follower,
-* whose own noise would otherwise add in.
+* whose own noise would otherwise add in. Their Miller return is left open,
+* as Cc leaves it at DC, and the copy xheld_x takes a test current there
+* instead, for the return node's impedance and its transfer into stage1.
 vheld_p inp_held 0 dc {vdd/2} ac 1
 vheld_n inn_held 0 dc {vdd/2}
 vhold_gm stage1_gm 0 dc {vdd-1}
-xheld_gm vdd 0 inp_held inn_held ncas ptail psource pcas vswitch stage1_gm core
+xheld_gm vdd 0 inp_held inn_held ncas ptail psource pcas vswitch stage1_gm mirror_gm core
 hsense held_current 0 vhold_gm 1
 vheld_np inp_n 0 dc {vdd/2}
 vheld_nn inn_n 0 dc {vdd/2} ac 1
 vhold_gn stage1_gn 0 dc {vdd-1}
-xheld_gn vdd 0 inp_n inn_n ncas ptail psource pcas vswitch stage1_gn core
+xheld_gn vdd 0 inp_n inn_n ncas ptail psource pcas vswitch stage1_gn mirror_gn core
 vheld_yp inp_y 0 dc {vdd/2}
 vheld_yn inn_y 0 dc {vdd/2}
 vhold_y stage1_y 0 dc {vdd-1} ac 1
-xheld_y vdd 0 inp_y inn_y ncas ptail psource pcas vswitch stage1_y core
+xheld_y vdd 0 inp_y inn_y ncas ptail psource pcas vswitch stage1_y mirror_y core
+vheld_xp inp_x 0 dc {vdd/2}
+vheld_xn inn_x 0 dc {vdd/2}
+vhold_x stage1_x 0 dc {vdd-1}
+itest 0 mirror_x dc 0 ac 0
+xheld_x vdd 0 inp_x inn_x ncas ptail psource pcas vswitch stage1_x mirror_x core
