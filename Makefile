@@ -11,7 +11,7 @@ SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
 SETTLE_CORNER := slow_hot
 MACRO_GDS := build/layout/buffer.gds
 CROSSING_CONFIG := crossings/crossings.toml
-CROSSING_BENCHES := follow loop settle gain cmrr devices cascode
+CROSSING_BENCHES := follow loop settle gain cmrr devices cascode fullstep psrr overdrive
 JOBS ?= 2
 
 .PHONY: sim check test layout signoff datasheet rules pending clean hold-at-capacitor results crossings

@@ -1,0 +1,54 @@
+* Settling of the full-range step and back, 4 pF
+.include circuit/buffer.spice
+.param low_power=0 cload=4p
+* The fast-mode window is 2 us, not 1 us. At 1 us a slow tail still moves out
+* by about 0.2 mV after the falling step, which read the fall 55 ns short.
+.param window={2u + 3u * low_power}
+.param t_rise=100n t_fall={100n + window} t_end={100n + 2 * window}
+.param step_limit={1n + 4n * low_power}
+.csparam t_rise={t_rise}
+.csparam t_high={t_fall-2n}
+.csparam t_low={t_end-2n}
+.csparam t_fall={t_fall}
+.csparam t_end={t_end}
+.csparam step_limit={step_limit}
+.option method=gear
+
+* supplies, reference and mode
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+vlp low_power 0 {low_power*vdd}
+ib 0 ibias 5u
+
+* input steps from 0.2 V to VDD - 0.2 V and back through 1 kOhm, 5 ns edges
+vin src 0 pwl(0 0.2 {t_rise} 0.2 {t_rise+5n} {vdd-0.2} {t_fall} {vdd-0.2} {t_fall+5n} 0.2)
+rin src inp 1k
+
+xdut vdd 0 ibias enable low_power inp out out buffer
+cl out 0 {cload}
+
+.control
+set num_threads=1
+save v(out)
+tran 0.2n $&t_end 0 $&step_limit
+
+* final values just before the next edge
+meas tran final_high find v(out) at=$&t_high
+meas tran final_low find v(out) at=$&t_low
+let error_high = abs(v(out) - final_high)
+let error_low = abs(v(out) - final_low)
+
+* last exit from the 1 mV band after each edge
+meas tran exit_high when error_high=1m cross=last from=$&t_rise to=$&t_fall
+meas tran exit_low when error_low=1m cross=last from=$&t_fall to=$&t_end
+let rise_ns = (exit_high - t_rise) * 1e9
+let fall_ns = (exit_low - t_fall) * 1e9
+
+* slower of the two directions
+let settle_ns = rise_ns
+if fall_ns gt rise_ns
+  let settle_ns = fall_ns
+end
+print rise_ns fall_ns settle_ns
+.endc
+.end
