@@ -1,9 +1,10 @@
 * Settling of the full-range step and back, 4 pF
 .include circuit/buffer.spice
 .param low_power=0 cload=4p
-* The fast-mode window is 2 us, not 1 us. At 1 us a slow tail still moves out
-* by about 0.2 mV after the falling step, which read the fall 55 ns short.
-.param window={2u + 3u * low_power}
+* Take the final value 3 us after a fast-mode edge and 15 us after a low-power
+* one. A slow tail still moves out by about 0.2 mV 1 us after the falling step
+* (fast, extracted), so a 1 us window read the fall 60 ns short.
+.param window={3u + 12u * low_power}
 .param t_rise=100n t_fall={100n + window} t_end={100n + 2 * window}
 .param step_limit={1n + 4n * low_power}
 .csparam t_rise={t_rise}
