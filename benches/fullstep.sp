@@ -6,7 +6,7 @@
 * (fast, extracted), so a 1 us window read the fall 60 ns short.
 .param window={3u + 12u * low_power}
 .param t_rise=100n t_fall={100n + window} t_end={100n + 2 * window}
-.param step_limit={1n + 4n * low_power}
+.param step_limit={2n + 8n * low_power}
 .csparam t_rise={t_rise}
 .csparam t_high={t_fall-2n}
 .csparam t_low={t_end-2n}

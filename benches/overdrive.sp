@@ -6,7 +6,7 @@
 * by about 0.1 mV after the return from the low side, which read 25 ns short.
 .param window={2u + 3u * low_power}
 .param t_over={lead} t_return={lead + 2u} t_end={lead + 2u + window}
-.param step_limit={1n + 4n * low_power}
+.param step_limit={2n + 8n * low_power}
 .csparam side={side}
 .csparam middle={vdd/2}
 .csparam t_away={t_return - 0.5u}
