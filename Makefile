@@ -10,8 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLE_RUNS := build/signoff/buffer.sim.settle/spec/settle
 SETTLE_CORNER := slow_hot
 MACRO_GDS := build/layout/buffer.gds
-CROSSING_CONFIG := crossings/crossings.toml
-CROSSING_BENCHES := follow loop settle gain cmrr devices cascode fullstep psrr overdrive
+CROSSING_CONFIGS := crossings/crossings.toml crossings/devices.toml
 JOBS ?= 2
 
 .PHONY: sim check test layout signoff datasheet rules pending clean hold-at-capacitor results crossings
@@ -107,15 +106,21 @@ datasheet: $(VENV)/installed
 	$(PYTHON) -m tools.datasheet
 	$(PYTHON) -m tools.datasheet_plots
 
-# Each bench once at every crossing outside CI, on the schematic. A run that
+# Each bench once at every crossing outside CI: the buffer's on the whole
+# extracted macro, the device operating points on the schematic. A run that
 # misses a row exits non-zero but still leaves its values, so the loop goes on
 # and doc/crossings.md records the miss; a run that leaves no values fails.
 crossings: $(VENV)/installed
+	$(MAKE) layout
 	rm -rf build/crossings
-	mkdir -p build/crossings
-	@for corner in $$($(PYTHON) -m tools.crossings --list --config $(CROSSING_CONFIG)); do \
-		echo "== crossing $$corner"; \
-		$(SIGNOFF) sim -j $(JOBS) --out build/crossings/$$corner $(CROSSING_CONFIG) $(CROSSING_BENCHES) \
-			--corner $$corner --schematic --samples 0 2>&1 | tee build/crossings/$$corner.log | grep '^row ' || true; \
+	@for corner in $$($(PYTHON) -m tools.crossings --list); do \
+		for config in $(CROSSING_CONFIGS); do \
+			name=$$(basename $$config .toml); \
+			mkdir -p build/crossings/$$name; \
+			echo "== crossing $$corner, $$config"; \
+			$(SIGNOFF) sim -j $(JOBS) --out build/crossings/$$name/$$corner $$config \
+				$$($(PYTHON) -m tools.crossings --arguments $$config) --corner $$corner --samples 0 \
+				2>&1 | tee build/crossings/$$name/$$corner.log | grep '^row ' || true; \
+		done; \
 	done
-	$(PYTHON) -m tools.crossings --config $(CROSSING_CONFIG) --runs build/crossings --output doc/crossings.md
+	$(PYTHON) -m tools.crossings --output doc/crossings.md

@@ -189,9 +189,10 @@ def test_own_buffer_rows():
 
 
 def test_crossings_stay_out_of_ci():
-    crossings = read_toml("crossings/crossings.toml")
+    crossings = read_toml("crossings/corners.toml")
     assert not (ROOT / "signoff" / "crossings.toml").exists()
-    assert crossings["include"] == ["signoff/buffer.toml", "signoff/devices.toml"]
+    assert read_toml("crossings/crossings.toml")["include"] == ["signoff/buffer.toml", "crossings/corners.toml"]
+    assert read_toml("crossings/devices.toml")["include"] == ["signoff/devices.toml", "crossings/corners.toml"]
     found = {(c["process"], c["vdd"], c["temp"], c.get("res"), c.get("cap")) for c in crossings["corner"]}
     print(f"{len(found)} crossings")
     assert found == {

@@ -39,9 +39,9 @@ def test_known_record(rows, corners):
     assert "Run: a known run." in lines
     assert "| hot | ff | 2.7 | 85 | wcs |" in lines
     assert "| cold | sf | 2.7 | -40 | typical |" in lines
-    assert "| Row | Limit | hot | cold |" in lines
-    assert "| settle_fast | ≤ 400 ns | 450 miss | 300 |" in lines
-    assert "| cmrr | ≥ 55 dB | 60 | 52 miss |" in lines
+    assert "| Row | Limit | Netlist | hot | cold |" in lines
+    assert "| settle_fast | ≤ 400 ns | schematic | 450 miss | 300 |" in lines
+    assert "| cmrr | ≥ 55 dB | schematic | 60 | 52 miss |" in lines
     assert not any(line.startswith(("| noise", "| model_agreement")) for line in lines)
     assert "| settle_fast | ≤ 400 ns | 450 | hot low_power=1 |" in lines
     assert "| cmrr | ≥ 55 dB | 52 | cold low_power=1 vin={vdd-0.4} |" in lines
@@ -52,7 +52,7 @@ def test_record_without_misses(rows, corners):
               "cold": {"cmrr": [("cold low_power=0", 80.0, "schematic")]}}
     text, failed = crossings.document(rows, corners, values, [], "Run: a known run.")
     assert failed == []
-    assert "| cmrr | ≥ 55 dB | 70 | 80 |" in text.splitlines()
+    assert "| cmrr | ≥ 55 dB | schematic | 70 | 80 |" in text.splitlines()
     assert "No row missed its limit at any crossing that ran." in text
 
 
@@ -69,7 +69,7 @@ def test_row_missing_at_one_crossing_fails(rows, corners):
     text, failed = crossings.document(rows, corners, values, [], "Run: a known run.")
     print(failed)
     assert failed == ["settle_fast at hot", "cmrr at cold"]
-    assert "| cmrr | ≥ 55 dB | 70 | no figure |" in text.splitlines()
+    assert "| cmrr | ≥ 55 dB | schematic | 70 | no figure |" in text.splitlines()
     assert "## Runs that failed" in text
 
 
@@ -79,7 +79,7 @@ def test_crossing_without_values_fails(rows, corners):
     assert missing == ["warm"]
     text, failed = crossings.document(rows, more, values, missing, "Run: a known run.")
     assert failed == ["every row at warm"]
-    assert "| settle_fast | ≤ 400 ns | 450 miss | 300 | not run |" in text.splitlines()
+    assert "| settle_fast | ≤ 400 ns | schematic | 450 miss | 300 | not run |" in text.splitlines()
 
 
 def test_garbled_values_count_as_not_run(corners):
@@ -98,11 +98,26 @@ def test_configuration_without_own_corners_fails():
 def test_command_writes_the_record_and_fails_on_a_gap(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "commit_text", lambda root: "commit 0000000")
     output = tmp_path / "crossings.md"
-    status = crossings.main(["--root", str(ROOT), "--config", CONFIG,
+    status = crossings.main(["--root", str(ROOT), "--config", CONFIG, "--corners", CONFIG,
                              "--runs", "tests/cases/crossings/runs", "--output", str(output)])
     assert status == 0
     assert "at commit 0000000" in output.read_text()
-    status = crossings.main(["--root", str(ROOT), "--config", CONFIG,
+    status = crossings.main(["--root", str(ROOT), "--config", CONFIG, "--corners", CONFIG,
                              "--runs", "tests/cases/crossings/garbled", "--output", str(output)])
     assert status == 1
     assert "every row at hot" in output.read_text()
+
+
+def test_runs_of_two_configurations_join_per_crossing(corners, tmp_path):
+    for folder, row in (("buffer", "settle_fast"), ("devices", "cmrr")):
+        for corner in ("hot", "cold"):
+            spec = tmp_path / folder / corner / "spec"
+            spec.mkdir(parents=True)
+            source = (CASES / "runs" / corner / "spec" / "values.csv").read_text().splitlines()
+            spec.joinpath("values.csv").write_text("\n".join([source[0]] + [line for line in source[1:]
+                                                                             if line.split(",")[0] == row]) + "\n")
+    values, missing = crossings.read_runs(corners, [tmp_path / "buffer", tmp_path / "devices"])
+    assert missing == []
+    assert sorted(values["hot"]) == ["cmrr", "settle_fast"]
+    values, missing = crossings.read_runs(corners, [tmp_path / "buffer", tmp_path / "absent"])
+    assert missing == ["hot", "cold"]

@@ -10,7 +10,14 @@ from pathlib import Path
 from tools import results_table
 from tools.results_table import ResultsError
 
-BENCHES = ["follow", "loop", "settle", "gain", "cmrr", "devices", "cascode"]
+# Each configuration with the benches that it runs at every crossing, and
+# whether those runs take the schematic. The buffer's benches run on the
+# whole extracted macro, the device operating points on the schematic.
+RUNS = {
+    "crossings/crossings.toml": (["follow", "loop", "settle", "settle_fine", "fullstep", "psrr", "overdrive",
+                                  "gain", "cmrr"], False),
+    "crossings/devices.toml": (["devices", "cascode"], True),
+}
 
 
 def own_corners(config):
@@ -29,16 +36,24 @@ def passives(corner):
     return ", ".join(sorted(sides))
 
 
-def read_runs(corners, runs_dir):
-    """Return corner name -> values, and the names of the corners whose run left none."""
+def read_runs(corners, runs_dirs):
+    """Return corner name -> values from every runs folder, and the names of the corners
+    for which any folder's run left none."""
+    if isinstance(runs_dirs, (str, Path)):
+        runs_dirs = [runs_dirs]
     values, missing = {}, []
     for corner in corners:
-        path = Path(runs_dir) / corner["name"] / "spec" / "values.csv"
-        try:
-            values[corner["name"]] = results_table.load_values(path)
-        except ResultsError as error:
-            print(f"crossings: {error}", file=sys.stderr)
-            missing.append(corner["name"])
+        found = {}
+        for runs_dir in runs_dirs:
+            path = Path(runs_dir) / corner["name"] / "spec" / "values.csv"
+            try:
+                found |= results_table.load_values(path)
+            except ResultsError as error:
+                print(f"crossings: {error}", file=sys.stderr)
+                missing.append(corner["name"])
+                break
+        else:
+            values[corner["name"]] = found
     return values, missing
 
 
@@ -55,15 +70,17 @@ def document(rows, corners, values, missing, run_text):
     if netlists == ["schematic"]:
         source = "Every figure below is from the schematic netlists, without the drawn wiring between the blocks."
     elif netlists:
-        source = f"The figures below are from these netlists: {', '.join(netlists)}."
+        source = (f"The figures below are from these netlists: {', '.join(netlists)}. The Netlist column "
+                  "says which one each row's figures come from.")
     else:
         source = "No run left a figure."
+    benches = [bench for bench_list, _ in RUNS.values() for bench in bench_list]
     lines = [
         "# Crossings",
         "",
         "The buffer was simulated once at each crossing of the specification's ranges that "
         "the locked corners leave out, in both modes, with the "
-        + ", ".join(BENCHES[:-1]) + f" and {BENCHES[-1]} benches. {source}",
+        + ", ".join(benches[:-1]) + f" and {benches[-1]} benches. {source}",
         "",
         run_text,
         "",
@@ -79,8 +96,8 @@ def document(rows, corners, values, missing, run_text):
               "Each cell holds the worst figure of the row at that crossing, over both modes and "
               "every input level and load that the row names. A figure marked miss is outside "
               "the row's limit.", "",
-              "| Row | Limit | " + " | ".join(c["name"] for c in corners) + " |",
-              "|---|---|" + "---|" * len(corners)]
+              "| Row | Limit | Netlist | " + " | ".join(c["name"] for c in corners) + " |",
+              "|---|---|---|" + "---|" * len(corners)]
     misses, gaps = [], []
     for row in shown:
         cells = []
@@ -99,7 +116,9 @@ def document(rows, corners, values, missing, run_text):
             else:
                 cells.append(f"{value:.4g} miss")
                 misses.append((row, where, value))
-        lines.append(f"| {row['name']} | {results_table.limit_text(row)} | " + " | ".join(cells) + " |")
+        kinds = sorted({item[2] for corner_values in values.values() for item in corner_values.get(row["name"], [])})
+        lines.append(f"| {row['name']} | {results_table.limit_text(row)} | {', '.join(kinds)} | "
+                     + " | ".join(cells) + " |")
 
     lines += ["", "## Misses", ""]
     if misses:
@@ -128,35 +147,53 @@ def commit_text(root):
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
-def run_text(config, runs_dir, commit):
-    stamps = [path.stat().st_mtime for path in Path(runs_dir).glob("*/spec/values.csv")]
+def run_text(configs, runs_dirs, commit):
+    stamps = [path.stat().st_mtime for runs_dir in runs_dirs for path in Path(runs_dir).glob("*/spec/values.csv")]
     made = (f"on {datetime.fromtimestamp(max(stamps), timezone.utc):%Y-%m-%d}" if stamps
             else "with no date, because no run left values")
+    commands = []
+    for config in configs:
+        benches, schematic = RUNS.get(config, (["BENCH"], False))
+        commands.append(f"`signoff sim {config} {' '.join(benches)} --corner CROSSING"
+                        + (" --schematic" if schematic else "") + " --samples 0`")
     return (f"These figures come from `make crossings` {made} at {commit}. For each crossing it "
-            f"runs `signoff sim {config} {' '.join(BENCHES)} --corner CROSSING --schematic "
-            "--samples 0`, so no mismatch sample is taken. You can repeat the run with "
+            f"runs {' and '.join(commands)}, so no mismatch sample is taken. You can repeat the run with "
             "`make crossings`, which rewrites this file.")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", default="crossings/crossings.toml")
-    parser.add_argument("--runs", default="build/crossings")
+    parser.add_argument("--config", action="append", help="a configuration; its runs are in the --runs "
+                        "folder of the same place (default: the two of RUNS)")
+    parser.add_argument("--runs", action="append", help="a folder of runs, one for each --config")
+    parser.add_argument("--corners", default="crossings/corners.toml", help="the file that names the crossings")
     parser.add_argument("--output", default="doc/crossings.md")
     parser.add_argument("--root", default=".", help="the project's root, where paths start")
     parser.add_argument("--list", action="store_true", help="print the crossings' names and stop")
+    parser.add_argument("--arguments", help="print the benches and options with which `make crossings` "
+                        "simulates this configuration, and stop")
     args = parser.parse_args(argv)
     root = Path(args.root)
+    configs = args.config or list(RUNS)
+    runs = args.runs or [f"build/crossings/{Path(config).stem}" for config in configs]
     try:
-        corners = own_corners(root / args.config)
+        if args.arguments:
+            if args.arguments not in RUNS:
+                raise ResultsError(f"{args.arguments} is not a crossings configuration")
+            benches, schematic = RUNS[args.arguments]
+            print(" ".join(benches + (["--schematic"] if schematic else [])))
+            return 0
+        if len(runs) != len(configs):
+            raise ResultsError(f"{len(configs)} configurations but {len(runs)} runs folders")
+        corners = own_corners(root / args.corners)
         if args.list:
             print(" ".join(corner["name"] for corner in corners))
             return 0
-        rows = results_table.load_rows([args.config], root)
-        print(f"reading {len(corners)} crossings from {args.runs}")
-        values, missing = read_runs(corners, root / args.runs)
+        rows = results_table.load_rows(configs, root)
+        print(f"reading {len(corners)} crossings from {', '.join(runs)}")
+        values, missing = read_runs(corners, [root / folder for folder in runs])
         text, failed = document(rows, corners, values, missing,
-                                run_text(args.config, root / args.runs, commit_text(root)))
+                                run_text(configs, [root / folder for folder in runs], commit_text(root)))
     except ResultsError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
