@@ -1,7 +1,7 @@
 * Settling of the 0.6 V to 1.8 V step and back to 0.4 mV, 4 pF
 .include circuit/buffer.spice
 .param low_power=0 cload=4p stretch=1 halve_reltol=0
-.param fine_reltol=2e-5
+.param fine_reltol=1e-5
 .param window={2u + 8u * low_power}
 .param span={window * stretch}
 .param max_step={5n + 20n * low_power}
