@@ -30,7 +30,7 @@ cl out 0 {cload}
 
 .control
 set num_threads=1
-save v(out)
+save v(inp) v(out)
 tran 0.2n $&t_end 0 $&step_limit
 
 * final values just before the next edge
@@ -51,5 +51,10 @@ if fall_ns gt rise_ns
   let settle_ns = fall_ns
 end
 print rise_ns fall_ns settle_ns
+
+* waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(inp) v(out)
 .endc
 .end

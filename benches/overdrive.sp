@@ -34,7 +34,7 @@ cl out 0 {cload}
 
 .control
 set num_threads=1
-save v(out)
+save v(inp) v(out)
 tran 0.2n $&t_end 0 $&step_limit
 
 * least distance from VDD/2 on the overdriven side, last 0.5 us of the overdrive
@@ -48,5 +48,10 @@ let error = abs(v(out) - final)
 meas tran exit when error=1m cross=last from=$&t_return to=$&t_end
 let recovery_ns = (exit - t_return) * 1e9
 print away_v recovery_ns
+
+* waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata overdrive.txt v(inp) v(out)
 .endc
 .end

@@ -17,7 +17,7 @@ PNG = b"\x89PNG\r\n\x1a\n"
 
 
 def rows():
-    return {row["name"]: row for row in results_table.load_rows(["buffer_rows.toml"], root=CASES)}
+    return {row["name"]: row for row in results_table.load_rows(["tests/cases/plot_rows.toml"], root=CASES.parent.parent)}
 
 
 def values():
@@ -55,6 +55,15 @@ def runs(folder):
     for name in ("typical_low_power_0_vin_0.4", "slow_hot_low_power_0_vin_0.4"):
         write_columns(folder / "noise" / name / "noise.txt", ["frequency", "inoise_spectrum"],
                       [frequency, 30e-9 * (1 + 1e4 / frequency)])
+    for name in ("typical_low_power_0", "typical_low_power_1", "slow_hot_low_power_0", "slow_hot_low_power_1"):
+        write_columns(folder / "psrr" / name / "psrr.txt", ["frequency", "rejection"],
+                      [frequency, 80 - 20 * np.log10(1 + frequency / 1e4)])
+    write_step(folder / "fullstep" / "fast_cold_low_power_0" / "step.txt", 60e-9, 3e-6)
+    write_step(folder / "fullstep" / "fast_cold_low_power_1" / "step.txt", 300e-9, 15e-6)
+    for mode in (0, 1):
+        for side in (-1, 1):
+            write_step(folder / "overdrive" / f"fast_cold_low_power_{mode}_side_{side}" / "overdrive.txt",
+                       60e-9 * (1 + 4 * mode), 2e-6)
     return folder
 
 
@@ -94,7 +103,7 @@ def test_sample_number():
 
 
 def command(folder, output, *plots):
-    return [*plots, "--runs", str(folder), "--config", str(CASES / "buffer_rows.toml"),
+    return [*plots, "--runs", str(folder), "--config", str(CASES / "plot_rows.toml"),
             "--model", str(CASES / "model"), "--output", str(output)]
 
 
@@ -116,6 +125,9 @@ def test_every_plot_is_written(tmp_path):
     ("gain_offset", "follow/typical_low_power_0/follow.txt"),
     ("noise", "noise/slow_hot_low_power_0_vin_0.4/noise.txt"),
     ("cmrr", "values.csv"),
+    ("supply_rejection", "psrr/slow_hot_low_power_1/psrr.txt"),
+    ("full_step", "fullstep/fast_cold_low_power_1/step.txt"),
+    ("overdrive", "overdrive/fast_cold_low_power_0_side_-1/overdrive.txt"),
 ])
 def test_missing_run_fails(tmp_path, plot, removed):
     folder = runs(tmp_path / "spec")

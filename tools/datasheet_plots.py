@@ -209,9 +209,76 @@ def noise(rows, values, runs, output, model=None):
     save(figure, output)
 
 
+def supply_rejection(rows, values, runs, output, model=None):
+    name, where = closest_to_limit(rows, values, ("psrr_100k", "psrr_1m"))
+    corner = corner_of(where)
+    print(f"supply rejection at typical and {corner}, where {name} lies nearest its limit")
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(8, 4.5), dpi=100)
+    for index, label in enumerate(sorted({"typical", corner})):
+        for mode, style in (("0", "-"), ("1", "--")):
+            curve = read_waveform(run_folder(runs, "psrr", f"{label} low_power={mode}") / "psrr.txt",
+                                  columns=("rejection",), scale="frequency")
+            axis.semilogx(curve["frequency"], curve["rejection"], color=f"C{index}", linestyle=style,
+                          label=f"{label}, {'fast' if mode == '0' else 'low power'}")
+    for row, frequency in (("psrr_100k", 100e3), ("psrr_1m", 1e6)):
+        axis.plot([frequency], [rows[row]["min"]], marker="^", color="C3", linestyle="none")
+    axis.plot([], [], marker="^", color="C3", linestyle="none", label="limits at 100 kHz and 1 MHz")
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("rejection, vdd to out (dB)")
+    axis.set_title("Supply rejection of the follower, input at VDD/2, 4 pF")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, output)
+
+
+def waveform_pair(runs, bench, file_name, where_fast, where_low_power):
+    return [read_waveform(run_folder(runs, bench, where) / file_name) for where in (where_fast, where_low_power)]
+
+
+def full_step(rows, values, runs, output, model=None):
+    name, where = closest_to_limit(rows, values, ("fullstep_fast", "fullstep_low_power"))
+    corner = corner_of(where)
+    print(f"full-range step at {corner}, where {name} lies nearest its limit")
+    waves = waveform_pair(runs, "fullstep", "step.txt", f"{corner} low_power=0", f"{corner} low_power=1")
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=100, sharey=True)
+    for axis, wave, mode in zip(axes, waves, ("fast", "low power")):
+        axis.plot(wave["time"] * 1e6, wave["v(inp)"], color="0.6", label="inp")
+        axis.plot(wave["time"] * 1e6, wave["v(out)"], color="C0", label="out")
+        axis.set_xlabel("time (us)")
+        axis.set_title(f"{corner}, {mode} mode")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].legend(fontsize=8)
+    save(figure, output)
+
+
+def overdrive(rows, values, runs, output, model=None):
+    name, where = closest_to_limit(rows, values, ("overdrive_fast", "overdrive_low_power"))
+    corner = corner_of(where)
+    print(f"overdrive at {corner}, where {name} lies nearest its limit")
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=100, sharey=True)
+    for axis, mode in zip(axes, ("0", "1")):
+        for index, side in enumerate(("-1", "1")):
+            wave = read_waveform(run_folder(runs, "overdrive", f"{corner} low_power={mode} side={side}")
+                                 / "overdrive.txt")
+            label = "below vss" if side == "-1" else "above vdd"
+            axis.plot(wave["time"] * 1e6, wave["v(inp)"], color=f"C{index}", alpha=0.4, linewidth=1)
+            axis.plot(wave["time"] * 1e6, wave["v(out)"], color=f"C{index}", label=f"out, input {label}")
+        axis.set_xlabel("time (us)")
+        axis.set_title(f"{corner}, {'fast' if mode == '0' else 'low power'} mode")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("voltage (V), inp faint")
+    axes[0].legend(fontsize=8)
+    save(figure, output)
+
+
 PLOTS = {"settling": (settling, "settling_error.png"), "loop": (loop, "loop_gain.png"),
          "gain_offset": (gain_offset, "gain_offset.png"), "cmrr": (cmrr, "cmrr_samples.png"),
-         "noise": (noise, "noise.png")}
+         "noise": (noise, "noise.png"), "supply_rejection": (supply_rejection, "supply_rejection.png"),
+         "full_step": (full_step, "full_step.png"), "overdrive": (overdrive, "overdrive.png")}
 
 
 def main(argv=None):
