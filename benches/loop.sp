@@ -2,6 +2,12 @@
 .include circuit/buffer.spice
 .param low_power=0 cload=4p vin={vdd/2}
 
+* On the schematic at fast_cold, fast mode, 0.5 pF and VDD - 0.4 V, gmin and
+* source stepping fail and the transient fallback stops on a time step too
+* small. A 1 TOhm shunt on every node lets the operating point converge and
+* draws at most 3.6 pA.
+.option rshunt=1e12
+
 * supplies, reference and mode
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
@@ -22,10 +28,10 @@ iprobe 0 out dc 0 ac 0
 .control
 set num_threads=1
 save v(out) i(vprobe)
-ac dec 50 1k 1g
+ac dec 50 1k 10g
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 50 1k 1g
+ac dec 50 1k 10g
 
 * return ratio from the two injections
 let i_v = ac1.i(vprobe)
@@ -43,7 +49,15 @@ meas ac phase_at_crossover find loop_deg when loop_db=0 fall=1
 let crossover_mhz = crossover / 1e6
 let phase_margin_deg = 180 + phase_at_crossover
 meas ac dc_loop_db find loop_db at=1e3
-print crossover_mhz phase_margin_deg
+
+* gain margin where the phase first falls through -180 deg
+* The sweep runs to 10 GHz so that the crossing exists. Where it still does
+* not, the measure fails and voids the run, rather than leaving no figure.
+meas ac phase_crossover when loop_deg=-180 fall=1
+meas ac loop_db_at_phase_crossover find loop_db at=phase_crossover
+let phase_crossover_mhz = phase_crossover / 1e6
+let gain_margin_db = -loop_db_at_phase_crossover
+print crossover_mhz phase_margin_deg phase_crossover_mhz gain_margin_db
 
 * loop gain curve for the datasheet plot
 set wr_singlescale
