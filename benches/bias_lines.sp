@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 vlp low_power 0 0
 ib 0 ibias 5u
-xbias vdd 0 ibias enable low_power ncas ptail psource pcas vswitch nsink lp lpb bias
+xbias vdd 0 ibias enable low_power ncas ptail psource pcas vswitch nsink bias
 
 * current lines into one unit each, its drain on an ammeter at a voltage
 * that the line's own devices see, 1 V under vdd for the tail, 0.4 V under

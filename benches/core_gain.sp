@@ -11,13 +11,13 @@ vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 vlp low_power 0 {low_power*vdd}
 ib 0 ibias 5u
-xbias vdd 0 ibias enable low_power ncas ptail psource pcas vswitch nsink lp lpb bias
+xbias vdd 0 ibias enable low_power ncas ptail psource pcas vswitch nsink bias
 
 * follower copy, which sets the operating point at each input level
 vin src 0 0.2
 rin src inp 1k
-xdut vdd 0 inp out ncas ptail psource pcas vswitch stage1 core
-xout vdd 0 nsink stage1 out enable lp lpb output_stage
+xdut vdd 0 inp out ncas ptail psource pcas vswitch stage1 mirror_out core
+xout vdd 0 nsink stage1 mirror_out out enable output_stage
 cl out 0 {cload}
 
 * open-loop copy on the follower's own inputs, inp raised by delta; an
@@ -27,8 +27,8 @@ cl out 0 {cload}
 einp inp_copy 0 inp 0 1
 vdelta inp_open inp_copy {delta}
 einn inn_open 0 out 0 1
-xopen vdd 0 inp_open inn_open ncas ptail psource pcas vswitch stage1_open core
-xout_open vdd 0 nsink stage1_open out_open enable lp lpb output_stage
+xopen vdd 0 inp_open inn_open ncas ptail psource pcas vswitch stage1_open mirror_out_open core
+xout_open vdd 0 nsink stage1_open mirror_out_open out_open enable output_stage
 cl_open out_open 0 {cload}
 
 .control

@@ -8,14 +8,14 @@ vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 vlp low_power 0 {low_power*vdd}
 ib 0 ibias 5u
-xbias vdd 0 ibias enable low_power ncas ptail psource pcas vswitch nsink lp lpb bias
+xbias vdd 0 ibias enable low_power ncas ptail psource pcas vswitch nsink bias
 
 * Follower with inn on out, so that out sits at the input's level. The loop
 * scales stage1 and out alike, so their ratio at 10 Hz is the stage's own gain.
 vin src 0 dc {vout} ac 1
 rin src inp 1k
-xcore vdd 0 inp out ncas ptail psource pcas vswitch stage1 core
-xout vdd 0 nsink stage1 out enable lp lpb output_stage
+xcore vdd 0 inp out ncas ptail psource pcas vswitch stage1 mirror_out core
+xout vdd 0 nsink stage1 mirror_out out enable output_stage
 cl out 0 {cload}
 
 .control

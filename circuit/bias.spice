@@ -1,6 +1,6 @@
 * Bias distribution with mode-switched cascode reference
 
-.subckt bias vdd vss ibias enable low_power ncas ptail psource pcas vswitch nsink lp lpb
+.subckt bias vdd vss ibias enable low_power ncas ptail psource pcas vswitch nsink
 * enable and low_power inverters, thick-oxide lengths for a 3.6 V gate
 xmen_n enb enable vss vss sg13_hv_nmos w=1u l=0.6u
 xmen_p enb enable vdd vdd sg13_hv_pmos w=2u l=0.5u

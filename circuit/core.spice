@@ -1,6 +1,6 @@
 * Complementary input pairs, current switch and folded-cascode summing stage
 
-.subckt core vdd vss inp inn ncas ptail psource pcas vswitch stage1
+.subckt core vdd vss inp inn ncas ptail psource pcas vswitch stage1 mirror_out
 * PMOS tail, four ptail units of 40u/2u
 xmp_tail tail_p ptail vdd vdd sg13_hv_pmos w=160u l=2u ng=16
 
@@ -28,18 +28,22 @@ xmp_keepalive switch_drain ptail vdd vdd sg13_hv_pmos w=2u l=8u
 xmn_inp fold_out inp tail_n vss sg13_hv_nmos w=40u l=2u ng=4
 xmn_inn fold_in inn tail_n vss sg13_hv_nmos w=40u l=2u ng=4
 
-* folded sources, one tail plus 1.5 units each (5.5 psource units)
-xmp_src_in fold_in psource vdd vdd sg13_hv_pmos w=71.5u l=2u ng=11
-xmp_src_out fold_out psource vdd vdd sg13_hv_pmos w=71.5u l=2u ng=11
+* folded sources, one tail plus 3.5 units each (7.5 psource units). The
+* extra two units are for the NMOS cascodes, which carry Cc's return and
+* need a gm of three times the input pair's for the gain margin.
+xmp_src_in fold_in psource vdd vdd sg13_hv_pmos w=97.5u l=2u ng=15
+xmp_src_out fold_out psource vdd vdd sg13_hv_pmos w=97.5u l=2u ng=15
 
 * PMOS cascodes, wide and short for a small VSD,sat under the driver
 xmp_cas_in mirror_gate pcas fold_in vdd sg13_hv_pmos w=60u l=0.5u ng=6
 xmp_cas_out stage1 pcas fold_out vdd sg13_hv_pmos w=60u l=0.5u ng=6
 
-* NMOS cascodes of the low-voltage mirror, L of 2 um so that both mirror
-* sides see the same VDS in either pair's range
-xmn_cas_in mirror_gate ncas mirror_in vss sg13_hv_nmos w=40u l=2u ng=4
-xmn_cas_out stage1 ncas mirror_out vss sg13_hv_nmos w=40u l=2u ng=4
+* NMOS cascodes of the low-voltage mirror. xmn_cas_out carries Cc's return
+* at its source, and its gm must stay above three times the input pair's, or
+* it forms a complex pole pair with the output stage that eats the gain
+* margin. 60u/1u reaches gm/ID near 20 in fast mode; the input side matches.
+xmn_cas_in mirror_gate ncas mirror_in vss sg13_hv_nmos w=60u l=1u ng=6
+xmn_cas_out stage1 ncas mirror_out vss sg13_hv_nmos w=60u l=1u ng=6
 
 * NMOS mirror, 7.5 units a side in the PMOS pair's range. Long and narrow
 * (gm/ID near 5 in fast mode) so that its offset is referred to the input
