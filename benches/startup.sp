@@ -41,8 +41,18 @@ let miss_ramp_mv = 1000 * abs(final_ramp - v_low)
 let miss_enable_mv = 1000 * abs(final_enable - v_high)
 
 * last exit from 1 mV of the final value
-meas tran exit_ramp when error_ramp=1m cross=last from=$&t_ramp to=$&t_final_ramp
-meas tran exit_enable when error_enable=1m cross=last from=$&t_on to=$&t_final_on
+* The output can be within 1 mV before the ramp ends, and a crossing search
+* then fails, so the search runs only where the error is larger somewhere.
+meas tran worst_ramp max error_ramp from=$&t_ramp to=$&t_final_ramp
+meas tran worst_enable max error_enable from=$&t_on to=$&t_final_on
+let exit_ramp = t_ramp
+if worst_ramp gt 1m
+  meas tran exit_ramp when error_ramp=1m cross=last from=$&t_ramp to=$&t_final_ramp
+end
+let exit_enable = t_on
+if worst_enable gt 1m
+  meas tran exit_enable when error_enable=1m cross=last from=$&t_on to=$&t_final_on
+end
 let ramp_us = (exit_ramp - t_ramp) * 1e6
 let enable_us = (exit_enable - t_on) * 1e6
 let settle_us = ramp_us

@@ -313,3 +313,59 @@ operating point failed with "timestep too small" and the AC analysis
 stopped on ibias_dm. The row could not be judged, so the run failed. Both
 benches are back on ngspice's default sparse solver, with which every
 sample converges.
+
+## Gain margin lost when Cc moved to mirror_out
+
+With Cc returned from out to mirror_out at 1.2 pF and the summing stage
+unchanged, the loop bench gave a phase margin of 57.8° to 79.4° and a gain
+margin of 7.4 dB to 23.9 dB at typical on the schematic. The least gain margin
+was in fast mode at VDD/2 with 0.5 pF (phase crossing at 156 MHz) and at
+0.4 V with 4 pF (48 MHz). The output-side NMOS cascode, which now carries
+Cc's return, had a gm of only 1.7 times the input pair's in the NMOS pair's
+range (260 uS against 153 uS in fast mode, 88 uS against 51 uS in low-power
+mode), so it formed a complex pole pair with the output stage.
+
+Both NMOS cascodes went from 40 um by 2 um to 60 um by 1 um, and both folded
+sources from 5.5 to 7.5 units. The cascode's gm is now 3.1 to 3.4 times the
+input pair's over the whole input range at every corner, in both modes. The
+wider cascode alone (80 um by 1 um) gave 11.4 dB at typical but cost the
+phase margin at VDD − 0.4 V, because the zero that the cascode's 1/gm makes
+with Cc moves up with its gm.
+
+## Phase margin at fast_cold with Cc of 1.5 pF
+
+With the cascode above and Cc at 1.49 pF (31.5 um square), the least phase
+margin on the schematic was 60.2° to 61.4° at fast_cold in fast mode with 4 pF
+at VDD − 0.4 V, over several cascode sizes and folded-source currents. The
+crossover there is near 20 MHz, and the cascode's size moved the margin by
+under 2°. The extraction costs 3° to 6° more, so Cc is now 1.64 pF (33 um
+square), which gives 64.5° and a 16.6 MHz crossover at that case.
+
+## Loop operating point on the schematic at fast_cold
+
+On the schematic at fast_cold, in fast mode with 0.5 pF at VDD − 0.4 V, the
+loop bench found no operating point: gmin and source stepping failed and
+the transient fallback stopped on a time step too small. The same happens
+with the circuit of the fourth step. The other load at the same level
+converged, although a load capacitor cannot change the operating point, so
+the fallback was only lucky there. `.option rshunt=1e12` in the loop bench
+lets every run converge and draws at most 3.6 pA from any node.
+
+## Start-up measure without a crossing
+
+With the new compensation the output came within 1 mV of its final value
+4.9 us into the 10 us supply ramp at typical in fast mode, so the start-up
+bench's search for the last exit from the 1 mV band after the ramp found no
+crossing and voided the run. The bench now takes the largest error after the
+ramp first and searches for the exit only where that error exceeds 1 mV. An
+output that is already settled when the ramp ends counts as 0 us.
+
+## Operating point of a mismatch sample (open)
+
+At typical, one of the 160 cmrr mismatch runs on the schematic (fast mode,
+VDD − 0.4 V, sample 3) found no operating point after the NMOS cascodes and
+folded sources changed, so cmrr_mismatch could not be judged there. The 1 TOhm
+shunt of the loop bench let that sample converge (93.4 dB) but sample 24 then
+failed the same way, so the shunt was not kept in the cmrr bench. The other
+159 samples give at least 74.8 dB at slow_hot, and every slow_hot sample
+converges.
