@@ -367,5 +367,5 @@ VDD − 0.4 V, sample 3) found no operating point after the NMOS cascodes and
 folded sources changed, so cmrr_mismatch could not be judged there. The 1 TOhm
 shunt of the loop bench let that sample converge (93.4 dB) but sample 24 then
 failed the same way, so the shunt was not kept in the cmrr bench. The other
-159 samples give at least 74.8 dB at slow_hot, and every slow_hot sample
-converges.
+159 typical samples converge, and all 160 slow_hot samples give at least
+74.8 dB.
