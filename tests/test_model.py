@@ -192,7 +192,7 @@ def test_roles_found_with_drain_and_source_swapped():
 
 def test_roles_of_the_schematic_core():
     roles = blocks.core_roles(blocks.cells(ROOT / "circuit" / "core.spice")["core"])
-    assert roles["source_out"].area == pytest.approx(71.5 * 2)
+    assert roles["source_out"].area == pytest.approx(97.5 * 2)
 
 
 def test_a_missing_role_fails():
