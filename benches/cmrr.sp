@@ -28,6 +28,11 @@ xcm vdd 0 ibias_cm enable low_power inp_cm inn_cm out_cm buffer
 cl_cm out_cm 0 {cload}
 vinject_cm inn_cm out_cm dc 0 ac 1
 
+* Start the operating point with each output at its input. Without this the
+* drawn macro at typical in fast mode near VDD - 0.4 V found none.
+.nodeset v(out_dm)={vin} v(out_cm)={vin}
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(out_dm) v(inn_dm) v(out_cm) v(inp_cm) v(inn_cm)

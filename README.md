@@ -18,9 +18,12 @@ switch's gate line vswitch is one NMOS VGS plus an offset that is the same in
 both modes. The 5 uA reference flows into a stacked diode of one unit in fast
 mode and of five units in low-power mode, and every bias line is made by a
 cascoded copy of it, so each line carries 5 uA or 1 uA per unit within 1 %.
-The mode is set by device count alone, and the only switch on a signal path
-bypasses the low-power section of the nulling resistor in fast mode. Every
-line is decoupled to its own rail. The inverting input
+The mode is set by device count alone, and no switch sits on a signal path.
+Every line is decoupled to its own rail. The Miller capacitor runs from out
+to the source of the output-side NMOS cascode (mirror_out), not to stage1, so
+the driver's gate is not tied to out above the dominant pole. That keeps the
+vdd ripple out of out, lets a smaller Cc set the slew, and leaves stage1 free
+to recover quickly from an overdrive. The inverting input
 is a pin of its own, and you tie it to out ahead of the ADC's sampling switch
 so that the loop stays closed while the ADC holds.
 
@@ -42,7 +45,7 @@ digital flow.
  +--v------v------v------v-------v-+     |     +-------------------------+
  | core: PMOS tail, current switch |     +---->| output_stage: PMOS      |
  |       NMOS pair + switched tail |  stage1   | driver, NMOS sink,      |---+--> out --/ --+ ADC sampling
- |       PMOS pair                 |---------->| Cc + Rz to stage1       |   |     switch    |  capacitor
+ |       PMOS pair                 |---------->| Cc to mirror_out        |   |     switch    |  capacitor
  |       folded-cascode summing    |           +-------------------------+   |              === 4 pF
  +--^------------^-----------------+                                         |
     inp          inn <------------------------------------------------------+
@@ -138,9 +141,12 @@ each effect: the first stage's transconductance as the sum of the two pairs'
 device gm across the handover, the cascode branches' output resistance, the
 stage gains, offset referred from every matched device's gm and current with
 the kit's Pelgrom coefficients, slewing at the current that the core gives
-when fully steered, the loop through the Miller capacitor and its nulling
-resistor with the first stage's roll-off and the doublet of the sink's gate
-line, the step response that follows from them, and the input-referred noise.
+when fully steered, the loop through the Miller capacitor and the cascode
+that returns it to stage1 (the return node's conductance and capacitance,
+the cascode's transfer into stage1 and the input current that enters at the
+return), with the first stage's roll-off and the doublet of the sink's gate
+line, the phase and gain margins, the step response that follows from them,
+and the input-referred noise.
 
 The model takes no typed parameter. The bench `model` of
 signoff/buffer.toml (model/bench.py) simulates the blocks at signoff's corner
@@ -171,22 +177,23 @@ LEF, build/layout/buffer.lef.
 
 The bias block lies at the bottom with its ports at its top edge. The core
 and the output stage lie above it upside down, so that all their ports face
-one routing channel between the two rows. The channel holds 15 Metal4 tracks
+one routing channel between the two rows. The channel holds 16 Metal4 tracks
 with Metal3 stubs down and up to the ports:
 
 | Tracks, from the bias block up | Nets |
 |---|---|
-| supply and controls | vdd, ibias, low_power, enable, with lp and lpb on the right part of two of them |
+| supply and controls | vdd, ibias, low_power, enable |
 | lower shield | vss |
 | bias bundle | ncas, ptail, psource, pcas, vswitch, nsink |
 | upper shield | vss |
 | stage1 | stage1 from the core to the driver's gate, with inn on its left part |
+| Miller return | mirror_out from the core to Cc's top plate |
 | output | vss, then out to the right edge, with inp on its left part |
 
 The bias lines thus run from the bias block to the core as one bundle
-between two vss shields, stage1 runs above the upper shield, and out runs
-from the output stage to its pin at the right edge over a vss track of its
-own, beside no bias line or stage1. Every pin is labelled on Metal4 at the
+between two vss shields, stage1 and the Miller return run above the upper
+shield, and out runs from the output stage to its pin at the right edge
+over a vss track of its own, beside no bias line or stage1. Every pin is labelled on Metal4 at the
 macro's edge. The script stops if two stubs of different nets would meet or
 two nets that share a track would overlap along it.
 
@@ -194,7 +201,7 @@ two nets that share a track would overlap along it.
 |---|---|
 | core | one cell per finger, in rows from the bottom up: the NMOS mirror as ABBA with its cascodes, the NMOS pair as ABBA ABBA and the tail mirror as ABBA, the PMOS pair as ABBA ABBA ABBA ABBA with the switch in the n-well on tail_p, the folded sources interleaved, then the cascodes, the PMOS tail and the keep-alive device in the n-well on vdd, dummies at the ends of every matched group |
 | bias | at the bottom, the vswitch and ncas capacitors with the offset resistor between them, drawn as 20 straight rppd sections that LVS merges; above them the nsink and ptail capacitors, with the Metal2 bus of every line over the nsink capacitor; above that, on the left, one NMOS row with the reference diode's five units and the NMOS copy of every line interdigitated between dummies, their cascodes in the same order, and the nsink diode, and on the right, in the n-well, the psource diode with the nsink and ncas copies, the vswitch parts and the ptail and pcas diodes, each group interdigitated between dummies, with the psource and pcas capacitors; the inverters, mode gates and off switches in short rows at the top. Every capacitor is tied to its own line's rail |
-| output_stage | the sink as two rows of 20 fingers of 20 um around a substrate tie strip, the driver and the bypass PMOS in one n-well, Rz beside it, and Cc over the sink with its bottom plate on out and its top plate on comp_cap; the driver's and the sink's drains meet on one short out strap |
+| output_stage | the sink as two rows of 20 fingers of 20 um around a substrate tie strip, the driver and the clamp in one n-well, and Cc over the sink with its bottom plate on out and its top plate on mirror_out, which runs up its own Metal3 trunk to the port; the driver's and the sink's drains meet on one short out strap |
 
 NMOS dummies have every terminal on vss, and PMOS dummies on their well's
 net, so LVS drops them. To change a size, edit the device's line in the
@@ -284,7 +291,7 @@ extracted macro in its Netlist column.
 |---|---|
 | circuit/bias.spice | stacked reference with its mode switch, cascoded generators, vswitch offset, decoupling, inverters |
 | circuit/core.spice | PMOS tail, current switch and NMOS tail mirror, input pairs, folded sources, cascodes, NMOS mirror |
-| circuit/output_stage.spice | driver, sink, Cc, switched Rz, power-down clamp |
+| circuit/output_stage.spice | driver, sink, Cc to mirror_out, power-down clamp |
 | circuit/buffer.spice | top-level wiring of the three blocks, which the macro's LVS compares against |
 | layout/common.tcl | row, tie and via procedures that every layout script sources |
 | layout/core.tcl, layout/bias.tcl, layout/output_stage.tcl | each block's layout script |

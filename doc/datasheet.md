@@ -12,9 +12,10 @@ low-power mode every bias line carries its fast-mode current divided by the
 mode ratio (the `line_ratio` lines below), so the buffer draws less supply
 current and settles more slowly. The mode sets how many units of the
 reference diode are in use, so every line follows from the one reference.
-The only switch on a signal path bypasses the low-power section of the
-nulling resistor in fast mode. The reference current comes from outside,
-into the ibias pin.
+No switch sits on a signal path. The reference current comes from outside,
+into the ibias pin, from a source of its own in every figure of this
+datasheet: the supply current and the supply rejection below leave out
+whatever path your reference source has from vdd.
 
 ## Connecting the buffer
 

@@ -369,3 +369,59 @@ shunt of the loop bench let that sample converge (93.4 dB) but sample 24 then
 failed the same way, so the shunt was not kept in the cmrr bench. The other
 159 typical samples converge, and all 160 slow_hot samples give at least
 74.8 dB.
+
+## Test current on the Miller return in the held copies' run
+
+The model's core deck first drove the return node of a held copy with a
+1 A test current in the same AC run as the copies that measure Gm and the
+stage1 admittance. The copies share the bias block, so that current moved
+ncas and pcas for every copy: the open return read 111 V per volt of input
+at 10 MHz, and stage1's capacitance came out as 2.9 pF instead of 0.26 pF.
+The test current now runs alone in a second AC analysis at each level, with
+the other copies' sources at zero, and the two runs must share their
+frequencies.
+
+## Model step with the return node started at stage1's level
+
+The step model carried over the start state of the old nulling-resistor
+node, which sat at stage1's level. On the Miller return that state is off
+its equilibrium, and LSODA stopped with repeated convergence failures on the
+model's own known-answer loop. The return node now starts at zero, where its
+conductance holds it.
+
+## Tolerance of the 0.4 mV settling
+
+With reltol = 2e-5 the 0.4 mV settling bench's rising figure at typical in
+fast mode moved from 129.0 ns to 115.8 ns when the tolerance was halved,
+because the error hovers near 0.4 mV in that stretch of the approach. At
+reltol = 1e-5 halving moves it by 0.97 %, so the bench runs at 1e-5.
+
+## Folded sources too wide for the core
+
+Drawn as 15 fingers of 6.5 um, the 7.5-unit folded sources made the source
+row, and so the core, 95.3 um wide, past the output stage at x = 75 um in
+the macro. Moving the output stage would have taken the macro to about
+32,300 um². The sources are ten fingers of 9.75 um instead, the core is
+67.5 um wide and 81.0 um tall, and the macro measures 167.4 um by 175.0 um.
+
+## Crossings configuration that signoff refused
+
+crossings/crossings.toml included signoff/buffer.toml and
+signoff/devices.toml together. Once the macro was listed in buffer.toml,
+the two set library.cells to different lists and `signoff validate`
+refused the file, so `make crossings` could not run. The crossings now sit
+in crossings/corners.toml, included by one configuration for the buffer's
+benches on the extracted macro and one for the device benches on the
+schematic.
+
+## Operating points of the cmrr bench on the new summing stage
+
+After the folded sources and NMOS cascodes changed, the cmrr bench on the
+extracted macro found no operating point at typical in fast mode at
+VDD − 0.4 V, and in 7 of its 320 mismatch runs (typical, both modes).
+ngspice first reported a singular matrix at nodes of the vswitch offset
+resistor's sections, then gmin and source stepping and the transient
+fallback all failed. A .nodeset of each output at its input level cured the
+nominal run but left 5 mismatch runs without one. With `.option
+rshunt=1e12` beside it, as in the loop bench, all 160 typical runs
+converge, and the nominal CMRR moves by 0.01 dB.
