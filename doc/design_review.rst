@@ -10,9 +10,10 @@ second step, which hands one tail between the pairs through a current switch,
 was reviewed again (DR9 to DR12). A review of the first circuit itself, by
 reading every netlist and bench and rerunning them with mismatch and at the
 crossings, found R1 to R7, and comparing the model with the transistors found
-R8. The plan of the fourth step (the drawn macro) and the fifth (flat gm
-across the handover) was reviewed once more (DR13 to DR17). No limit was
-eased for any case.
+R8. The plan of the fourth step (the drawn macro) and of the step that
+flattens gm across the handover was reviewed once more (DR13 to DR17), and
+so was the plan for the dynamics that a 12-bit converter needs (DR18 and
+DR19). No limit was eased for any case.
 
 Unless a row names another run, figures come from ``signoff run
 signoff/buffer.toml`` with the core extracted from its layout and the bias
@@ -300,7 +301,7 @@ Third step: the model
        settle bench, fast mode), and nsink moves 9.0 mV to 10.7 mV. Rows settle_fast at most 219.5 ns,
        model_agreement, startup at most 6.9 us. Fixed.
 
-Fourth and fifth steps: the drawn macro and flat gm
+Fourth and sixth steps: the drawn macro and flat gm
 ---------------------------------------------------
 
 Figures of this section come from ``make check`` on 2026-12-25, with every
@@ -323,7 +324,7 @@ buffer row on the flat extraction of the whole macro.
      - Breaks the cascode floor
      - The mirror stays 1:1 by construction. Any cut of the handover peak is
        a current subtracted only while both pairs conduct.
-     - Belongs to the fifth step, which is not built yet. Today's circuit
+     - Belongs to the sixth step, which is not built yet. Today's circuit
        has no expansive mirror, and row output_cascode_current holds at
        1.82 units or more (fast_cold, low-power mode). Open.
    * - DR14
@@ -334,7 +335,7 @@ buffer row on the flat extraction of the whole macro.
      - Targets of 0.87 (fast mode) and 0.85 (low-power mode), the PMOS pair
        sized from both modes, and a longer NMOS tail mirror with its lag
        checked again.
-     - Belongs to the fifth step, which is not built yet. Row
+     - Belongs to the sixth step, which is not built yet. Row
        input_gm_flatness holds its present limit of 0.75 at 0.776 or more.
        Open.
    * - DR15
@@ -372,3 +373,53 @@ buffer row on the flat extraction of the whole macro.
        leaves measure 5598 um² (core), 13,871 um² (bias) and 5816 um²
        (output stage). Fixed.
 
+
+Fifth step: ADC-grade dynamics
+------------------------------
+
+The plan of the fifth step, which returns the Miller capacitor to a
+low-impedance node of the summing stage, was reviewed by hand with small
+nodal models at typical values (DR18, DR19). Figures of this section come
+from ``signoff run signoff/buffer.toml`` on 2026-12-25, with every buffer
+row on the flat extraction of the whole macro, unless the row names the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR18
+     - Cc returned to fold_out, the source of the output-side PMOS cascode,
+       keeps the supply path: fold_out follows vdd through pcas, so Cc
+       passes sCc·(vout − vdd) into stage1. About 16 dB at 1 MHz in
+       low-power mode (15.8 dB in a schematic trial at typical).
+     - Misses the step's own targets
+     - Cc runs from out to mirror_out, the source of the output-side NMOS
+       cascode, whose gate line ncas is made and decoupled to vss. Rz and
+       its mode switch are gone. Supply rejection is judged with the ripple
+       on the vdd source of the whole buffer only.
+     - Rows psrr_100k (at least 40 dB) and psrr_1m (at least 26 dB), both
+       modes, every corner: least 53.3 dB and 35.6 dB, both at slow_hot in
+       low-power mode (the landed macro gave 27.3 dB and 7.9 dB there).
+       Fixed.
+   * - DR19
+     - The cascode that carries Cc makes a complex pole pair with the output
+       stage. With the output-side cascodes as they were (40 um by 2 um,
+       3.5 units with the NMOS pair balanced), the gain margin is about
+       (gm1/gm_c)·CL/(CL + Cc): 3 dB to 5 dB by hand, 7.4 dB in a schematic
+       trial at typical with Cc at 1.2 pF.
+     - Breaks stability at a corner
+     - Both NMOS cascodes are 60 um by 1 um, and both folded sources carry
+       7.5 units, so the cascode carries 5.5 units with the NMOS pair
+       balanced. Its gm plus gmb is 3.1 to 3.4 times the largest input gm
+       of its mode at every corner (schematic). Cc is 1.64 pF, with no
+       series resistor. The loop bench prints the gain margin.
+     - Row gain_margin (at least 10 dB), both modes, 0.5 pF and 4 pF, three
+       levels, every corner: least 12.5 dB at fast_cold, 4 pF, fast mode,
+       0.4 V. Row phase_margin: least 63.8° at fast_cold, 4 pF, fast mode,
+       VDD − 0.4 V, above the 60° design target. Fixed.

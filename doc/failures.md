@@ -425,3 +425,16 @@ fallback all failed. A .nodeset of each output at its input level cured the
 nominal run but left 5 mismatch runs without one. With `.option
 rshunt=1e12` beside it, as in the loop bench, all 160 typical runs
 converge, and the nominal CMRR moves by 0.01 dB.
+
+## Noise density over its stretch limit after the folded sources grew
+
+With the folded sources at 7.5 units, the noise density at 100 kHz rose
+from 38.5 to 42.4 nV/rtHz at slow_hot in fast mode at 0.4 V on the
+extracted macro (stretch limit 40). On the schematic at slow_hot the same
+case gives 38.7 nV/rtHz with 5.5 units, 39.7 with 6.0 units and 80 um by
+1 um cascodes, 40.7 with 6.5 units and those cascodes, and 42.7 with the
+7.5 units as built. The 6-unit variant meets the gain margin (12.6 dB at
+fast_cold) but leaves the cascode's gm at about 2.2 times the largest input
+gm in fast mode and 2.0 in low-power mode (gm alone, typical), under the
+2.5 to 3 that the cascode needs against the handover peak. The 7.5 units
+stay, and the stretch row is listed as open.
