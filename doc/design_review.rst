@@ -347,13 +347,14 @@ buffer row on the flat extraction of the whole macro.
        leaf's layout script together, and ``make layout`` builds the slip
        into the macro's GDS. The output stage adds a layout fault of its
        own, Cc's plates swapped.
-     - Faults check of signoff/buffer.toml on the macro: miller_half_area
-       is caught by phase_margin (32.1° at fast_cold, 4 pF, fast mode,
-       VDD − 0.4 V), nbias_held_off by startup_follows (2123 mV at typical,
-       low-power mode). The Miller fault moves the model's phase margin at
-       fast_cold from 66.5° to 42.2° (``signoff sim signoff/buffer.toml model
-       --corner fast_cold`` on a patched copy). cc_plates_swapped is caught
-       by LVS in signoff/output_stage.toml. Fixed.
+     - Faults check of signoff/buffer.toml on the macro, with Cc on
+       mirror_out: miller_half_area is caught by phase_margin (30.7° at
+       fast_cold, 4 pF, fast mode, VDD − 0.4 V), nbias_held_off by
+       startup_follows (3200 mV at fast_cold, fast mode). The Miller fault
+       moves the model's phase margin at fast_cold from 62.9° to 40.1°
+       (``signoff sim signoff/buffer.toml model --corner fast_cold`` on a
+       patched copy). cc_plates_swapped is caught by LVS in
+       signoff/output_stage.toml. Fixed.
    * - DR16
      - The sink as 20 fingers of 40 um with ties only around it puts the
        middle of an inner finger 20.21 um from a tie, beyond LU.b.

@@ -188,9 +188,12 @@ handover, and its output resistance is that of the two cascode branches. The
 second stage is the PMOS driver against the sink. The model slews at the
 current that the core gives when fully steered, less what the moving tails
 take, and adds the current that the input edge couples through the pairs.
-It then settles through the Miller capacitor and its nulling resistor, with
-the roll-off of the first stage seen from inn and the doublet that out sees
-through the sink's gate line. Offset is referred from each matched device's
+It then settles through the Miller capacitor, which returns out's current
+to stage1 through the output-side NMOS cascode. The return node's
+conductance and capacitance and the cascode's transfer into stage1 come from
+a test current on the held core, and so does the share of the input current
+that enters at the return. The roll-off of the first stage seen from inn and
+the doublet that out sees through the sink's gate line complete the loop. Offset is referred from each matched device's
 gm and current to the input, with the kit's Pelgrom coefficients, and the
 yields come from 100000 fixed-seed samples of every matched device. Noise is
 the core's own .noise density with the output stage's referred through Cc.
@@ -227,9 +230,14 @@ mode, 4 pF, least margin and largest noise over the input levels).
 | slow_hot | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 78.49 dB | 1, 76.65 dB |
 <!-- agreement end -->
 
-The rising step, which the row model_agreement judges, agrees within a few
-percent at every corner, and so do the phase margin and the noise. The
-falling step agrees less well where it ends on the PMOS pair at typical. The
+The rising step, which the row model_agreement judges, agrees within the
+row's 20 % at every corner, and the model reads 13 % to 14 % slow. The phase
+margin agrees within about 1°. The model's gain margin reads 5 dB to 12 dB
+below the loop testbench's, because its first-stage roll-off of one zero and
+two poles, fitted up to five times the crossover, does not follow the notch
+that the NMOS mirror puts into Gm between 50 MHz and 200 MHz, where the
+phase crosses −180°. Judge the gain margin by the testbench's row. The
+falling step agrees less well than the rising one. The
 model's open-loop gain comes from the cascode equation of the stage1
 resistance and reads above the gain testbench at every corner. Part of the
 difference lies in the equation: at fast_cold the core's own sweep in the
@@ -307,6 +315,35 @@ Input-referred noise density of the follower in fast mode, at the typical
 corner and at the corner and input level of the largest density in the noise
 row. The marker is the stretch limit at the frequency where the row is
 judged.
+
+### Supply rejection
+
+![Supply rejection](supply_rejection.png)
+
+Rejection of a ripple on the vdd pin at out, with the input at VDD/2 and
+4 pF on out, in both modes, at the typical corner and at the corner where a
+supply-rejection row lies nearest its limit. The markers are the limits at
+100 kHz and 1 MHz. The reference current comes from its own source, so a
+reference that you derive from vdd adds its own path.
+
+### Full-range step
+
+![Full-range step](full_step.png)
+
+The input steps from 0.2 V to VDD − 0.2 V and back through 1 kOhm into
+4 pF, in both modes, at the corner where a full-range row lies nearest its
+limit. The output slews at the tail current into Cc.
+
+### Overdrive recovery
+
+![Overdrive recovery](overdrive.png)
+
+The input is driven 0.3 V beyond each rail through 1 kOhm for 2 us, then
+returned to VDD/2. The output stays on the overdriven side with no phase
+reversal and recovers within the overdrive rows' limits. The netlist holds no
+ESD devices, so the figures are the circuit's own behaviour. Your pad's
+clamps will limit the current into inp, and how far beyond the rail the pin
+can go.
 
 ### Layout
 
