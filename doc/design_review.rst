@@ -326,7 +326,8 @@ buffer row on the flat extraction of the whole macro.
        a current subtracted only while both pairs conduct.
      - Belongs to the sixth step, which is not built yet. Today's circuit
        has no expansive mirror, and row output_cascode_current holds at
-       1.82 units or more (fast_cold, low-power mode). Open.
+       3.48 units or more (fast_cold, low-power mode) with the folded
+       sources at 7.5 units. Open.
    * - DR14
      - Low-power mode cannot reach a gm ratio of 0.9 with a wider PMOS pair,
        and a single 1 um NMOS tail mirror's current rises 27 % to 37 % with
@@ -336,7 +337,7 @@ buffer row on the flat extraction of the whole macro.
        sized from both modes, and a longer NMOS tail mirror with its lag
        checked again.
      - Belongs to the sixth step, which is not built yet. Row
-       input_gm_flatness holds its present limit of 0.75 at 0.776 or more.
+       input_gm_flatness holds its present limit of 0.75 at 0.775 or more.
        Open.
    * - DR15
      - With every block drawn, signoff simulates only extracted netlists, so

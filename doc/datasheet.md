@@ -324,7 +324,9 @@ Rejection of a ripple on the vdd pin at out, with the input at VDD/2 and
 4 pF on out, in both modes, at the typical corner and at the corner where a
 supply-rejection row lies nearest its limit. The markers are the limits at
 100 kHz and 1 MHz. The reference current comes from its own source, so a
-reference that you derive from vdd adds its own path.
+reference that you derive from vdd adds its own path. The curves come from
+the psrr testbench of the `signoff run signoff/buffer.toml` in the table
+above, on the whole extracted macro.
 
 ### Full-range step
 
@@ -332,15 +334,18 @@ reference that you derive from vdd adds its own path.
 
 The input steps from 0.2 V to VDD − 0.2 V and back through 1 kOhm into
 4 pF, in both modes, at the corner where a full-range row lies nearest its
-limit. The output slews at the tail current into Cc.
+limit. The output slews at the tail current into Cc. The waveforms come
+from the fullstep testbench of the same run, on the whole extracted macro.
 
 ### Overdrive recovery
 
 ![Overdrive recovery](overdrive.png)
 
 The input is driven 0.3 V beyond each rail through 1 kOhm for 2 us, then
-returned to VDD/2. The output stays on the overdriven side with no phase
-reversal and recovers within the overdrive rows' limits. The netlist holds no
+returned to VDD/2, at the corner where an overdrive row lies nearest its
+limit. The waveforms come from the overdrive testbench of the same run, on
+the whole extracted macro. The output stays on the overdriven side with no
+phase reversal and recovers within the overdrive rows' limits. The netlist holds no
 ESD devices, so the figures are the circuit's own behaviour. Your pad's
 clamps will limit the current into inp, and how far beyond the rail the pin
 can go.

@@ -438,3 +438,20 @@ fast_cold) but leaves the cascode's gm at about 2.2 times the largest input
 gm in fast mode and 2.0 in low-power mode (gm alone, typical), under the
 2.5 to 3 that the cascode needs against the handover peak. The 7.5 units
 stay, and the stretch row is listed as open.
+
+## Sink line tail after the Miller capacitor moved
+
+The 0.6 V to 1.8 V step to 0.4 mV missed 400 ns in fast mode on the landed
+macro (412 ns at typical, 507 ns at slow_hot, extracted), because the sink
+line's recovery left out +0.58 mV and −0.66 mV from its final value 250 ns
+after the edges. That tail is the follower's closed-loop output inductance
+times the sink current's rate of change. With Cc on mirror_out, measured
+again on the whole extracted macro at typical (settle_fine deck with nsink
+saved), nsink is still kicked by 11.2 mV and 11.4 mV, but out lies only
++0.049 mV and −0.071 mV from its final value 250 ns after the edges in fast
+mode (+0.028 mV and −0.049 mV 1.25 us after them in low-power mode). The
+0.4 mV settling takes 134 ns at typical and 143 ns at slow_hot, within a few
+nanoseconds of the 1 mV figures. The coupling from out to nsink inside the
+output stage adds about 7 % of the kick, so cutting it would take out under
+0.01 mV, and twice the nsink capacitor would cost about 2800 um² against
+the 600 um² left in the area budget. Neither was done.
