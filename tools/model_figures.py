@@ -27,6 +27,8 @@ FIGURES = {
     "model_crossover_lp_mhz": ("Loop crossover", "low-power mode, 4 pF, input at VDD/2", "MHz"),
     "model_phase_margin_deg": ("Phase margin, least", "fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V", "deg"),
     "model_phase_margin_lp_deg": ("Phase margin", "low-power mode, 4 pF, input at VDD/2", "deg"),
+    "model_gain_margin_db": ("Gain margin, least", "fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V", "dB"),
+    "model_gain_margin_lp_db": ("Gain margin", "low-power mode, 4 pF, input at VDD/2", "dB"),
     "model_gain_db": ("Open-loop DC gain, least", "fast mode, inputs 0.2 V to VDD − 0.2 V", "dB"),
     "model_gain_lp_db": ("Open-loop DC gain, least", "low-power mode, inputs 0.2 V to VDD − 0.2 V", "dB"),
     "model_offset_sigma_p_mv": ("Random offset, sigma", "fast mode, PMOS pair alone conducting", "mV"),

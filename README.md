@@ -86,35 +86,47 @@ Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the f
 
 | Row | Limit | Typical | Worst corner | Model | Status | Netlist | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | ≤ 10 mV | 0.2952 | 0.2952 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| function | ≤ 10 mV | 0.2952 | 0.5386 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| settle_fast | ≤ 400 ns | 179.2 | 219.5 at slow_hot low_power=0 | 219.7 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| settle_low_power | ≤ 2500 ns | 760.3 | 891.8 at slow_hot low_power=1 | 887.9 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| phase_margin | ≥ 55 deg | 71.74 | 65.76 at fast_cold cload=4p low_power=0 vin={vdd-0.4} | 66.48 at fast_cold | met | whole macro extracted | buffer, 2026-12-25 |
-| startup | ≤ 20 us | 6.595 | 7.499 at slow_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| open_loop_gain | ≥ 60 dB | 103.7 | 97.86 at fast_cold low_power=1 | 116.6 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| cmrr | ≥ 55 dB | 98.13 | 92.29 at fast_cold low_power=1 vin=0.4 | | met | whole macro extracted | buffer, 2026-12-25 |
+| function_typical | ≤ 10 mV | 0.5469 | 0.5469 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| function | ≤ 10 mV | 0.5469 | 0.8554 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| settle_fast | ≤ 400 ns | 115.6 | 141.1 at slow_hot low_power=0 | 159.7 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| settle_low_power | ≤ 2500 ns | 536.1 | 623.2 at slow_hot low_power=1 | 670.1 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| phase_margin | ≥ 55 deg | 69.31 | 63.79 at fast_cold cload=4p low_power=0 vin={vdd-0.4} | 62.87 at fast_cold | met | whole macro extracted | buffer, 2026-12-25 |
+| startup | ≤ 20 us | 5.609 | 6.832 at slow_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| open_loop_gain | ≥ 60 dB | 100.4 | 95.25 at fast_cold low_power=1 | 112.9 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| cmrr | ≥ 55 dB | 91.91 | 88.4 at fast_cold low_power=1 vin=0.4 | | met | whole macro extracted | buffer, 2026-12-25 |
 | follower_error_yield | ≥ 0.975 | | 1 at slow_cold low_power=0, mean of 40 samples | 1 at typical | met | whole macro extracted | buffer, 2026-12-25 |
-| supply_fast | ≤ 250 uA | 211.2 | 211.2 at typical low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| supply_low_power | ≤ 50 uA | 43.46 | 43.46 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| model_agreement | ≤ 20 % | 1.184 | 2.874 at fast_cold | | met | whole macro extracted | buffer, 2026-12-25 |
-| noise | ≤ 40 nV/rtHz | 32.07 | 38.43 at slow_hot low_power=0 vin=0.4 | 38.42 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| fall_fast | ≤ 400 ns | 166.4 | 218 at slow_hot low_power=0 | 237 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| fall_low_power | ≤ 2500 ns | 975.8 | 1168 at slow_hot low_power=1 | 1027 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| bias_kick | ≤ 20 mV | 11.21 | 11.48 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| hold_fast | ≤ 400 ns | 153.8 | 186.6 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| hold_low_power | ≤ 2500 ns | 561.8 | 639.6 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| mirror_pole | ≥ 47 MHz | 66.42 | 60.02 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| cmrr_mismatch | ≥ 55 dB | 74.08 | 74.08 at typical low_power=0 vin=0.4 sample 6 | | met | whole macro extracted | buffer, 2026-12-25 |
-| startup_follows | ≤ 10 mV | 0.2925 | 0.5353 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| supply_fast | ≤ 250 uA | 230.7 | 230.7 at typical low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| supply_low_power | ≤ 50 uA | 47.38 | 47.38 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| model_agreement | ≤ 20 % | 13.76 | 13.79 at fast_cold | | met | whole macro extracted | buffer, 2026-12-25 |
+| noise | ≤ 40 nV/rtHz | 35.41 | 42.43 at slow_hot low_power=0 vin=0.4 | 42.42 at slow_hot | stretch, unmet | whole macro extracted | buffer, 2026-12-25 |
+| gain_margin | ≥ 10 dB | 14.16 | 12.54 at fast_cold cload=4p low_power=0 vin=0.4 | | met | whole macro extracted | buffer, 2026-12-25 |
+| fall_fast | ≤ 400 ns | 124.3 | 135.1 at slow_hot low_power=0 | 171.1 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| fall_low_power | ≤ 2500 ns | 612.5 | 709 at slow_hot low_power=1 | 787.8 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
+| bias_kick | ≤ 20 mV | 12.55 | 14.43 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| fine_settle_fast | ≤ 400 ns | 134.3 | 142.8 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| fine_settle_low_power | ≤ 2500 ns | 626.8 | 732.2 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| fine_window_end | ≤ 0.05 mV | 0.0003397 | 0.0003397 at typical low_power=0 stretch=5 | | met | whole macro extracted | buffer, 2026-12-25 |
+| fine_tolerance | ≤ 2 % | 0.9719 | 0.9719 at typical halve_reltol=1 low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| hold_fast | ≤ 400 ns | 132.2 | 132.2 at typical low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| hold_low_power | ≤ 2500 ns | 480.5 | 485.1 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| mirror_pole | ≥ 47 MHz | 76.93 | 69.5 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| cmrr_mismatch | ≥ 55 dB | 69.65 | 69.65 at typical low_power=0 vin=0.4 sample 2 | | met | whole macro extracted | buffer, 2026-12-25 |
+| startup_follows | ≤ 10 mV | 0.5421 | 0.8504 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| fullstep_fast | ≤ 400 ns | 300.9 | 324.4 at fast_cold low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
+| fullstep_low_power | ≤ 2500 ns | 1583 | 1699 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| psrr_100k | ≥ 40 dB | 55.2 | 53.29 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| psrr_1m | ≥ 26 dB | 37.09 | 35.58 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| overdrive_fast | ≤ 400 ns | 313.3 | 313.3 at typical low_power=0 side=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| overdrive_low_power | ≤ 2500 ns | 1422 | 1440 at fast_cold low_power=1 side=1 | | met | whole macro extracted | buffer, 2026-12-25 |
+| overdrive_side | ≥ 1 V | 1.647 | 1.345 at slow_hot low_power=0 side=1 | | met | whole macro extracted | buffer, 2026-12-25 |
 | tail_p_saturation | ≥ 50 mV | 1362 | 540 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
 | tail_n_saturation | ≥ 50 mV | 209.9 | 191.9 at fast_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
-| tail_n_off_share | ≤ 0.01 | 0.002166 | 0.002632 at slow_hot low_power=1 | | met | schematic | devices, 2026-12-25 |
-| tail_p_off_share | ≤ 0.01 | 3.207e-07 | 6.347e-06 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
-| input_gm_flatness | ≥ 0.75 | 0.779 | 0.7756 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-25 |
+| tail_n_off_share | ≤ 0.01 | 0.002168 | 0.002632 at slow_hot low_power=1 | | met | schematic | devices, 2026-12-25 |
+| tail_p_off_share | ≤ 0.01 | 3.094e-07 | 6.167e-06 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
+| input_gm_flatness | ≥ 0.75 | 0.779 | 0.7748 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-25 |
 | generator_current | ≤ 3 % | 0.6865 | 0.8857 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
 | line_ratio | 4.85 to 5.15 | 5.01 | 5.022 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-25 |
-| output_cascode_current | ≥ 1 units | 2.06 | 1.757 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
+| output_cascode_current | ≥ 1 units | 3.864 | 3.479 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
 <!-- results end -->
 
 ![Settling error](doc/settling_error.png)

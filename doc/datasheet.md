@@ -100,84 +100,104 @@ kit's devices make no noise in a transient run.
 <!-- characteristics begin: written by tools/datasheet.py -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Follower error (`function_typical`) | fast mode, 0.2 V to VDD − 0.2 V, at typical | 0.1128 | 0.1128 | 0.1128 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error (`function_typical`) | low-power mode, 0.2 V to VDD − 0.2 V, at typical | 0.2952 | 0.2952 | 0.2952 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error (`function`) | fast mode, 0.2 V to VDD − 0.2 V | 0.04038 | 0.1128 | 0.2158 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error (`function`) | low-power mode, 0.2 V to VDD − 0.2 V | 0.08483 | 0.2952 | 0.5386 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling (`settle_fast`) | fast mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 145.7 | 179.2 | 219.5 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode settling (`settle_low_power`) | low-power mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 635.3 | 760.3 | 891.8 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`phase_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 65.76 | 72.2 | 96.69 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`phase_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.82 | 71.74 | 93.4 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Start-up to 1 mV of the final output (`startup`) | fast mode, after the supply ramp and after enable | 1.807 | 1.955 | 2.123 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Start-up to 1 mV of the final output (`startup`) | low-power mode, after the supply ramp and after enable | 6.242 | 6.595 | 7.499 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain (`open_loop_gain`) | fast mode, least over inputs 0.2 V to VDD − 0.2 V | 100.9 | 113.2 | 116.3 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain (`open_loop_gain`) | low-power mode, least over inputs 0.2 V to VDD − 0.2 V | 97.86 | 103.7 | 116.4 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz (`cmrr`) | fast mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 98.13 | 98.13 | 114.1 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz (`cmrr`) | low-power mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 92.29 | 100.8 | 119.9 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Follower error (`function_typical`) | fast mode, 0.2 V to VDD − 0.2 V, at typical | 0.2057 | 0.2057 | 0.2057 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Follower error (`function_typical`) | low-power mode, 0.2 V to VDD − 0.2 V, at typical | 0.5469 | 0.5469 | 0.5469 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Follower error (`function`) | fast mode, 0.2 V to VDD − 0.2 V | 0.06565 | 0.2057 | 0.3329 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Follower error (`function`) | low-power mode, 0.2 V to VDD − 0.2 V | 0.1742 | 0.5469 | 0.8554 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode settling (`settle_fast`) | fast mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 93.42 | 115.6 | 141.1 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode settling (`settle_low_power`) | low-power mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 420.8 | 536.1 | 623.2 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin (`phase_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 63.79 | 69.31 | 77.67 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin (`phase_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.95 | 73.56 | 82.55 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Start-up to 1 mV of the final output (`startup`) | fast mode, after the supply ramp and after enable | 1.72 | 1.983 | 2.28 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Start-up to 1 mV of the final output (`startup`) | low-power mode, after the supply ramp and after enable | 5.545 | 5.609 | 6.832 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Open-loop DC gain (`open_loop_gain`) | fast mode, least over inputs 0.2 V to VDD − 0.2 V | 97.83 | 108.2 | 116 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Open-loop DC gain (`open_loop_gain`) | low-power mode, least over inputs 0.2 V to VDD − 0.2 V | 95.25 | 100.4 | 115.1 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR at 10 Hz (`cmrr`) | fast mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 91.91 | 91.91 | 108.5 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR at 10 Hz (`cmrr`) | low-power mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 88.4 | 95.39 | 124.3 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | fast mode, at slow_cold | 1 | | 1 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | low-power mode, at slow_cold | 1 | | 1 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply current (`supply_fast`) | fast mode, largest over the input range, at typical | 211.2 | 211.2 | 211.2 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply current (`supply_low_power`) | low-power mode, largest over the input range, at typical | 43.46 | 43.46 | 43.46 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling time (`model_agreement`) | model against transistors, difference in percent | 0.1013 | 1.184 | 2.874 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Input-referred noise density at 100 kHz (`noise`) | fast mode, estimate from .noise | 22.44 | 32.07 | 38.43 | nV/rtHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling (`fall_fast`) | fast mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 166.4 | 166.4 | 218 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode settling (`fall_low_power`) | low-power mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 832 | 975.8 | 1168 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Largest excursion of any bias line from its value before the edge (`bias_kick`) | fast mode, during both steps | 10.07 | 10.89 | 11.04 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Largest excursion of any bias line from its value before the edge (`bias_kick`) | low-power mode, during both steps | 9.656 | 11.21 | 11.48 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode recovery of the sampling capacitor after a hold (`hold_fast`) | fast mode, inn tied ahead of the switch, 1 mV | 127.7 | 153.8 | 186.6 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode recovery of the sampling capacitor after a hold (`hold_low_power`) | low-power mode, inn tied ahead of the switch, 1 mV | 493.5 | 561.8 | 639.6 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Pole of the NMOS mirror's diode side (`mirror_pole`) | fast mode, at least twice the largest loop crossover (23.2 MHz, fast_cold, 0.5 pF) | 60.02 | 66.42 | 74.05 | MHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | fast mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 74.08 | 74.08 | 134.4 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | low-power mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 76.65 | 78.47 | 128.5 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Output against the input at the end of each start-up (`startup_follows`) | fast mode, input moved while disabled | 0.039 | 0.1096 | 0.2127 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Output against the input at the end of each start-up (`startup_follows`) | low-power mode, input moved while disabled | 0.0845 | 0.2925 | 0.5353 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Supply current (`supply_fast`) | fast mode, largest over the input range, at typical | 230.7 | 230.7 | 230.7 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Supply current (`supply_low_power`) | low-power mode, largest over the input range, at typical | 47.38 | 47.38 | 47.38 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode settling time (`model_agreement`) | model against transistors, difference in percent | 12.78 | 13.76 | 13.79 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Input-referred noise density at 100 kHz (`noise`) | fast mode, estimate from .noise | 24.96 | 35.41 | 42.43 | nV/rtHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Gain margin of the follower loop where its phase first falls through -180 deg (`gain_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 12.54 | 14.16 | 22.4 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Gain margin of the follower loop where its phase first falls through -180 deg (`gain_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 14.49 | 15.65 | 27.13 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode settling (`fall_fast`) | fast mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 115.6 | 124.3 | 135.1 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode settling (`fall_low_power`) | low-power mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 541.6 | 612.5 | 709 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Largest excursion of any bias line from its value before the edge (`bias_kick`) | fast mode, during both steps | 11.21 | 11.96 | 14.43 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Largest excursion of any bias line from its value before the edge (`bias_kick`) | low-power mode, during both steps | 11.1 | 12.55 | 12.85 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode settling to 0.4 mV (`fine_settle_fast`) | fast mode, 0.6 V to 1.8 V step and back, 4 pF, the slower direction | 118.8 | 134.3 | 142.8 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode settling to 0.4 mV (`fine_settle_low_power`) | low-power mode, 0.6 V to 1.8 V step and back, 4 pF, the slower direction | 564.9 | 626.8 | 732.2 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Output at the end of each 0.4 mV settling window against its value after a window five times as long (`fine_window_end`) | fast mode, at typical | 0.0003397 | 0.0003397 | 0.0003397 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Output at the end of each 0.4 mV settling window against its value after a window five times as long (`fine_window_end`) | low-power mode, at typical | 1.9e−06 | 1.9e−06 | 1.9e−06 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Change of the 0.4 mV settling times when reltol is halved from 1e-5 (`fine_tolerance`) | fast mode, at typical | 0.9719 | 0.9719 | 0.9719 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Change of the 0.4 mV settling times when reltol is halved from 1e-5 (`fine_tolerance`) | low-power mode, at typical | 0.915 | 0.915 | 0.915 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode recovery of the sampling capacitor after a hold (`hold_fast`) | fast mode, inn tied ahead of the switch, 1 mV | 85.14 | 132.2 | 132.2 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode recovery of the sampling capacitor after a hold (`hold_low_power`) | low-power mode, inn tied ahead of the switch, 1 mV | 342.9 | 480.5 | 485.1 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Pole of the NMOS mirror's diode side (`mirror_pole`) | fast mode, at least twice the largest loop crossover (23.2 MHz, fast_cold, 0.5 pF) | 69.5 | 76.93 | 86.57 | MHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | fast mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 69.65 | 69.65 | 128.6 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | low-power mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 73.51 | 75.14 | 143.8 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Output against the input at the end of each start-up (`startup_follows`) | fast mode, input moved while disabled | 0.0644 | 0.1985 | 0.3273 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Output against the input at the end of each start-up (`startup_follows`) | low-power mode, input moved while disabled | 0.1736 | 0.5421 | 0.8504 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode settling (`fullstep_fast`) | fast mode, 0.2 V to VDD − 0.2 V step and back, 4 pF, 1 mV, slower direction | 230.2 | 300.9 | 324.4 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode settling (`fullstep_low_power`) | low-power mode, 0.2 V to VDD − 0.2 V step and back, 4 pF, 1 mV, slower direction | 1177 | 1583 | 1699 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Supply rejection at 100 kHz (`psrr_100k`) | fast mode, ripple on the vdd pin, input VDD/2, 4 pF | 62.92 | 65.14 | 66.58 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Supply rejection at 100 kHz (`psrr_100k`) | low-power mode, ripple on the vdd pin, input VDD/2, 4 pF | 53.29 | 55.2 | 56.02 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Supply rejection at 1 MHz (`psrr_1m`) | fast mode, ripple on the vdd pin, input VDD/2, 4 pF | 42.99 | 44.07 | 45.61 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Supply rejection at 1 MHz (`psrr_1m`) | low-power mode, ripple on the vdd pin, input VDD/2, 4 pF | 35.58 | 37.09 | 38.61 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Fast-mode recovery to 1 mV after 2 us of the input 0.3 V beyond either rail (`overdrive_fast`) | fast mode, 4 pF | 171.5 | 313.3 | 313.3 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Low-power-mode recovery to 1 mV after 2 us of the input 0.3 V beyond either rail (`overdrive_low_power`) | low-power mode, 4 pF | 758.7 | 1422 | 1440 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Least distance of the output from VDD/2 toward the overdriven rail (`overdrive_side`) | fast mode, last 0.5 us of the overdrive | 1.345 | 1.647 | 1.8 | V | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Least distance of the output from VDD/2 toward the overdriven rail (`overdrive_side`) | low-power mode, last 0.5 us of the overdrive | 1.349 | 1.649 | 1.8 | V | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | fast mode | 540 | 1362 | 1723 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | low-power mode | 738.4 | 1587 | 1913 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | fast mode | 191.9 | 209.9 | 247.2 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | low-power mode | 738.3 | 1587 | 1913 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | fast mode | 191.9 | 209.9 | 247.3 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
 | NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | low-power mode | 213.8 | 230.7 | 269.4 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | fast mode | 1.044e−05 | 0.001191 | 0.002057 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | low-power mode | 5.19e−05 | 0.002166 | 0.002632 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | fast mode | 1.895e−10 | 2.185e−08 | 7.201e−07 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | low-power mode | 9.076e−10 | 3.207e−07 | 6.347e−06 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Input gm of both pairs (`input_gm_flatness`) | fast mode, least against largest, 0.2 V to VDD − 0.2 V | 0.7756 | 0.779 | 0.7913 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Input gm of both pairs (`input_gm_flatness`) | low-power mode, least against largest, 0.2 V to VDD − 0.2 V | 0.7989 | 0.7989 | 0.8495 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | fast mode | 1.046e−05 | 0.001193 | 0.002058 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | low-power mode | 5.203e−05 | 0.002168 | 0.002632 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | fast mode | 1.858e−10 | 1.874e−08 | 6.502e−07 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | low-power mode | 8.997e−10 | 3.094e−07 | 6.167e−06 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Input gm of both pairs (`input_gm_flatness`) | fast mode, least against largest, 0.2 V to VDD − 0.2 V | 0.7748 | 0.779 | 0.7912 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Input gm of both pairs (`input_gm_flatness`) | low-power mode, least against largest, 0.2 V to VDD − 0.2 V | 0.801 | 0.801 | 0.8502 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
 | Worst error of a bias generator's current against its nominal (`generator_current`) | fast mode | 0.6707 | 0.6865 | 0.8857 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
 | Worst error of a bias generator's current against its nominal (`generator_current`) | low-power mode | 0.6707 | 0.6865 | 0.8857 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
 | Fast-mode against low-power-mode current of each bias line (`line_ratio`) | fast mode, the ratio furthest from 5 | 4.989 | 5.01 | 5.022 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
 | Fast-mode against low-power-mode current of each bias line (`line_ratio`) | low-power mode, the ratio furthest from 5 | 4.989 | 5.01 | 5.022 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Least current of the output-side summing cascodes (`output_cascode_current`) | fast mode, from 50 mV of the final output to the next edge, in bias units | 2.447 | 2.596 | 2.767 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Least current of the output-side summing cascodes (`output_cascode_current`) | low-power mode, from 50 mV of the final output to the next edge, in bias units | 1.757 | 2.06 | 2.286 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Settling, rising step (`model_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 141.5 | 177.1 | 219.7 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step (`model_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 164.9 | 197.7 | 237 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, rising step (`model_settle_lp_ns`) | low-power mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 627 | 753.3 | 887.9 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step (`model_fall_lp_ns`) | low-power mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 784 | 906.3 | 1027 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, rising step, transistors in the model bench (`tran_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 145.7 | 179.2 | 219.5 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step, transistors in the model bench (`tran_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 166.4 | 166.4 | 218 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, model against transistors (`settle_error_pct`) | fast mode, rising step | 0.1013 | 1.184 | 2.874 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, model against transistors (`fall_error_pct`) | fast mode, falling step | 3.189 | 18.83 | 18.83 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Slew rate, tail current into Cc (`model_slew_vus`) | fast mode | 7.888 | 8.681 | 9.652 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Slew rate, tail current into Cc (`model_slew_lp_vus`) | low-power mode | 1.579 | 1.738 | 1.933 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Loop crossover, largest (`model_crossover_mhz`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 8.163 | 9.885 | 12.39 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 2.358 | 3.101 | 4.164 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.48 | 72.63 | 79.91 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 70.46 | 74.35 | 81.71 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain, least (`model_gain_db`) | fast mode, inputs 0.2 V to VDD − 0.2 V | 116.6 | 120.3 | 125 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain, least (`model_gain_lp_db`) | low-power mode, inputs 0.2 V to VDD − 0.2 V | 122.4 | 124.6 | 126.1 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_p_mv`) | fast mode, PMOS pair alone conducting | 1.445 | 1.499 | 1.523 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_n_mv`) | fast mode, NMOS pair alone conducting | 1.497 | 1.499 | 1.518 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_p_lp_mv`) | low-power mode, PMOS pair alone conducting | 1.643 | 1.769 | 1.84 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_n_lp_mv`) | low-power mode, NMOS pair alone conducting | 1.585 | 1.597 | 1.606 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Input-referred noise density, largest (`model_noise_nv`) | fast mode, 100 kHz, inputs 0.4 V, VDD/2, VDD − 0.4 V | 25.18 | 32.07 | 38.42 | nV/rtHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Least current of the output-side summing cascodes (`output_cascode_current`) | fast mode, from 50 mV of the final output to the next edge, in bias units | 4.158 | 4.418 | 4.563 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Least current of the output-side summing cascodes (`output_cascode_current`) | low-power mode, from 50 mV of the final output to the next edge, in bias units | 3.479 | 3.864 | 4.128 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
+| Settling, rising step (`model_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 106.3 | 131.6 | 159.7 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, falling step (`model_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 123.5 | 146.1 | 171.1 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, rising step (`model_settle_lp_ns`) | low-power mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 456.2 | 559.5 | 670.1 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, falling step (`model_fall_lp_ns`) | low-power mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 592.9 | 684.2 | 787.8 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, rising step, transistors in the model bench (`tran_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 93.42 | 115.6 | 141.1 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, falling step, transistors in the model bench (`tran_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 115.6 | 124.3 | 135.1 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, model against transistors (`settle_error_pct`) | fast mode, rising step | 12.78 | 13.76 | 13.79 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Settling, model against transistors (`fall_error_pct`) | fast mode, falling step | 6.801 | 17.48 | 26.72 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Slew rate, tail current into Cc (`model_slew_vus`) | fast mode | 11.08 | 12.18 | 13.54 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Slew rate, tail current into Cc (`model_slew_lp_vus`) | low-power mode | 2.216 | 2.437 | 2.709 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Loop crossover, largest (`model_crossover_mhz`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 11.4 | 14.12 | 17.84 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 3.488 | 4.587 | 6.134 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 62.87 | 68.35 | 71.31 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 69.98 | 75.15 | 78.75 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Gain margin, least (`model_gain_margin_db`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 7.951 | 8.769 | 9.19 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Gain margin (`model_gain_margin_lp_db`) | low-power mode, 4 pF, input at VDD/2 | 9.232 | 9.232 | 10.02 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Open-loop DC gain, least (`model_gain_db`) | fast mode, inputs 0.2 V to VDD − 0.2 V | 112.9 | 116.7 | 119.8 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Open-loop DC gain, least (`model_gain_lp_db`) | low-power mode, inputs 0.2 V to VDD − 0.2 V | 115.1 | 117.6 | 119.9 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Random offset, sigma (`model_offset_sigma_p_mv`) | fast mode, PMOS pair alone conducting | 1.637 | 1.699 | 1.728 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Random offset, sigma (`model_offset_sigma_n_mv`) | fast mode, NMOS pair alone conducting | 1.656 | 1.659 | 1.684 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Random offset, sigma (`model_offset_sigma_p_lp_mv`) | low-power mode, PMOS pair alone conducting | 1.872 | 2.017 | 2.102 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Random offset, sigma (`model_offset_sigma_n_lp_mv`) | low-power mode, NMOS pair alone conducting | 1.779 | 1.801 | 1.817 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Input-referred noise density, largest (`model_noise_nv`) | fast mode, 100 kHz, inputs 0.4 V, VDD/2, VDD − 0.4 V | 27.79 | 35.4 | 42.42 | nV/rtHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Follower error yield, within 10 mV (`model_yield_follow`) | fast mode, 0.2 V to VDD − 0.2 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Follower error yield, within 10 mV (`model_yield_follow_lp`) | low-power mode, 0.2 V to VDD − 0.2 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR yield, at least 55 dB (`model_yield_cmrr_low`) | fast mode, input 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR yield, at least 55 dB (`model_yield_cmrr_high`) | fast mode, input VDD − 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR yield, at least 55 dB (`model_yield_cmrr_low_lp`) | low-power mode, input 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | CMRR yield, at least 55 dB (`model_yield_cmrr_high_lp`) | low-power mode, input VDD − 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_db`) | fast mode, input 0.4 V | 75.04 | 75.04 | 104.4 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_db`) | fast mode, input VDD − 0.4 V | 82.81 | 85.76 | 85.76 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_lp_db`) | low-power mode, input 0.4 V | 76.32 | 81.39 | 100.1 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_lp_db`) | low-power mode, input VDD − 0.4 V | 77.78 | 80.28 | 80.36 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_db`) | fast mode, input 0.4 V | 74.08 | 74.08 | 101.6 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_db`) | fast mode, input VDD − 0.4 V | 81.5 | 84.72 | 84.72 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_lp_db`) | low-power mode, input 0.4 V | 75.17 | 80.4 | 99.57 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_lp_db`) | low-power mode, input VDD − 0.4 V | 76.39 | 78.87 | 78.87 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 <!-- characteristics end -->
 
 ## The model and how far it agrees
@@ -211,23 +231,23 @@ mode, 4 pF, least margin and largest noise over the input levels).
 <!-- agreement begin: written by tools/datasheet.py -->
 | Corner | Rising step (ns) | Falling step (ns) | Phase margin (deg) | Noise (nV/rtHz) | Open-loop gain (dB) |
 | --- | --- | --- | --- | --- | --- |
-| typical | 177.1 against 179.2, 1.184 % | 197.7 against 166.4, 18.83 % | 72.63 against 72.2 | 32.07 against 32.07 | 120.3 against 113.2 |
-| slow_cold | 217 against 214.6, 1.146 % | 219.3 against 205.2, 6.868 % | 79.91 against 79.25 | 26.14 against 26.14 | 125 against 116.3 |
-| slow_hot | 219.7 against 219.5, 0.1013 % | 237 against 218, 8.724 % | 77.3 against 76.91 | 38.42 against 38.43 | 116.6 against 115.6 |
-| fast_cold | 141.5 against 145.7, 2.874 % | 164.9 against 170.4, 3.189 % | 66.48 against 65.76 | 25.18 against 25.18 | 122.5 against 100.9 |
+| typical | 131.6 against 115.6, 13.76 % | 146.1 against 124.3, 17.48 % | 68.35 against 69.31 | 35.4 against 35.41 | 116.7 against 108.2 |
+| slow_cold | 151.4 against 134.2, 12.78 % | 151 against 120.3, 25.51 % | 68.63 against 68.69 | 28.86 against 28.87 | 119.8 against 116 |
+| slow_hot | 159.7 against 141.1, 13.18 % | 171.1 against 135.1, 26.72 % | 71.31 against 71.83 | 42.42 against 42.43 | 112.9 against 111.1 |
+| fast_cold | 106.3 against 93.42, 13.79 % | 123.5 against 115.6, 6.801 % | 62.87 against 63.79 | 27.79 against 27.79 | 119 against 97.83 |
 
 | Corner | Mode | Figure | Model, 100000 samples | Transistors, 40 samples |
 | --- | --- | --- | --- | --- |
 | slow_cold | fast mode | follower error yield, within 10 mV | 1 | 1 |
-| typical | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 75.04 dB | 1, 74.08 dB |
-| typical | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 85.76 dB | 1, 82.5 dB |
-| slow_hot | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 77.97 dB | 1, 76.94 dB |
-| slow_hot | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 84.42 dB | 1, 81.25 dB |
+| typical | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 74.08 dB | 1, 69.65 dB |
+| typical | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 84.72 dB | 1, 83.51 dB |
+| slow_hot | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 76.75 dB | 1, 72.25 dB |
+| slow_hot | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 83.25 dB | 1, 81.46 dB |
 | slow_cold | low-power mode | follower error yield, within 10 mV | 1 | 1 |
-| typical | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 81.39 dB | 1, 81.01 dB |
-| typical | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 80.28 dB | 1, 78.47 dB |
-| slow_hot | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 90.84 dB | 1, 90.69 dB |
-| slow_hot | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 78.49 dB | 1, 76.65 dB |
+| typical | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 80.4 dB | 1, 76.02 dB |
+| typical | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 78.87 dB | 1, 75.14 dB |
+| slow_hot | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 90.95 dB | 1, 86.51 dB |
+| slow_hot | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 77.08 dB | 1, 73.51 dB |
 <!-- agreement end -->
 
 The rising step, which the row model_agreement judges, agrees within the
@@ -265,10 +285,10 @@ so it exceeds the sum of the three.
 <!-- area begin: written by tools/datasheet.py -->
 | Block | Area (um²) | Figure | Run |
 | --- | --- | --- | --- |
-| buffer, the whole macro | 28752 | buffer.area_um2 | `signoff run signoff/macro.toml`, 2026-12-25 |
-| core | 5598 | core.area_um2 | `signoff run signoff/core.toml`, 2026-12-25 |
+| buffer, the whole macro | 29397 | buffer.area_um2 | `signoff run signoff/macro.toml`, 2026-12-25 |
+| core | 5476 | core.area_um2 | `signoff run signoff/core.toml`, 2026-12-25 |
 | bias | 13871 | bias.area_um2 | `signoff run signoff/bias.toml`, 2026-12-25 |
-| output_stage | 5816 | output_stage.area_um2 | `signoff run signoff/output_stage.toml`, 2026-12-25 |
+| output_stage | 5699 | output_stage.area_um2 | `signoff run signoff/output_stage.toml`, 2026-12-25 |
 <!-- area end -->
 
 ## Plots
