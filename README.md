@@ -61,7 +61,7 @@ passives). Two configurations judge the buffer:
 
 | Configuration | Netlist | Rows |
 |---|---|---|
-| signoff/buffer.toml | the whole macro, extracted flat with the capacitance of every device and wire | the specification's rows, the model's agreement, and the project's rows on settling, bias-line excursion, CMRR with mismatch, start-up, hold and the mirror's pole |
+| signoff/buffer.toml | the whole macro, extracted flat with the capacitance of every device and wire | the specification's rows, the model's agreement, and the project's rows on settling (to 1 mV and to 0.4 mV, and the full-range step), gain margin, supply rejection, overdrive recovery, bias-line excursion, CMRR with mismatch, start-up, hold and the mirror's pole |
 | signoff/devices.toml | schematic | device operating points: the tails at the handover centre, the off pair's share, input gm flatness, generator currents and mode ratio, the output-side cascode current |
 
 The benches of signoff/buffer.toml read node voltages and source currents
