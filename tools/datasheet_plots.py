@@ -209,10 +209,20 @@ def noise(rows, values, runs, output, model=None):
     save(figure, output)
 
 
-def supply_rejection(rows, values, runs, output, model=None):
-    name, where = closest_to_limit(rows, values, ("psrr_100k", "psrr_1m"))
+def nearest_corner(rows, values, names, what):
+    """The corner at which one of the rows lies nearest its limit, said as the plot is drawn."""
+    name, where = closest_to_limit(rows, values, names)
     corner = corner_of(where)
-    print(f"supply rejection at typical and {corner}, where {name} lies nearest its limit")
+    print(f"{what} at {corner}, where {name} lies nearest its limit")
+    return corner
+
+
+def mode_name(mode):
+    return "fast" if mode == "0" else "low power"
+
+
+def supply_rejection(rows, values, runs, output, model=None):
+    corner = nearest_corner(rows, values, ("psrr_100k", "psrr_1m"), "supply rejection, with typical,")
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(8, 4.5), dpi=100)
     for index, label in enumerate(sorted({"typical", corner})):
@@ -220,7 +230,7 @@ def supply_rejection(rows, values, runs, output, model=None):
             curve = read_waveform(run_folder(runs, "psrr", f"{label} low_power={mode}") / "psrr.txt",
                                   columns=("rejection",), scale="frequency")
             axis.semilogx(curve["frequency"], curve["rejection"], color=f"C{index}", linestyle=style,
-                          label=f"{label}, {'fast' if mode == '0' else 'low power'}")
+                          label=f"{label}, {mode_name(mode)}")
     for row, frequency in (("psrr_100k", 100e3), ("psrr_1m", 1e6)):
         axis.plot([frequency], [rows[row]["min"]], marker="^", color="C3", linestyle="none")
     axis.plot([], [], marker="^", color="C3", linestyle="none", label="limits at 100 kHz and 1 MHz")
@@ -232,22 +242,16 @@ def supply_rejection(rows, values, runs, output, model=None):
     save(figure, output)
 
 
-def waveform_pair(runs, bench, file_name, where_fast, where_low_power):
-    return [read_waveform(run_folder(runs, bench, where) / file_name) for where in (where_fast, where_low_power)]
-
-
 def full_step(rows, values, runs, output, model=None):
-    name, where = closest_to_limit(rows, values, ("fullstep_fast", "fullstep_low_power"))
-    corner = corner_of(where)
-    print(f"full-range step at {corner}, where {name} lies nearest its limit")
-    waves = waveform_pair(runs, "fullstep", "step.txt", f"{corner} low_power=0", f"{corner} low_power=1")
+    corner = nearest_corner(rows, values, ("fullstep_fast", "fullstep_low_power"), "full-range step")
     plt = pyplot()
     figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=100, sharey=True)
-    for axis, wave, mode in zip(axes, waves, ("fast", "low power")):
+    for axis, mode in zip(axes, ("0", "1")):
+        wave = read_waveform(run_folder(runs, "fullstep", f"{corner} low_power={mode}") / "step.txt")
         axis.plot(wave["time"] * 1e6, wave["v(inp)"], color="0.6", label="inp")
         axis.plot(wave["time"] * 1e6, wave["v(out)"], color="C0", label="out")
         axis.set_xlabel("time (us)")
-        axis.set_title(f"{corner}, {mode} mode")
+        axis.set_title(f"{corner}, {mode_name(mode)} mode")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("voltage (V)")
     axes[0].legend(fontsize=8)
@@ -255,9 +259,7 @@ def full_step(rows, values, runs, output, model=None):
 
 
 def overdrive(rows, values, runs, output, model=None):
-    name, where = closest_to_limit(rows, values, ("overdrive_fast", "overdrive_low_power"))
-    corner = corner_of(where)
-    print(f"overdrive at {corner}, where {name} lies nearest its limit")
+    corner = nearest_corner(rows, values, ("overdrive_fast", "overdrive_low_power"), "overdrive")
     plt = pyplot()
     figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=100, sharey=True)
     for axis, mode in zip(axes, ("0", "1")):
@@ -268,7 +270,7 @@ def overdrive(rows, values, runs, output, model=None):
             axis.plot(wave["time"] * 1e6, wave["v(inp)"], color=f"C{index}", alpha=0.4, linewidth=1)
             axis.plot(wave["time"] * 1e6, wave["v(out)"], color=f"C{index}", label=f"out, input {label}")
         axis.set_xlabel("time (us)")
-        axis.set_title(f"{corner}, {'fast' if mode == '0' else 'low power'} mode")
+        axis.set_title(f"{corner}, {mode_name(mode)} mode")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("voltage (V), inp faint")
     axes[0].legend(fontsize=8)
