@@ -173,11 +173,14 @@ def open_loop(frequency, loop):
 
     Gm is measured with the return open, so the part of the input current that enters at the return
     (the feedforward) reaches stage1 through the cascode; Cc diverts some of it, which the return's
-    voltage against its open value carries."""
+    voltage against its open value carries. The feedforward is the first stage's own current, so it
+    rolls off with Gm."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    gm = loop.transconductance * first_stage_rolloff(s, loop)
+    rolloff = first_stage_rolloff(s, loop)
+    gm = loop.transconductance * rolloff
+    feedforward = loop.feedforward * rolloff
     admittance = return_admittance(s, loop)
-    open_return = loop.feedforward / admittance
+    open_return = feedforward / admittance
     t = loop.return_transconductance
     size = s.shape
     # unknowns v1, vx, vo per unit input; rows are stage1, the return and out
@@ -189,7 +192,7 @@ def open_loop(frequency, loop):
     right[..., 0] = -gm - t * open_return
     matrix[..., 1, 1] = admittance + s * loop.miller
     matrix[..., 1, 2] = -s * loop.miller
-    right[..., 1] = loop.feedforward
+    right[..., 1] = feedforward
     matrix[..., 2, 0] = loop.driver - s * loop.drain_gate
     matrix[..., 2, 1] = -s * loop.miller
     matrix[..., 2, 2] = (loop.conductance_2 + s * (loop.capacitance_2 + loop.drain_gate + loop.miller)

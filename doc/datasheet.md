@@ -252,12 +252,13 @@ mode, 4 pF, least margin and largest noise over the input levels).
 
 The rising step, which the row model_agreement judges, agrees within the
 row's 20 % at every corner, and the model reads 13 % to 14 % slow. The phase
-margin agrees within about 1°. The model's gain margin reads 5 dB to 12 dB
-below the loop testbench's, because its first-stage roll-off of one zero and
-two poles, fitted up to five times the crossover, does not follow the notch
-that the NMOS mirror puts into Gm between 50 MHz and 200 MHz, where the
-phase crosses −180°. Judge the gain margin by the testbench's row. The
-falling step agrees less well than the rising one. The
+margin agrees within a few degrees. The model's gain margin agrees within
+about 2 dB to 4 dB at typical on the schematic: it reads high at 0.4 V and
+low where the NMOS pair conducts, because its first-stage roll-off of one
+zero and two poles, fitted up to five times the crossover, does not follow
+the notch that the NMOS mirror puts into Gm between 50 MHz and 200 MHz,
+where the phase crosses −180°. Judge the gain margin by the testbench's
+row. The falling step agrees less well than the rising one. The
 model's open-loop gain comes from the cascode equation of the stage1
 resistance and reads above the gain testbench at every corner. Part of the
 difference lies in the equation: at fast_cold the core's own sweep in the

@@ -455,3 +455,16 @@ nanoseconds of the 1 mV figures. The coupling from out to nsink inside the
 output stage adds about 7 % of the kick, so cutting it would take out under
 0.01 mV, and twice the nsink capacitor would cost about 2800 um² against
 the 600 um² left in the area budget. Neither was done.
+
+## Model gain margin 5 dB to 12 dB below the transistors'
+
+The model's loop first gave a gain margin of 8.8 dB, 10.2 dB and 9.9 dB at
+0.4 V, VDD/2 and VDD − 0.4 V (typical, fast mode, 4 pF, schematic) against
+14.2 dB, 21.6 dB and 22.2 dB from the loop testbench, with the phase margins
+within 2°. Replacing the fitted roll-off with the measured Gm changed
+little, so the fit was not the cause. The input current that enters at the
+Miller return was taken as a constant, while Gm, which carries the same
+current, rolls off through the NMOS mirror. At 50 MHz to 100 MHz that full
+current then reached out through Cc. With the feedforward rolled off like
+Gm, the model gives 16.3 dB, 17.6 dB and 17.9 dB at the same points, and
+phase margins of 71.4°, 73.1° and 71.0° against 69.3°, 73.0° and 69.8°.
