@@ -57,10 +57,12 @@ def test_record_without_misses(rows, corners):
 
 
 def test_extracted_figures_are_not_called_schematic(rows, corners):
-    values = {"hot": {"cmrr": [("hot low_power=0", 70.0, "extracted")]},
-              "cold": {"cmrr": [("cold low_power=0", 80.0, "extracted")]}}
-    text, _ = crossings.document(rows, corners, values, [], "Run: a known run.")
-    assert "schematic" not in text and "extracted" in text
+    values = {"hot": {"cmrr": [("hot low_power=0", 70.0, "configured")]},
+              "cold": {"cmrr": [("cold low_power=0", 80.0, "configured")]}}
+    drawn = {"cmrr": ["bias", "buffer", "core", "output_stage"]}
+    text, _ = crossings.document(rows, corners, values, [], "Run: a known run.", drawn)
+    assert "schematic" not in text and "whole macro extracted" in text
+    assert "| cmrr | ≥ 55 dB | whole macro extracted | 70 | 80 |" in text.splitlines()
 
 
 def test_row_missing_at_one_crossing_fails(rows, corners):

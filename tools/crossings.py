@@ -63,10 +63,18 @@ def worst_at(row, values):
     return results_table.worst(row, measured) if measured else None
 
 
-def document(rows, corners, values, missing, run_text):
-    """Return the Markdown record of the crossings, and what failed to run."""
-    netlists = sorted({item[2] for corner_values in values.values()
-                       for measured in corner_values.values() for item in measured})
+def document(rows, corners, values, missing, run_text, drawn=None):
+    """Return the Markdown record of the crossings, and what failed to run.
+
+    drawn maps each row to the cells that its configuration draws, which set the words for its
+    netlist; a row that it does not name is taken as simulated with nothing drawn."""
+    drawn = drawn or {}
+
+    def label(row_name, netlist):
+        return results_table.drawn_label(netlist, drawn.get(row_name, ()))
+
+    netlists = sorted({label(name, item[2]) for corner_values in values.values()
+                       for name, measured in corner_values.items() for item in measured})
     if netlists == ["schematic"]:
         source = "Every figure below is from the schematic netlists, without the drawn wiring between the blocks."
     elif netlists:
@@ -116,7 +124,8 @@ def document(rows, corners, values, missing, run_text):
             else:
                 cells.append(f"{value:.4g} miss")
                 misses.append((row, where, value))
-        kinds = sorted({item[2] for corner_values in values.values() for item in corner_values.get(row["name"], [])})
+        kinds = sorted({label(row["name"], item[2]) for corner_values in values.values()
+                        for item in corner_values.get(row["name"], [])})
         lines.append(f"| {row['name']} | {results_table.limit_text(row)} | {', '.join(kinds)} | "
                      + " | ".join(cells) + " |")
 
@@ -190,10 +199,15 @@ def main(argv=None):
             print(" ".join(corner["name"] for corner in corners))
             return 0
         rows = results_table.load_rows(configs, root)
+        drawn = {}
+        for config in configs:
+            found = results_table.read_config(config, root)
+            for row in found["spec"]:
+                drawn.setdefault(row["name"], found["drawn"])
         print(f"reading {len(corners)} crossings from {', '.join(runs)}")
         values, missing = read_runs(corners, [root / folder for folder in runs])
         text, failed = document(rows, corners, values, missing,
-                                run_text(configs, [root / folder for folder in runs], commit_text(root)))
+                                run_text(configs, [root / folder for folder in runs], commit_text(root)), drawn)
     except ResultsError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
