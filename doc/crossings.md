@@ -1,8 +1,8 @@
 # Crossings
 
-The buffer was simulated once at each crossing of the specification's ranges that the locked corners leave out, in both modes, with the follow, loop, settle, gain, cmrr, devices and cascode benches. Every figure below is from the schematic netlists with estimated wire loads.
+The buffer was simulated once at each crossing of the specification's ranges that the locked corners leave out, in both modes, with the follow, loop, settle, settle_fine, fullstep, psrr, overdrive, gain, cmrr, devices and cascode benches. The figures below are from these netlists: schematic, whole macro extracted. The Netlist column says which one each row's figures come from.
 
-These figures come from `make crossings` on 2026-12-25 at commit 8c6a91b. For each crossing it runs `signoff sim crossings/crossings.toml follow loop settle gain cmrr devices cascode --corner CROSSING --schematic --samples 0`, so no mismatch sample is taken. You can repeat the run with `make crossings`, which rewrites this file.
+These figures come from `make crossings` on 2026-12-25 at commit 9360cc2 with uncommitted changes. For each crossing it runs `signoff sim crossings/crossings.toml follow loop settle settle_fine fullstep psrr overdrive gain cmrr --corner CROSSING --samples 0` and `signoff sim crossings/devices.toml devices cascode --corner CROSSING --schematic --samples 0`, so no mismatch sample is taken. You can repeat the run with `make crossings`, which rewrites this file.
 
 | Crossing | Process | VDD (V) | Temperature (°C) | Passives |
 |---|---|---|---|---|
@@ -20,31 +20,39 @@ These figures come from `make crossings` on 2026-12-25 at commit 8c6a91b. For ea
 
 Each cell holds the worst figure of the row at that crossing, over both modes and every input level and load that the row names. A figure marked miss is outside the row's limit.
 
-| Row | Limit | fast_hot_wcs | fast_hot_bcs | slow_cold_high | typical_wcs | typical_bcs | sf_cold | sf_hot | fs_cold | fs_hot |
-|---|---|---|---|---|---|---|---|---|---|---|
-| function_typical | ≤ 10 mV | 0.1706 | 0.1706 | 0.3865 | 0.2977 | 0.2977 | 0.09347 | 0.1512 | 0.098 | 0.1575 |
-| function | ≤ 10 mV | 0.1706 | 0.1706 | 0.3865 | 0.2977 | 0.2977 | 0.09347 | 0.1512 | 0.098 | 0.1575 |
-| settle_fast | ≤ 400 ns | 210.6 | 152.2 | 158.5 | 209.7 | 154.8 | 185.9 | 188.8 | 184.8 | 187.3 |
-| settle_low_power | ≤ 2500 ns | 870.5 | 648.3 | 681.1 | 879.8 | 668.8 | 782.3 | 786.4 | 769.6 | 772.1 |
-| phase_margin | ≥ 55 deg | 77.02 | 67.52 | 69.9 | 78.56 | 68.25 | 77.43 | 73.1 | no figure | 72.56 |
-| open_loop_gain | ≥ 60 dB | 100.4 | 100.4 | 100.2 | 103.7 | 103.7 | 116.2 | 107 | 116.3 | 114.1 |
-| cmrr | ≥ 55 dB | 94.1 | 94.1 | 100.9 | 98.1 | 98.1 | 102.7 | 95.15 | 103 | 97.51 |
-| fall_fast | ≤ 400 ns | 219.6 | 194.1 | 163.8 | 210.3 | 181.5 | 178 | 183.8 | 182.9 | 191.3 |
-| fall_low_power | ≤ 2500 ns | 980.3 | 977 | 827.6 | 943.8 | 901.9 | 794.8 | 1063 | 803.8 | 1095 |
-| bias_kick | ≤ 20 mV | 10.83 | 11.8 | 10.05 | 10.04 | 11.02 | 9.722 | 11.19 | 9.684 | 11.25 |
-| tail_p_saturation | ≥ 50 mV | 907.8 | 987.2 | 1513 | 1319 | 1398 | 681 | 850.4 | 673.3 | 843.1 |
-| tail_n_saturation | ≥ 50 mV | 233.3 | 171.2 | 190.6 | 242.8 | 181.2 | 219 | 197.4 | 223.9 | 202.9 |
-| tail_n_off_share | ≤ 0.01 | 0.002753 | 0.002822 | 5.572e-05 | 0.002166 | 0.002167 | 0.000112 | 0.002668 | 0.0004971 | 0.002792 |
-| tail_p_off_share | ≤ 0.01 | 7.669e-06 | 6.533e-06 | 2.098e-08 | 3.356e-07 | 3.073e-07 | 2.552e-08 | 2.363e-06 | 8.086e-10 | 1.003e-06 |
-| input_gm_flatness | ≥ 0.75 | 0.7744 | 0.7775 | 0.7885 | 0.7774 | 0.7801 | 0.7987 | 0.7844 | 0.7835 | 0.7684 |
-| generator_current | ≤ 3 % | 0.5675 | 0.568 | 0.8357 | 0.6879 | 0.6879 | 0.8517 | 0.5987 | 0.849 | 0.6618 |
-| line_ratio | 4.85 to 5.15 | 5.017 | 5.017 | 5.015 | 5.016 | 5.016 | 5.01 | 5.022 | 5.011 | 5.03 |
-| output_cascode_current | ≥ 1 units | 2.215 | 2.103 | 1.914 | 2.134 | 2.029 | 1.973 | 2.241 | 1.927 | 2.208 |
+| Row | Limit | Netlist | fast_hot_wcs | fast_hot_bcs | slow_cold_high | typical_wcs | typical_bcs | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| function_typical | ≤ 10 mV | whole macro extracted | 0.3661 | 0.3661 | 0.6377 | 0.5469 | 0.5469 | 0.188 | 0.3291 | 0.1962 | 0.3429 |
+| function | ≤ 10 mV | whole macro extracted | 0.3661 | 0.3661 | 0.6377 | 0.5469 | 0.5469 | 0.188 | 0.3291 | 0.1962 | 0.3429 |
+| settle_fast | ≤ 400 ns | whole macro extracted | 133.1 | 96.24 | 99.74 | 133 | 98.18 | 115.5 | 120.5 | 112.6 | 117.1 |
+| settle_low_power | ≤ 2500 ns | whole macro extracted | 589.7 | 445.3 | 450 | 589 | 465.3 | 515.2 | 540.4 | 503.7 | 528.2 |
+| phase_margin | ≥ 55 deg | whole macro extracted | 71.47 | 66.9 | 65.84 | 71.36 | 66.22 | 67.83 | 69.59 | 68.26 | 70.02 |
+| open_loop_gain | ≥ 60 dB | whole macro extracted | 98.22 | 98.23 | 97.44 | 100.4 | 100.4 | 114.8 | 103.8 | 114.8 | 110 |
+| cmrr | ≥ 55 dB | whole macro extracted | 86.48 | 86.46 | 100.9 | 91.91 | 91.91 | 104.4 | 87.25 | 102.7 | 91.98 |
+| gain_margin | ≥ 10 dB | whole macro extracted | 15.22 | 13.58 | 12.62 | 14.93 | 13.29 | 13.24 | 14.41 | 13.48 | 14.69 |
+| fall_fast | ≤ 400 ns | whole macro extracted | 135 | 128.1 | 112.3 | 128.4 | 119.8 | 121.4 | 128.6 | 122.3 | 118.8 |
+| fall_low_power | ≤ 2500 ns | whole macro extracted | 722.9 | 588.9 | 490.5 | 675.4 | 540.3 | 567.1 | 645.4 | 575.5 | 655.4 |
+| bias_kick | ≤ 20 mV | whole macro extracted | 12.97 | 13.68 | 11.97 | 12.29 | 13.03 | 12.45 | 14.95 | 11.48 | 13.25 |
+| fine_settle_fast | ≤ 400 ns | whole macro extracted | 138.2 | 133.4 | 115.9 | 133.8 | 124.4 | 127.2 | 140.6 | 128.9 | 141.7 |
+| fine_settle_low_power | ≤ 2500 ns | whole macro extracted | 744.8 | 598.9 | 544.7 | 694.1 | 548.2 | 574.6 | 664 | 583.2 | 673.6 |
+| fine_window_end | ≤ 0.05 mV | whole macro extracted | 0.0004195 | 0.000331 | 0.0002709 | 0.0003718 | 0.0003044 | 0.0002896 | 0.0004387 | 0.0002552 | 0.0003815 |
+| fine_tolerance | ≤ 2 % | whole macro extracted | 1.406 | 1.84 | 1.601 | 1.615 | 1.726 | 1.008 | 1.44 | 1.071 | 1.076 |
+| fullstep_fast | ≤ 400 ns | whole macro extracted | 247.7 | 226.4 | 306.2 | 311.5 | 280.5 | 227.1 | 239.7 | 226.7 | 237.5 |
+| fullstep_low_power | ≤ 2500 ns | whole macro extracted | 1313 | 1170 | 1662 | 1617 | 1515 | 1176 | 1167 | 1179 | 1162 |
+| psrr_100k | ≥ 40 dB | whole macro extracted | 53.93 | 54.2 | 55.86 | 55.1 | 55.3 | 56.36 | 53.64 | 56.58 | 53.84 |
+| psrr_1m | ≥ 26 dB | whole macro extracted | 36.29 | 36.48 | 37.93 | 36.96 | 37.23 | 37.47 | 35.92 | 37.71 | 36.12 |
+| overdrive_fast | ≤ 400 ns | whole macro extracted | 293.1 | 254.2 | 303.5 | 334.4 | 292 | 251.6 | 273.7 | 247 | 268.7 |
+| overdrive_low_power | ≤ 2500 ns | whole macro extracted | 1305 | 1156 | 1391 | 1504 | 1340 | 1120 | 1228 | 1094 | 1201 |
+| overdrive_side | ≥ 1 V | whole macro extracted | 1.346 | 1.346 | 1.796 | 1.647 | 1.647 | 1.347 | 1.346 | 1.346 | 1.345 |
+| tail_p_saturation | ≥ 50 mV | schematic | 911 | 990 | 1517 | 1323 | 1401 | 685.4 | 853.2 | 677.2 | 845.5 |
+| tail_n_saturation | ≥ 50 mV | schematic | 231.2 | 169.5 | 188.4 | 240.6 | 179.4 | 216.2 | 195.7 | 221.3 | 201.2 |
+| tail_n_off_share | ≤ 0.01 | schematic | 0.002754 | 0.002825 | 5.588e-05 | 0.002168 | 0.002168 | 0.0001124 | 0.002669 | 0.0004977 | 0.002793 |
+| tail_p_off_share | ≤ 0.01 | schematic | 7.404e-06 | 6.284e-06 | 2.152e-08 | 3.226e-07 | 2.949e-07 | 2.417e-08 | 2.274e-06 | 7.965e-10 | 9.704e-07 |
+| input_gm_flatness | ≥ 0.75 | schematic | 0.7704 | 0.7734 | 0.7888 | 0.7776 | 0.7803 | 0.799 | 0.7805 | 0.7837 | 0.7676 |
+| generator_current | ≤ 3 % | schematic | 0.5587 | 0.5587 | 0.8352 | 0.6865 | 0.6865 | 0.7904 | 0.6116 | 0.8484 | 0.7696 |
+| line_ratio | 4.85 to 5.15 | schematic | 5.01 | 5.01 | 5.011 | 5.01 | 5.01 | 5.01 | 5.012 | 5.011 | 5.018 |
+| output_cascode_current | ≥ 1 units | schematic | 4.013 | 3.882 | 3.666 | 3.927 | 3.784 | 3.705 | 4.039 | 3.657 | 4.001 |
 
 ## Misses
 
 No row missed its limit at any crossing that ran.
-
-## Runs that failed
-
-These runs left no figure, so they count as failed: phase_margin at fs_cold. The logs are in build/crossings.
