@@ -2,7 +2,7 @@
 
 The buffer was simulated once at each crossing of the specification's ranges that the locked corners leave out, in both modes, with the follow, loop, settle, settle_fine, fullstep, psrr, overdrive, gain, cmrr, devices and cascode benches. The figures below are from these netlists: schematic, whole macro extracted. The Netlist column says which one each row's figures come from.
 
-These figures come from `make crossings` on 2026-12-25 at commit 9360cc2 with uncommitted changes. For each crossing it runs `signoff sim crossings/crossings.toml follow loop settle settle_fine fullstep psrr overdrive gain cmrr --corner CROSSING --samples 0` and `signoff sim crossings/devices.toml devices cascode --corner CROSSING --schematic --samples 0`, so no mismatch sample is taken. You can repeat the run with `make crossings`, which rewrites this file.
+These figures come from `make crossings` on 2026-12-25 at commit 62708b6. For each crossing it runs `signoff sim crossings/crossings.toml follow loop settle settle_fine fullstep psrr overdrive gain cmrr --corner CROSSING --samples 0` and `signoff sim crossings/devices.toml devices cascode --corner CROSSING --schematic --samples 0`, so no mismatch sample is taken. You can repeat the run with `make crossings`, which rewrites this file.
 
 | Crossing | Process | VDD (V) | Temperature (°C) | Passives |
 |---|---|---|---|---|
