@@ -266,11 +266,6 @@ def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001, state
             return 0.0
         return np.interp(time, loop.edge_times, currents)
 
-    # the share of the first stage's current that enters at the Miller return,
-    # and what is left for stage1 so that the two sum to it at DC
-    at_return = -loop.feedforward / loop.transconductance
-    direct = 1 - at_return * loop.return_transconductance / loop.return_conductance
-
     def derivative(time, state):
         v1, vx, vo, line, x1, x2 = state
         error = source(time) - vo
@@ -282,8 +277,8 @@ def step_response(loop, start, end, edge=5e-9, duration=1e-6, points=4001, state
         stage_current = product * (x1 + x2 / loop.zero) + edge_current(time, loop.edge_currents)
         driver = max(-loop.driver * v1, -loop.sink)
         into_line = (vo - line) / loop.line_resistance
-        currents = np.array([stage_current * direct - v1 / loop.resistance_1 + loop.return_transconductance * vx,
-                             stage_current * at_return - loop.return_conductance * vx,
+        currents = np.array([stage_current - v1 / loop.resistance_1 + loop.return_transconductance * vx,
+                             -loop.return_conductance * vx,
                              driver - loop.conductance_2 * vo - into_line + edge_current(time, loop.edge_feedthrough)])
         # while the pairs are steered, the tails' own capacitance takes part of
         # the current as the output moves, which couples out into stage1

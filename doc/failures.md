@@ -469,15 +469,20 @@ current then reached out through Cc. With the feedforward rolled off like
 Gm, the model gives 16.3 dB, 17.6 dB and 17.9 dB at the same points, and
 phase margins of 71.4°, 73.1° and 71.0° against 69.3°, 73.0° and 69.8°.
 
-## Model settling 13 % slow after the Miller capacitor moved
+## Model settling 13 % slow after the Miller capacitor moved (left as it is)
 
-With Cc on mirror_out, the model's rising step settled 13 % to 14 % later
-than the transistors at every corner (131.6 ns against 115.6 ns at typical),
-within the model_agreement row's 20 % but far from the few percent of the
-landed circuit. The step model put the whole first-stage current into
-stage1, while in the NMOS pair's range half of it, and in the PMOS pair's
-range all of it, enters at the Miller return. The step model now splits
-the current by the feedforward that the held core measures, so that the
-two parts still sum to the first stage's current at DC. At typical the
-model then gives 118.1 ns against 115.6 ns rising and 126.4 ns against
-124.3 ns falling.
+With Cc on mirror_out, the model's rising step settles 13 % to 14 % later
+than the transistors at every corner (131.6 ns against 115.6 ns at typical,
+106.3 ns against 93.4 ns at fast_cold), within the model_agreement row's
+20 % but far from the few percent of the landed circuit. The step model
+puts the whole first-stage current into stage1, while in the NMOS pair's
+range half of it, and in the PMOS pair's range all of it, enters at the
+Miller return. A step model that split the current by the feedforward that
+the held core measures gave 118.1 ns against 115.6 ns at typical and within
+4 % at the slow corners, but 114.2 ns against 93.4 ns at fast_cold (22.3 %,
+over the row), with a 2.2 mV overshoot where the transistors overshoot by
+0.55 mV. The transistors also slew 6 % to 11 % faster than the tail current
+over Cc (15.0 V/us against 13.5 V/us at fast_cold), because the cascode's
+own bias current takes part while out moves, which neither step model
+has. The step model stays as it was, and the split and the slew remain to
+be modelled.
