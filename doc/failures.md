@@ -482,7 +482,7 @@ the held core measures gave 118.1 ns against 115.6 ns at typical and within
 4 % at the slow corners, but 114.2 ns against 93.4 ns at fast_cold (22.3 %,
 over the row), with a 2.2 mV overshoot where the transistors overshoot by
 0.55 mV. The transistors also slew 6 % to 11 % faster than the tail current
-over Cc (15.0 V/us against 13.5 V/us at fast_cold), because the cascode's
-own bias current takes part while out moves, which neither step model
-has. The step model stays as it was, and the split and the slew remain to
-be modelled.
+over Cc (15.0 V/us against 13.5 V/us at fast_cold), while the model's slew
+current is measured with stage1 held and the return open. That difference
+was not traced further. The step model stays as it was, and the split and
+the slew remain to be modelled.
