@@ -90,7 +90,7 @@ Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the f
 | function | ≤ 10 mV | 0.5469 | 0.8554 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
 | settle_fast | ≤ 400 ns | 115.6 | 141.1 at slow_hot low_power=0 | 159.7 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
 | settle_low_power | ≤ 2500 ns | 536.1 | 623.2 at slow_hot low_power=1 | 670.1 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| phase_margin | ≥ 55 deg | 69.31 | 63.79 at fast_cold cload=4p low_power=0 vin={vdd-0.4} | 62.87 at fast_cold | met | whole macro extracted | buffer, 2026-12-25 |
+| phase_margin | ≥ 55 deg | 69.31 | 63.79 at fast_cold cload=4p low_power=0 vin={vdd-0.4} | 64.91 at fast_cold | met | whole macro extracted | buffer, 2026-12-25 |
 | startup | ≤ 20 us | 5.609 | 6.832 at slow_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
 | open_loop_gain | ≥ 60 dB | 100.4 | 95.25 at fast_cold low_power=1 | 112.9 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
 | cmrr | ≥ 55 dB | 91.91 | 88.4 at fast_cold low_power=1 vin=0.4 | | met | whole macro extracted | buffer, 2026-12-25 |

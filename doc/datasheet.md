@@ -175,12 +175,12 @@ kit's devices make no noise in a transient run.
 | Settling, model against transistors (`fall_error_pct`) | fast mode, falling step | 6.801 | 17.48 | 26.72 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Slew rate, tail current into Cc (`model_slew_vus`) | fast mode | 11.08 | 12.18 | 13.54 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Slew rate, tail current into Cc (`model_slew_lp_vus`) | low-power mode | 2.216 | 2.437 | 2.709 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Loop crossover, largest (`model_crossover_mhz`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 11.4 | 14.12 | 17.84 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 3.488 | 4.587 | 6.134 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 62.87 | 68.35 | 71.31 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 69.98 | 75.15 | 78.75 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Gain margin, least (`model_gain_margin_db`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 7.951 | 8.769 | 9.19 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Gain margin (`model_gain_margin_lp_db`) | low-power mode, 4 pF, input at VDD/2 | 9.232 | 9.232 | 10.02 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Loop crossover, largest (`model_crossover_mhz`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 10.84 | 13.34 | 16.71 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 3.358 | 4.38 | 5.803 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 64.91 | 69.9 | 72.6 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 71.46 | 76.18 | 79.44 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Gain margin, least (`model_gain_margin_db`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 15.42 | 17.35 | 18.56 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Gain margin (`model_gain_margin_lp_db`) | low-power mode, 4 pF, input at VDD/2 | 16.5 | 16.76 | 17.81 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Open-loop DC gain, least (`model_gain_db`) | fast mode, inputs 0.2 V to VDD − 0.2 V | 112.9 | 116.7 | 119.8 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Open-loop DC gain, least (`model_gain_lp_db`) | low-power mode, inputs 0.2 V to VDD − 0.2 V | 115.1 | 117.6 | 119.9 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 | Random offset, sigma (`model_offset_sigma_p_mv`) | fast mode, PMOS pair alone conducting | 1.637 | 1.699 | 1.728 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
@@ -231,10 +231,10 @@ mode, 4 pF, least margin and largest noise over the input levels).
 <!-- agreement begin: written by tools/datasheet.py -->
 | Corner | Rising step (ns) | Falling step (ns) | Phase margin (deg) | Noise (nV/rtHz) | Open-loop gain (dB) |
 | --- | --- | --- | --- | --- | --- |
-| typical | 131.6 against 115.6, 13.76 % | 146.1 against 124.3, 17.48 % | 68.35 against 69.31 | 35.4 against 35.41 | 116.7 against 108.2 |
-| slow_cold | 151.4 against 134.2, 12.78 % | 151 against 120.3, 25.51 % | 68.63 against 68.69 | 28.86 against 28.87 | 119.8 against 116 |
-| slow_hot | 159.7 against 141.1, 13.18 % | 171.1 against 135.1, 26.72 % | 71.31 against 71.83 | 42.42 against 42.43 | 112.9 against 111.1 |
-| fast_cold | 106.3 against 93.42, 13.79 % | 123.5 against 115.6, 6.801 % | 62.87 against 63.79 | 27.79 against 27.79 | 119 against 97.83 |
+| typical | 131.6 against 115.6, 13.76 % | 146.1 against 124.3, 17.48 % | 69.9 against 69.31 | 35.4 against 35.41 | 116.7 against 108.2 |
+| slow_cold | 151.4 against 134.2, 12.78 % | 151 against 120.3, 25.51 % | 70.23 against 68.69 | 28.86 against 28.87 | 119.8 against 116 |
+| slow_hot | 159.7 against 141.1, 13.18 % | 171.1 against 135.1, 26.72 % | 72.6 against 71.83 | 42.42 against 42.43 | 112.9 against 111.1 |
+| fast_cold | 106.3 against 93.42, 13.79 % | 123.5 against 115.6, 6.801 % | 64.91 against 63.79 | 27.79 against 27.79 | 119 against 97.83 |
 
 | Corner | Mode | Figure | Model, 100000 samples | Transistors, 40 samples |
 | --- | --- | --- | --- | --- |
@@ -251,15 +251,20 @@ mode, 4 pF, least margin and largest noise over the input levels).
 <!-- agreement end -->
 
 The rising step, which the row model_agreement judges, agrees within the
-row's 20 % at every corner, and the model reads 13 % to 14 % slow. The phase
-margin agrees within a few degrees. The model's gain margin agrees within
-about 2 dB to 4 dB at typical on the schematic: it reads high at 0.4 V and
-low where the NMOS pair conducts, because its first-stage roll-off of one
-zero and two poles, fitted up to five times the crossover, does not follow
-the notch that the NMOS mirror puts into Gm between 50 MHz and 200 MHz,
-where the phase crosses −180°. Judge the gain margin by the testbench's
-row. The falling step agrees less well than the rising one. The
-model's open-loop gain comes from the cascode equation of the stage1
+row's limit at every corner, and the model reads slower than the
+transistors by a similar share at each corner. Its step puts the whole
+first-stage current into stage1 and slews at the tail current over Cc,
+while part of that current enters at the Miller return and the transistors
+slew a little faster. The agreement table above gives the figures. The
+falling step agrees less well than the rising one. The phase margin agrees
+closely. The model's least gain margin reads a few dB above the loop
+testbench's least at every corner, and below the testbench where the NMOS
+pair conducts, because its first-stage roll-off of one zero and two poles,
+fitted up to five times the crossover, does not follow the notch that the
+NMOS mirror puts into Gm between 50 MHz and 200 MHz, where the phase
+crosses −180°. Judge the gain margin by the testbench's row.
+
+The model's open-loop gain comes from the cascode equation of the stage1
 resistance and reads above the gain testbench at every corner. Part of the
 difference lies in the equation: at fast_cold the core's own sweep in the
 model bench, which parameters.json records as block_gain_db, lies much
