@@ -46,10 +46,10 @@ xmp_cas_out stage1 pcas fold_out vdd sg13_hv_pmos w=60u l=0.5u ng=6
 xmn_cas_in mirror_gate ncas mirror_in vss sg13_hv_nmos w=60u l=1u ng=6
 xmn_cas_out stage1 ncas mirror_out vss sg13_hv_nmos w=60u l=1u ng=6
 
-* NMOS mirror, 7.5 units a side in the PMOS pair's range. Long and narrow
+* NMOS mirror, 9.5 units a side in the PMOS pair's range. Long and narrow
 * (gm/ID near 5 in fast mode) so that its offset is referred to the input
 * by about 1.5 in low-power mode, and 120 um2 each; its diode-side pole
-* stays near 70 MHz in fast mode.
+* stays at 70 MHz or more in fast mode.
 xmn_mir_in mirror_in mirror_gate vss vss sg13_hv_nmos w=20u l=6u ng=2
 xmn_mir_out mirror_out mirror_gate vss vss sg13_hv_nmos w=20u l=6u ng=2
 .ends core

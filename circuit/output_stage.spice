@@ -11,9 +11,10 @@ xmp_driver out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
 xmn_sink out nsink vss vss sg13_hv_nmos w=800u l=4u ng=40
 
 * Miller capacitor, 1.64 pF, returned to the core's mirror_out, the source
-* of the output-side NMOS cascode. Its gate line is decoupled to vss, so the
-* driver's gate follows vdd above the dominant pole instead of out. At
-* 1.5 pF the phase margin falls to 61 deg at fast_cold with 4 pF.
+* of the output-side NMOS cascode. The cascode's gate line ncas is decoupled
+* to vss, so the driver's gate follows vdd above the dominant pole instead
+* of out. At 1.5 pF the phase margin falls to 61 deg at fast_cold with
+* 4 pF on the schematic.
 xcc mirror_out out cap_cmim w=33u l=33u
 
 * power-down clamp, driver off and out at high impedance, sized only to
