@@ -486,3 +486,11 @@ over Cc (15.0 V/us against 13.5 V/us at fast_cold), while the model's slew
 current is measured with stage1 held and the return open. That difference
 was not traced further. The step model stays as it was, and the split and
 the slew remain to be modelled.
+
+## Fault patch broken by a comment
+
+The Miller fault patch carries three comment lines of circuit/output_stage.spice
+as context. Rewording the Cc comment after the patch was made left the patch
+unable to apply, and the faults check of signoff/buffer.toml failed in the
+clean-clone run. The patch was made again against the reworded file. Any
+edit near a patched line, comments too, needs the patch made again.
