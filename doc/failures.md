@@ -372,8 +372,8 @@ failed the same way, so the shunt was not kept in the cmrr bench. The other
 
 ## Test current on the Miller return in the held copies' run
 
-The model's core deck first drove the return node of a held copy with a
-1 A test current in the same AC run as the copies that measure Gm and the
+The model's core deck (model bench, schematic, typical) first drove the
+return node of a held copy with a 1 A test current in the same AC run as the copies that measure Gm and the
 stage1 admittance. The copies share the bias block, so that current moved
 ncas and pcas for every copy: the open return read 111 V per volt of input
 at 10 MHz, and stage1's capacitance came out as 2.9 pF instead of 0.26 pF.
@@ -391,10 +391,11 @@ conductance holds it.
 
 ## Tolerance of the 0.4 mV settling
 
-With reltol = 2e-5 the 0.4 mV settling bench's rising figure at typical in
-fast mode moved from 129.0 ns to 115.8 ns when the tolerance was halved,
-because the error hovers near 0.4 mV in that stretch of the approach. At
-reltol = 1e-5 halving moves it by 0.97 %, so the bench runs at 1e-5.
+With reltol = 2e-5 the 0.4 mV settling bench's rising figure on the whole
+extracted macro, at typical in fast mode, moved from 129.0 ns to 115.8 ns
+when the tolerance was halved, because the error hovers near 0.4 mV in that
+stretch of the approach. At reltol = 1e-5 halving moves it by 0.97 %, so
+the bench runs at 1e-5.
 
 ## Folded sources too wide for the core
 
@@ -472,7 +473,8 @@ phase margins of 71.4°, 73.1° and 71.0° against 69.3°, 73.0° and 69.8°.
 ## Model settling 13 % slow after the Miller capacitor moved (left as it is)
 
 With Cc on mirror_out, the model's rising step settles 13 % to 14 % later
-than the transistors at every corner (131.6 ns against 115.6 ns at typical,
+than the transistors on the whole extracted macro at every corner
+(131.6 ns against 115.6 ns at typical,
 106.3 ns against 93.4 ns at fast_cold), within the model_agreement row's
 20 % but far from the few percent of the landed circuit. The step model
 puts the whole first-stage current into stage1, while in the NMOS pair's
