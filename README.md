@@ -45,8 +45,9 @@ digital flow.
  +--v------v------v------v-------v-+     |     +-------------------------+
  | core: PMOS tail, current switch |     +---->| output_stage: PMOS      |
  |       NMOS pair + switched tail |  stage1   | driver, NMOS sink,      |---+--> out --/ --+ ADC sampling
- |       PMOS pair                 |---------->| Cc to mirror_out        |   |     switch    |  capacitor
- |       folded-cascode summing    |           +-------------------------+   |              === 4 pF
+ |       PMOS pair                 |---------->| Cc from out to          |   |     switch    |  capacitor
+ |       folded-cascode summing    |<----------| mirror_out              |   |              === 4 pF
+ |                                 | mirror_out +------------------------+   |
  +--^------------^-----------------+                                         |
     inp          inn <------------------------------------------------------+
                       tied to out ahead of the sampling switch
