@@ -47,7 +47,7 @@ digital flow.
  |       NMOS pair + switched tail |  stage1   | driver, NMOS sink,      |---+--> out --/ --+ ADC sampling
  |       PMOS pair                 |---------->| Cc from out to          |   |     switch    |  capacitor
  |       folded-cascode summing    |<----------| mirror_out              |   |              === 4 pF
- |                                 | mirror_out +------------------------+   |
+ |                                 | mirror_out+-------------------------+   |
  +--^------------^-----------------+                                         |
     inp          inn <------------------------------------------------------+
                       tied to out ahead of the sampling switch
