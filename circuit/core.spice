@@ -4,20 +4,32 @@
 * PMOS tail, four ptail units of 40u/2u
 xmp_tail tail_p ptail vdd vdd sg13_hv_pmos w=160u l=2u ng=16
 
-* PMOS pair in its own n-well tied to tail_p, 120 um2 each for offset, wide
-* enough that its gm matches the NMOS pair's within the handover budget
-xmp_inp mirror_out inp tail_p tail_p sg13_hv_pmos w=80u l=1.5u ng=8
-xmp_inn mirror_in inn tail_p tail_p sg13_hv_pmos w=80u l=1.5u ng=8
+* PMOS pair in its own n-well tied to tail_p, 150 um2 each. Its width
+* balances its gm against the NMOS pair's, which it exceeds cold and trails
+* hot, so it is sized from both modes at every corner together.
+xmp_inp mirror_out inp tail_p tail_p sg13_hv_pmos w=100u l=1.5u ng=8
+xmp_inn mirror_in inn tail_p tail_p sg13_hv_pmos w=100u l=1.5u ng=8
+
+* handover shunt, an unsummed pair whose current the limiter caps at a copy of
+* the switch's, so it takes tail current only while both pairs conduct
+xmp_shunt_p shunt inp tail_p tail_p sg13_hv_pmos w=40u l=1.5u ng=4
+xmp_shunt_n shunt inn tail_p tail_p sg13_hv_pmos w=40u l=1.5u ng=4
+
+* The limiter is short on purpose. Its higher threshold against the 3 um
+* diode halves its share in low-power mode, where weak inversion leaves no
+* gm peak to cut and a full cut would dig a dip instead.
+xmn_shunt shunt switch_drain vss vss sg13_hv_nmos w=1.2u l=0.6u
 
 * current switch in the pair's well, half a pair device in W/L. Its gate
 * charge follows tail_p through every step and kicks vswitch, so it is kept
 * small; that puts the handover centre 25 mV to 55 mV above vswitch.
 xmp_switch switch_drain vswitch tail_p tail_p sg13_hv_pmos w=40u l=1u ng=4
 
-* NMOS tail mirror, 1:1 and 30 um2 a side so that it follows the switch
-* within a few ns; L of 2 um holds the copy within 13 % up to VDD - 0.2 V
-xmn_tail_in switch_drain switch_drain vss vss sg13_hv_nmos w=15u l=2u ng=2
-xmn_tail tail_n switch_drain vss vss sg13_hv_nmos w=15u l=2u ng=2
+* NMOS tail mirror, 1:1 and 45 um2 a side so that it still follows the
+* switch within a few ns; L of 3 um holds the NMOS pair's gm within about
+* 8 % up to VDD - 0.2 V in low-power mode
+xmn_tail_in switch_drain switch_drain vss vss sg13_hv_nmos w=15u l=3u ng=2
+xmn_tail tail_n switch_drain vss vss sg13_hv_nmos w=15u l=3u ng=2
 
 * keep-alive current of about 1/80 unit into the tail mirror's diode, so that
 * the diode never floats while the switch is off; without it ngspice's
