@@ -100,6 +100,7 @@ save v(inp) v(out)
 + @n.xdut.xcore.xmp_switch.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xmn_tail.nsg13_hv_nmos[ids] @n.xdut.xcore.xmn_tail.nsg13_hv_nmos[vds] @n.xdut.xcore.xmn_tail.nsg13_hv_nmos[vdss]
 + @n.xdut.xcore.xmn_inp.nsg13_hv_nmos[gm] @n.xdut.xcore.xmp_inp.nsg13_hv_pmos[gm]
++ @n.xdut.xcore.xmn_cas_out.nsg13_hv_nmos[gm] @n.xdut.xcore.xmn_cas_out.nsg13_hv_nmos[gmb]
 + @n.xdut.xcore.xmp_src_in.nsg13_hv_pmos[vds] @n.xdut.xcore.xmp_src_in.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xmp_src_out.nsg13_hv_pmos[vds] @n.xdut.xcore.xmp_src_out.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xmp_cas_in.nsg13_hv_pmos[vds] @n.xdut.xcore.xmp_cas_in.nsg13_hv_pmos[vdss]
@@ -159,6 +160,11 @@ meas dc gm_least min gm_input
 meas dc gm_largest max gm_input
 let gm_ratio = gm_least / gm_largest
 
+* output-side cascode under Cc against the largest input gm
+let gm_cascode = @n.xdut.xcore.xmn_cas_out.nsg13_hv_nmos[gm] + @n.xdut.xcore.xmn_cas_out.nsg13_hv_nmos[gmb]
+meas dc gm_cascode_least min gm_cascode
+let cascode_gm_ratio = gm_cascode_least / gm_largest
+
 * summing stage and output stage over the whole range
 let m_src = m_src_in
 let m_src = (m_src_out lt m_src) * m_src_out + (m_src_out ge m_src) * m_src
@@ -181,7 +187,7 @@ meas dc sink_min min i_sink
 let sink_spread_pct = 100 * (sink_max - sink_min) / sink_min
 
 print handover_v tail_p_centre_mv tail_n_centre_mv tail_p_margin_mv tail_n_margin_mv tail_p_share tail_n_share
-print tail_n_off_share tail_p_off_share gm_ratio
+print tail_n_off_share tail_p_off_share gm_ratio cascode_gm_ratio
 print source_margin_mv cascode_margin_mv mirror_margin_mv driver_margin_mv sink_margin_mv sink_spread_pct
 .endc
 .end
