@@ -496,3 +496,42 @@ as context. Rewording the Cc comment after the patch was made left the patch
 unable to apply, and the faults check of signoff/buffer.toml failed in the
 clean-clone run. The patch was made again against the reworded file. Any
 edit near a patched line, comments too, needs the patch made again.
+
+## Handover shunt that dug a dip in low-power mode
+
+The handover shunt (an unsummed PMOS pair on tail_p whose current an NMOS
+limiter on switch_drain caps) was first drawn with the limiter as a 7.5u/3u
+finger of the NMOS tail mirror, half its W/L. On the schematic devices bench
+it took about 20 % of the tail at the handover centre in both modes. Fast
+mode reached 0.89 to 0.90 at the four locked corners (PMOS pair 90u), but
+low-power mode fell to 0.79 at typical and slow_hot, under its 0.80 before,
+because both pairs run in weak inversion there, where the sum of their gm
+has almost no peak, and the cut became a dip of about 5 %. A limiter of the
+same W/L at L = 0.6 um has a higher threshold than the 3 um diode, so it
+takes about 0.13 of the tail in low-power mode against 0.15 to 0.21 in fast
+mode (typical to fast_cold). With it and a 100u PMOS pair, the schematic
+gives 0.873 to 0.904 in fast mode and 0.845 to 0.905 in low-power mode. The
+cut's share now rests on the short device's threshold, which the four locked
+corners cover but mismatch samples do not.
+
+## Low-power input gm short of 0.85 at slow_hot (left as it is)
+
+At slow_hot in low-power mode the schematic devices bench gives 0.845. The
+cut no longer sets it. The PMOS pair alone gives 35.1 uS against the NMOS
+pair's 39.2 uS to 41.5 uS, because in weak inversion a wider PMOS pair adds
+little gm, and the NMOS tail mirror at L = 3 um still carries about 6 % more
+current at VDD - 0.2 V than just above the handover. A wider PMOS pair
+raises this figure but lowers fast mode at the cold corners, where the PMOS
+pair already exceeds the NMOS pair (0.853 at slow_cold with 105u), and a
+4 um tail mirror gained under 0.01.
+
+## Folded sources' noise set by the psource line
+
+The folded sources give about 47 % of the noise at slow_hot, 0.4 V. Their
+gm/ID is fixed by the psource diode in the bias block (13u/2u a unit), since
+every device on that line at the same W/L per unit runs at the same
+overdrive. It cannot be lowered inside the core without a new line or
+resistive degeneration that would make their current follow the rppd
+corner, as the expansive tail mirror did. The noise row was met instead by
+the wider PMOS pair (more gm at 0.4 V, held within the largest gm1) and a
+larger NMOS mirror.
