@@ -15,9 +15,9 @@ xmp_inn mirror_in inn tail_p tail_p sg13_hv_pmos w=100u l=1.5u ng=8
 xmp_shunt_p shunt inp tail_p tail_p sg13_hv_pmos w=40u l=1.5u ng=4
 xmp_shunt_n shunt inn tail_p tail_p sg13_hv_pmos w=40u l=1.5u ng=4
 
-* The limiter is short on purpose. Its higher threshold against the 3 um
-* diode halves its share in low-power mode, where weak inversion leaves no
-* gm peak to cut and a full cut would dig a dip instead.
+* The limiter is short on purpose. Against the 3 um diode it conducts less
+* than its W/L in weak inversion, so the cut shrinks in low-power mode, where
+* the pairs' gm has little peak and a full cut digs a dip instead.
 xmn_shunt shunt switch_drain vss vss sg13_hv_nmos w=1.2u l=0.6u
 
 * current switch in the pair's well, half a pair device in W/L. Its gate

@@ -503,13 +503,13 @@ The handover shunt (an unsummed PMOS pair on tail_p whose current an NMOS
 limiter on switch_drain caps) was first drawn with the limiter as a 7.5u/3u
 finger of the NMOS tail mirror, half its W/L. On the schematic devices bench
 it took about 20 % of the tail at the handover centre in both modes. Fast
-mode reached 0.89 to 0.90 at the four locked corners (PMOS pair 90u), but
+mode reached 0.886 to 0.903 at the four locked corners (PMOS pair 90u), but
 low-power mode fell to 0.79 at typical and slow_hot, under its 0.80 before,
 because both pairs run in weak inversion there, where the sum of their gm
-has almost no peak, and the cut became a dip of about 5 %. A limiter of the
-same W/L at L = 0.6 um has a higher threshold than the 3 um diode, so it
-takes about 0.13 of the tail in low-power mode against 0.15 to 0.21 in fast
-mode (typical to fast_cold). With it and a 100u PMOS pair, the schematic
+has almost no peak, and the cut became a dip of about 5 %. A 1.2u/0.6u
+limiter (0.4 of the diode's W/L) conducts less than its W/L in weak
+inversion, so the cut takes 0.12 to 0.18 of the tail in low-power mode
+against 0.16 to 0.21 in fast mode. With it and a 100u PMOS pair, the schematic
 gives 0.873 to 0.904 in fast mode and 0.845 to 0.905 in low-power mode. The
 cut's share now rests on the short device's threshold, which the four locked
 corners cover but mismatch samples do not.
