@@ -62,7 +62,7 @@ xmn_cas_out stage1 ncas mirror_out vss sg13_hv_nmos w=60u l=1u ng=6
 * (gm/ID near 5 in fast mode) so that its offset is referred to the input
 * by about 1.5 in low-power mode. 173 um2 each at the same W/L, so that its
 * flicker stays under the folded sources' at 0.4 V; the diode-side pole
-* then falls to about 52 MHz at slow_hot.
+* then falls to about 56 MHz at slow_hot.
 xmn_mir_in mirror_in mirror_gate vss vss sg13_hv_nmos w=24u l=7.2u ng=2
 xmn_mir_out mirror_out mirror_gate vss vss sg13_hv_nmos w=24u l=7.2u ng=2
 .ends core
