@@ -60,9 +60,9 @@ xmn_cas_out stage1 ncas mirror_out vss sg13_hv_nmos w=60u l=1u ng=6
 
 * NMOS mirror, 9.5 units a side in the PMOS pair's range. Long and narrow
 * (gm/ID near 5 in fast mode) so that its offset is referred to the input
-* by about 1.5 in low-power mode. 173 um2 each at the same W/L, so that its
-* flicker stays under the folded sources' at 0.4 V; the diode-side pole
-* then falls to about 56 MHz at slow_hot.
-xmn_mir_in mirror_in mirror_gate vss vss sg13_hv_nmos w=24u l=7.2u ng=2
-xmn_mir_out mirror_out mirror_gate vss vss sg13_hv_nmos w=24u l=7.2u ng=2
+* by about 1.5 in low-power mode. 145 um2 each at the same W/L to cut its
+* flicker at 0.4 V. A larger mirror costs about 2 deg of phase margin per
+* 20 % of area through its diode-side pole (fast_cold, 4 pF, 1.1 V).
+xmn_mir_in mirror_in mirror_gate vss vss sg13_hv_nmos w=22u l=6.6u ng=2
+xmn_mir_out mirror_out mirror_gate vss vss sg13_hv_nmos w=22u l=6.6u ng=2
 .ends core
