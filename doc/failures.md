@@ -535,3 +535,16 @@ resistive degeneration that would make their current follow the rppd
 corner, as the expansive tail mirror did. The noise row was met instead by
 the wider PMOS pair (more gm at 0.4 V, held within the largest gm1) and a
 larger NMOS mirror.
+
+## Larger NMOS mirror that cost the phase margin across the handover
+
+The NMOS mirror was first enlarged from 20u/6u to 24u/7.2u (173 um2 each,
+same W/L) to cut its flicker, which took the schematic's noise at slow_hot,
+0.4 V, from 40.1 nV/rtHz to 39.4 nV/rtHz. Its diode-side pole fell from
+about 75 MHz to 56 MHz at slow_hot, and the loop bench at fast_cold, fast
+mode, 4 pF gave 53.8 deg at 1.1 V and 55.6 deg at VDD - 0.4 V, against
+58.2 deg and 59.8 deg with the 20u/6u mirror. The mirror is 22u/6.6u
+(145 um2), which gives 55.9 deg and 57.6 deg there and 39.7 nV/rtHz. The
+noise and the margin across the handover both sit within 1 unit of their
+limits, and only a lower gm/ID in the folded sources (a change of the
+psource line) would widen both.
