@@ -1,8 +1,9 @@
 * Follower DC sweep
 .include circuit/buffer.spice
 .param low_power=0 cload=4p
-.param vstop={vdd-0.2}
+.param vstop={vdd-0.2} vhigh={vdd-0.4}
 .csparam vstop={vstop}
+.csparam vhigh={vhigh}
 
 * supplies, reference and mode
 vdd vdd 0 {vdd}
@@ -28,6 +29,14 @@ meas dc error_max max error
 let error_mv = error_max * 1000
 let within = error_mv le 10
 print error_mv within
+
+* offset step across the pair handover, signed
+let signed_error = v(out) - v(inp)
+meas dc error_low find signed_error at=0.4
+meas dc error_high find signed_error at=$&vhigh
+let step_mv = (error_high - error_low) * 1000
+let step_within = abs(step_mv) le 2
+print step_mv step_within
 
 * follower curve for the datasheet plot
 set wr_singlescale
