@@ -24,9 +24,10 @@ xmn_tail tail_n switch_drain vss vss sg13_hv_nmos w=15u l=2u ng=2
 * operating point fails at several corners
 xmp_keepalive switch_drain ptail vdd vdd sg13_hv_pmos w=2u l=8u
 
-* NMOS pair, 80 um2 each
-xmn_inp fold_out inp tail_n vss sg13_hv_nmos w=40u l=2u ng=4
-xmn_inn fold_in inn tail_n vss sg13_hv_nmos w=40u l=2u ng=4
+* NMOS pair, 151 um2 each for the offset step across the handover, at the
+* W/L of 20 that holds its gm near 150 uS
+xmn_inp fold_out inp tail_n vss sg13_hv_nmos w=55u l=2.75u ng=4
+xmn_inn fold_in inn tail_n vss sg13_hv_nmos w=55u l=2.75u ng=4
 
 * folded sources, one tail plus 3.5 units each (7.5 psource units). The
 * extra two units are for the NMOS cascodes, which carry Cc's return and
