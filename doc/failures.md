@@ -496,3 +496,55 @@ as context. Rewording the Cc comment after the patch was made left the patch
 unable to apply, and the faults check of signoff/buffer.toml failed in the
 clean-clone run. The patch was made again against the reworded file. Any
 edit near a patched line, comments too, needs the patch made again.
+
+## Offset step yield short of 38 of 40 with the NMOS pair alone
+
+The offset_step_yield row asks for the follower error at VDD - 0.4 V minus
+that at 0.4 V within 2 mV in 38 of 40 fixed-seed samples. On the schematic
+(follow bench, `--samples 40`) the first circuit had 31 and 30 of 40 at
+slow_cold and 31 and 32 at typical (fast and low-power mode), with a spread
+of 1.50 mV to 1.54 mV.
+
+Each device's share was found by a 10 mV gate shift and a 5 % width change
+of one device at a time on the nominal schematic, the step's coefficient
+being the change of the error at VDD - 0.4 V less that at 0.4 V. The VT
+term uses the kit's 7 mV·um (NMOS) and 4.5 mV·um (PMOS) over sqrt(W L), and
+the current-factor term its 0.5 %·um and 0.4 %·um with the 3 nm length
+spread over L. Each pair's two devices are summed. The cascodes, tails,
+switch and keep-alive device give under 0.05 % together.
+
+| Group | VT term | current-factor term | share, typical fast | share, typical low power | share, slow_cold fast | share, slow_cold low power |
+|---|---|---|---|---|---|---|
+| NMOS pair, 80 um² | 1.10 mV | 0.08 mV to 0.15 mV | 66.7 % | 58.2 % | 70.5 % | 65.0 % |
+| PMOS pair, 120 um² | 0.58 mV | 0.11 mV to 0.21 mV | 20.4 % | 16.8 % | 20.9 % | 18.5 % |
+| NMOS mirror | 0.36 mV to 0.67 mV | 0.09 mV to 0.17 mV | 11.8 % | 22.2 % | 8.4 % | 15.3 % |
+| folded sources | 0.04 mV to 0.23 mV | 0.02 mV to 0.08 mV | 1.0 % | 2.8 % | 0.1 % | 1.2 % |
+| step sigma, sum | | | 1.36 mV | 1.45 mV | 1.33 mV | 1.38 mV |
+
+The NMOS pair's coefficient is 1 at VDD - 0.4 V and 0 at 0.4 V, and the
+PMOS pair's the reverse, so each pair adds its whole offset to the step.
+The mirror's coefficient is 1.27 to 1.69 in the PMOS pair's range and 0.85
+to 0.95 in the NMOS pair's, and the sources' 2.07 to 2.51 against 1.86 to
+2.13, so only the difference of their referrals enters.
+
+The NMOS pair was scaled at its W/L of 20 to 55u/2.75u (151 um² each,
+143 um² of gate added), which holds its gm at VDD - 0.4 V at 151.1 uS
+against 153.0 uS and the largest input gm at 171.1 uS (typical, fast mode,
+devices bench). The spread fell to 1.16 mV to 1.22 mV, and the row reached
+36 of 40 at slow_cold in both modes and 35 and 36 of 40 at typical. It still
+misses.
+
+A linear sum of each sample's draws times the coefficients reproduces the
+measured steps within 0.07 mV rms, and, corrected by its residual, gives
+the counts for other sizes. The NMOS pair alone needs about 300 um² each
+(78u/3.9u, 440 um² more gate than the first circuit), which gave 38 and 39
+of 40 at slow_cold and 38 and 39 at typical on the schematic, with a
+spread of 0.91 mV to 0.98 mV. With the pair at 151 um², the PMOS pair would
+have to grow to about 600 um² each. A larger mirror or larger folded sources
+move none of these 40 samples inside 2 mV, because the samples outside are
+set by their NMOS pair draws.
+
+The larger pair adds gate and drain capacitance at tail_n and the folded
+nodes. On the schematic at fast_cold, fast mode, 4 pF, the phase margin at
+VDD - 0.4 V fell from 64.5° to 61.4° and at 1.1 V on the handover from
+57.6° to 55.3°, and the least gain margin from 12.6 dB to 12.3 dB.
