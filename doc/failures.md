@@ -537,7 +537,7 @@ misses.
 A linear sum of each sample's draws times the coefficients reproduces the
 measured steps within 0.07 mV rms, and, corrected by its residual, gives
 the counts for other sizes. The NMOS pair alone needs about 300 um² each
-(78u/3.9u, 440 um² more gate than the first circuit), which gave 38 and 39
+(78u/3.9u, 450 um² more gate than the first circuit), which gave 38 and 39
 of 40 at slow_cold and 38 and 39 at typical on the schematic, with a
 spread of 0.91 mV to 0.98 mV. With the pair at 151 um², the PMOS pair would
 have to grow to about 600 um² each. A larger mirror or larger folded sources
