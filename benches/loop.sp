@@ -50,14 +50,31 @@ let crossover_mhz = crossover / 1e6
 let phase_margin_deg = 180 + phase_at_crossover
 meas ac dc_loop_db find loop_db at=1e3
 
-* gain margin where the phase first falls through -180 deg
-* The sweep runs to 10 GHz so that the crossing exists. Where it still does
-* not, the measure fails and voids the run, rather than leaving no figure.
-meas ac phase_crossover when loop_deg=-180 fall=1
-meas ac loop_db_at_phase_crossover find loop_db at=phase_crossover
-let phase_crossover_mhz = phase_crossover / 1e6
-let gain_margin_db = -loop_db_at_phase_crossover
-print crossover_mhz phase_margin_deg phase_crossover_mhz gain_margin_db
+* Gain margin where the phase first falls through -180 deg (kind 1). Where
+* it never does below 10 GHz, take the least distance of the loop gain under
+* 0 dB wherever the phase lies beyond -170 deg (kind 2), and where it never
+* reaches -170 deg, within 10 deg of its least value (kind 3). The crossing's
+* measure would fail and void the run, so it runs only where a crossing exists.
+let least_phase_deg = vecmin(loop_deg)
+if least_phase_deg le -180
+  meas ac phase_crossover when loop_deg=-180 fall=1
+  meas ac loop_db_at_phase_crossover find loop_db at=phase_crossover
+  let phase_crossover_mhz = phase_crossover / 1e6
+  let gain_margin_db = -loop_db_at_phase_crossover
+  let gain_margin_kind = 1
+  print phase_crossover_mhz
+else
+  let threshold_deg = -170
+  let gain_margin_kind = 2
+  if least_phase_deg gt -170
+    let threshold_deg = least_phase_deg + 10
+    let gain_margin_kind = 3
+  end
+  let beyond = loop_deg le threshold_deg
+  let masked_db = loop_db * beyond - 1000 * (1 - beyond)
+  let gain_margin_db = -vecmax(masked_db)
+end
+print crossover_mhz phase_margin_deg gain_margin_db gain_margin_kind least_phase_deg
 
 * loop gain curve for the datasheet plot
 set wr_singlescale
