@@ -52,6 +52,28 @@ if fall_ns gt rise_ns
 end
 print rise_ns fall_ns settle_ns
 
+* Wrong-way jump at each edge: out rising above its pre-edge value after the
+* falling edge, and falling below it after the rising edge.
+meas tran before_fall find v(out) at=$&t_fall
+meas tran top_after_fall max v(out) from=$&t_fall to=$&t_end
+meas tran before_rise find v(out) at=$&t_rise
+meas tran bottom_after_rise min v(out) from=$&t_rise to=$&t_fall
+let jump_fall_mv = 1000 * (top_after_fall - before_fall)
+let jump_rise_mv = 1000 * (before_rise - bottom_after_rise)
+* Step-to-step resolution can put the window's first point a few uV under
+* the pre-edge value, so a jump of less than nothing reads as none.
+if jump_fall_mv lt 0
+  let jump_fall_mv = 0
+end
+if jump_rise_mv lt 0
+  let jump_rise_mv = 0
+end
+let jump_mv = jump_fall_mv
+if jump_rise_mv gt jump_fall_mv
+  let jump_mv = jump_rise_mv
+end
+print jump_fall_mv jump_rise_mv jump_mv
+
 * waveform for the datasheet plot
 set wr_singlescale
 set wr_vecnames
