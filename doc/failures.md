@@ -496,3 +496,37 @@ as context. Rewording the Cc comment after the patch was made left the patch
 unable to apply, and the faults check of signoff/buffer.toml failed in the
 clean-clone run. The patch was made again against the reworded file. Any
 edit near a patched line, comments too, needs the patch made again.
+
+## Wrong-way jump of the output at the full-range falling step
+
+When the input falls from VDD − 0.2 V to 0.2 V in 5 ns, out first rises
+before it falls. The fullstep testbench measures the rise above the value
+before the edge as 17.6 mV to 25.9 mV in fast mode and 73.7 mV to 178.1 mV in
+low-power mode over the four locked corners (whole extracted macro, worst at
+fast_cold in both modes), and the rows hold it at 26 mV and 179 mV. The
+rising edge shows none, except 1.2 mV below the start at slow_cold in fast
+mode.
+
+The cause was traced at typical on the schematic, where the jump is 20.9 mV
+and 149.2 mV, with ammeters on the terminals of the input pairs, the output
+cascodes, Cc and the driver in a copy of the fullstep deck. The input edge
+couples into both summing nodes, and in both cases in the direction that
+pulls stage1 down. In low-power mode, during the first 6 ns of the edge, the
+drain of the PMOS pair's inp device draws 50 fC out of mirror_out while its
+channel is still off (its gate-drain capacitance, and its drain junction to
+the well as tail_p falls by 0.9 V), and the drain of the NMOS pair's inp
+device draws 32 fC out of fold_out through its gate-drain capacitance.
+mirror_out falls by 53 mV, so the NMOS cascode pulls 45 fC more from stage1,
+and fold_out falls by 44 mV, so the PMOS cascode delivers 15 fC less into it.
+stage1 falls by 179 mV within 5.8 ns. The driver, biased at 21.5 µA in
+low-power mode, then conducts up to 223 µA and pushes 1.1 pC more than its
+bias into out by the peak, 14 ns after the edge. The loop's correct response
+is carried by the NMOS pair's 2.2 µA, which the capacitive charge outweighs
+during the edge. In fast mode the same path draws 71 fC and 37 fC, but the
+summing nodes carry about five times the current, so mirror_out and fold_out
+fall by only 24 mV and 15 mV, stage1 by 70 mV, and the driver adds 0.45 pC.
+
+The jump is not fixed. A fix must either keep stage1 from falling during the
+edge (for example a limit on the driver's gate drive) or cancel the pairs'
+drain coupling, and it has to hold the loop rows. 50 mV is the aim in both
+modes.
