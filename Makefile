@@ -13,7 +13,8 @@ MACRO_GDS := build/layout/buffer.gds
 CROSSING_CONFIGS := crossings/crossings.toml crossings/devices.toml
 JOBS ?= 2
 
-.PHONY: sim check test layout signoff datasheet rules pending clean hold-at-capacitor results crossings
+.PHONY: sim check test layout signoff datasheet rules pending clean hold-at-capacitor results crossings \
+	distortion-mismatch distortion-sweep
 
 # Python packages in a virtual environment of the project's own, made on first
 # use from whichever python3 comes first on PATH. Commands that signoff starts
@@ -124,3 +125,31 @@ crossings: $(VENV)/installed
 		done; \
 	done
 	$(PYTHON) -m tools.crossings --output doc/crossings.md
+
+# Distortion records outside CI, on the whole extracted macro: 40 fixed-seed
+# mismatch samples at typical and slow_hot (fast mode, 10 kHz), and the
+# nominal netlist from 1 kHz to 200 kHz in both modes at typical. A stretch
+# row gates nothing, so a failed run shows as missing values in the record.
+DISTORTION_CONFIG := records/distortion.toml
+DISTORTION_RUNS := build/distortion
+
+distortion-mismatch: $(VENV)/installed
+	$(MAKE) layout
+	mkdir -p $(DISTORTION_RUNS)
+	/usr/bin/time -f "%U %S" -o $(DISTORTION_RUNS)/mismatch.cpu \
+		$(SIGNOFF) sim -j $(JOBS) --out $(DISTORTION_RUNS)/mismatch $(DISTORTION_CONFIG) \
+		distortion_mismatch --samples 40
+	$(PYTHON) -m tools.distortion_records mismatch $(DISTORTION_RUNS)/mismatch/spec/values.csv \
+		--output doc/distortion_mismatch.md --command "make distortion-mismatch" \
+		--cpu $(DISTORTION_RUNS)/mismatch.cpu
+
+distortion-sweep: $(VENV)/installed
+	$(MAKE) layout
+	mkdir -p $(DISTORTION_RUNS)
+	/usr/bin/time -f "%U %S" -o $(DISTORTION_RUNS)/sweep.cpu \
+		$(SIGNOFF) sim -j $(JOBS) --out $(DISTORTION_RUNS)/sweep $(DISTORTION_CONFIG) \
+		distortion_sweep --samples 0
+	$(PYTHON) -m tools.distortion_records sweep $(DISTORTION_RUNS)/sweep/spec/values.csv \
+		--output doc/distortion_sweep.md --command "make distortion-sweep" \
+		--cpu $(DISTORTION_RUNS)/sweep.cpu
+	$(PYTHON) tools/plot_distortion.py doc/distortion_sweep.md doc/distortion.png

@@ -501,9 +501,10 @@ edit near a patched line, comments too, needs the patch made again.
 
 When the input falls from VDD − 0.2 V to 0.2 V in 5 ns, out first rises
 before it falls. The fullstep testbench measures the rise above the value
-before the edge as 17.6 mV to 25.9 mV in fast mode and 73.7 mV to 178.1 mV in
-low-power mode over the four locked corners (whole extracted macro, worst at
-fast_cold in both modes), and the rows hold it at 26 mV and 179 mV. The
+before the edge on the whole extracted macro. In fast mode it is 17.6 mV at
+typical and 25.9 mV at fast_cold but under 1 mV at the slow corners. In
+low-power mode it is 73.7 mV to 178.1 mV, again worst at fast_cold. The
+fullstep_jump rows hold it at 26 mV and 179 mV. The
 rising edge shows none, except 1.2 mV below the start at slow_cold in fast
 mode.
 
