@@ -188,6 +188,31 @@ def test_own_buffer_rows():
     assert cmrr["at"] == {"low_power": [0, 1], "vin": ["0.4", "{vdd-0.4}"]}
 
 
+def test_handover_jump_and_distortion_rows():
+    rows = {row["name"]: row for row in read_toml("signoff/buffer.toml")["spec"]}
+    handover = {"low_power": [0, 1], "cload": ["0.5p", "4p"], "vin": ["0.9", "1.1", "1.3", "1.5"]}
+    assert (rows["handover_phase_margin"]["min"], rows["handover_phase_margin"]["at"]) == (55, handover)
+    assert (rows["handover_gain_margin"]["min"], rows["handover_gain_margin"]["at"]) == (10, handover)
+    for name in ("handover_phase_margin", "handover_gain_margin", "fullstep_jump_fast", "fullstep_jump_low_power",
+                 "distortion_fast", "distortion_low_power"):
+        print(f"checking row {name} at every corner")
+        assert "corners" not in rows[name] and "samples" not in rows[name]
+    assert rows["distortion_fast"]["at"] == {"low_power": 0, "fin": "10k"}
+    assert rows["distortion_low_power"]["at"] == {"low_power": 1, "fin": "2k"}
+    assert rows["distortion_fast"]["max"] == rows["distortion_low_power"]["max"] == -80
+    assert "50 mV" in rows["fullstep_jump_fast"]["about"] and "50 mV" in rows["fullstep_jump_low_power"]["about"]
+
+
+def test_distortion_records_stay_out_of_ci():
+    records = read_toml("records/distortion.toml")
+    assert records["include"] == ["signoff/buffer.toml"]
+    assert not (ROOT / "signoff" / "distortion.toml").exists()
+    rows = {row["name"]: row for row in records["spec"]}
+    assert rows["distortion_mismatch"]["samples"] == 40
+    assert rows["distortion_mismatch"]["corners"] == ["typical", "slow_hot"]
+    assert all(row.get("stretch") for row in rows.values()), "the records gate nothing"
+
+
 def test_crossings_stay_out_of_ci():
     crossings = read_toml("crossings/corners.toml")
     assert not (ROOT / "signoff" / "crossings.toml").exists()
