@@ -600,3 +600,38 @@ The larger pair adds gate and drain capacitance at tail_n and the folded
 nodes. On the schematic at fast_cold, fast mode, 4 pF, the phase margin at
 VDD - 0.4 V fell from 64.5° to 61.4° and at 1.1 V on the handover from
 57.6° to 55.3°, and the least gain margin from 12.6 dB to 12.3 dB.
+
+## Wrong-way jump of the output at the full-range falling step
+
+When the input falls from VDD − 0.2 V to 0.2 V in 5 ns, out first rises
+before it falls. The fullstep testbench measures the rise above the value
+before the edge on the whole extracted macro. In fast mode it is 17.6 mV at
+typical and 25.9 mV at fast_cold but under 1 mV at the slow corners. In
+low-power mode it is 73.7 mV to 178.1 mV, again worst at fast_cold. The
+fullstep_jump rows hold it at 26 mV and 179 mV. The
+rising edge shows none, except 1.2 mV below the start at slow_cold in fast
+mode.
+
+The cause was traced at typical on the schematic, where the jump is 20.9 mV
+and 149.2 mV, with ammeters on the terminals of the input pairs, the output
+cascodes, Cc and the driver in a copy of the fullstep deck. The input edge
+couples into both summing nodes, and in both cases in the direction that
+pulls stage1 down. In low-power mode, during the first 6 ns of the edge, the
+drain of the PMOS pair's inp device draws 50 fC out of mirror_out while its
+channel is still off (its gate-drain capacitance, and its drain junction to
+the well as tail_p falls by 0.9 V), and the drain of the NMOS pair's inp
+device draws 32 fC out of fold_out through its gate-drain capacitance.
+mirror_out falls by 53 mV, so the NMOS cascode pulls 45 fC more from stage1,
+and fold_out falls by 44 mV, so the PMOS cascode delivers 15 fC less into it.
+stage1 falls by 179 mV within 5.8 ns. The driver, biased at 21.5 µA in
+low-power mode, then conducts up to 223 µA and pushes 1.1 pC more than its
+bias into out by the peak, 14 ns after the edge. The loop's correct response
+is carried by the NMOS pair's 2.2 µA, which the capacitive charge outweighs
+during the edge. In fast mode the same path draws 71 fC and 37 fC, but the
+summing nodes carry about five times the current, so mirror_out and fold_out
+fall by only 24 mV and 15 mV, stage1 by 70 mV, and the driver adds 0.45 pC.
+
+The jump is not fixed. A fix must either keep stage1 from falling during the
+edge (for example a limit on the driver's gate drive) or cancel the pairs'
+drain coupling, and it has to hold the loop rows. 50 mV is the aim in both
+modes.
