@@ -17,7 +17,8 @@ xmp_shunt_n shunt inn tail_p tail_p sg13_hv_pmos w=40u l=1.5u ng=4
 
 * The limiter is short on purpose. Against the 3 um diode it conducts less
 * than its W/L in weak inversion, so the cut shrinks in low-power mode, where
-* the pairs' gm has little peak and a full cut digs a dip instead.
+* the pairs' gm has little peak and a full cut digs a dip instead. Wider and
+* longer limiters at the same W/L flatten gm less in fast mode.
 xmn_shunt shunt switch_drain vss vss sg13_hv_nmos w=1.2u l=0.6u
 
 * current switch in the pair's well, half a pair device in W/L. Its gate
@@ -33,13 +34,16 @@ xmn_tail tail_n switch_drain vss vss sg13_hv_nmos w=15u l=3u ng=2
 
 * keep-alive current of about 1/80 unit into the tail mirror's diode, so that
 * the diode never floats while the switch is off; without it ngspice's
-* operating point fails at several corners
-xmp_keepalive switch_drain ptail vdd vdd sg13_hv_pmos w=2u l=8u
+* operating point fails at several corners. 1.2 um wide, the least finger
+* that takes its two tracks in the folded sources' row.
+xmp_keepalive switch_drain ptail vdd vdd sg13_hv_pmos w=1.2u l=4.8u
 
-* NMOS pair, 151 um2 each for the offset step across the handover, at the
-* W/L of 20 that holds its gm near 150 uS
-xmn_inp fold_out inp tail_n vss sg13_hv_nmos w=55u l=2.75u ng=4
-xmn_inn fold_in inn tail_n vss sg13_hv_nmos w=55u l=2.75u ng=4
+* NMOS pair, 125 um2 each for the offset step across the handover, at the
+* W/L of 20 that holds its gm near 150 uS. Larger pairs cut the step
+* further but their drain capacitance at the folded nodes costs gain margin
+* at 0.5 pF, and the core has no height left for taller fingers.
+xmn_inp fold_out inp tail_n vss sg13_hv_nmos w=50u l=2.5u ng=4
+xmn_inn fold_in inn tail_n vss sg13_hv_nmos w=50u l=2.5u ng=4
 
 * folded sources, one tail plus 3.5 units each (7.5 psource units). The
 * extra two units are for the NMOS cascodes, which carry Cc's return and

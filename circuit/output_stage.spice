@@ -10,12 +10,13 @@ xmp_driver out stage1 vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20
 * from a tie, past the 20 um of LU.b
 xmn_sink out nsink vss vss sg13_hv_nmos w=800u l=4u ng=40
 
-* Miller capacitor, 1.64 pF, returned to the core's mirror_out, the source
+* Miller capacitor, 1.84 pF, returned to the core's mirror_out, the source
 * of the output-side NMOS cascode. The cascode's gate line ncas is decoupled
 * to vss, so the driver's gate follows vdd above the dominant pole instead
-* of out. At 1.5 pF the phase margin falls to 61 deg at fast_cold with
-* 4 pF on the schematic.
-xcc mirror_out out cap_cmim w=33u l=33u
+* of out. It grew from 1.64 pF when the handover shunt, the wider PMOS pair
+* and the larger NMOS pair and mirror took the phase margin at fast_cold,
+* 4 pF, to about 55 deg on the schematic; more costs gain margin at 0.5 pF.
+xcc mirror_out out cap_cmim w=35u l=35u
 
 * power-down clamp, driver off and out at high impedance, sized only to
 * outrun the leakage of stage 1

@@ -13,7 +13,7 @@ source [file join [file dirname [info script]] common.tcl]
 set leaves {
     bias          xbias     bottom  0     {vdd vss ibias enable low_power ncas ptail psource pcas vswitch nsink}
     core          xcore     top     0     {vdd vss inp inn ncas ptail psource pcas vswitch stage1 mirror_out}
-    output_stage  xout      top     75    {vdd vss nsink stage1 mirror_out out enable}
+    output_stage  xout      top     77    {vdd vss nsink stage1 mirror_out out enable}
 }
 
 # Channel tracks in Metal4 from the bottom up: the width in um, then each

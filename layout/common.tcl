@@ -237,6 +237,13 @@ proc row_nets {fingers} {
     return [list $diffusion_nets $gate_nets]
 }
 
+# Source and drain tracks that fit over one finger's contacts
+proc finger_room {geometry} {
+    global track_pitch
+    set span [expr {[dict get $geometry contact_high] - [dict get $geometry contact_low]}]
+    return [expr {int(floor(($span - 0.3) / $track_pitch + 1e-6)) + 1}]
+}
+
 # Vertical extent of a row about its gate centre: the source and drain
 # contacts that every finger has, the lowest poly and the highest gate contact
 proc row_extent {fingers} {
@@ -276,7 +283,11 @@ proc place_finger {name geometry x centre} {
     return $x
 }
 
-# Place a row's fingers with their vias and gate stubs; return the row's top
+# Place a row's fingers with their vias and gate stubs; return the row's top.
+# The source and drain tracks lie over the contacts of every finger tall
+# enough to hold them all. A shorter finger, such as a small device drawn in
+# a row of larger ones, takes the tracks nearest the row's middle for its own
+# nets, and the tracks of the others pass over it in Metal2.
 proc draw_row {name fingers places x_offset y_bottom} {
     global track_pitch tracks
 
@@ -285,17 +296,54 @@ proc draw_row {name fingers places x_offset y_bottom} {
 
     # Source and drain tracks over the fingers, gate tracks above them
     lassign [row_nets $fingers] diffusion_nets gate_nets
-    set room [expr {int(floor(($high - $low - 0.3) / $track_pitch + 1e-6)) + 1}]
     set count [llength $diffusion_nets]
-    if {$count > $room} {
-        error "row $name needs $count source and drain tracks but its shortest finger holds $room; draw fewer, wider fingers"
+    set tall {}
+    set short_nets {}
+    foreach finger $fingers {
+        set geometry [lindex $finger 1]
+        if {[finger_room $geometry] >= $count} {
+            lappend tall $finger
+        } else {
+            lassign $finger device geometry drain gate source
+            add_unique short_nets $drain
+            add_unique short_nets $source
+        }
     }
+    if {[llength $tall] == 0} {
+        error "row $name needs $count source and drain tracks but no finger holds them; draw fewer, wider fingers"
+    }
+    lassign [row_extent $tall] low high
     set middle [expr {$centre + ($low + $high) / 2.0}]
-    set track_y [dict create]
-    set i 0
+
+    # Track slots in order, or from the middle outwards with a short
+    # finger's nets first
+    set slots {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend slots [list $i [expr {abs($i - ($count - 1) / 2.0)}]]
+    }
+    if {[llength $short_nets] > 0} {
+        set slots [lsort -real -index 1 $slots]
+    }
+    set ordered $short_nets
     foreach net $diffusion_nets {
+        add_unique ordered $net
+    }
+    set track_y [dict create]
+    foreach net $ordered slot $slots {
+        set i [lindex $slot 0]
         dict set track_y $net [snap [expr {$middle + ($i - ($count - 1) / 2.0) * $track_pitch}]]
-        incr i
+    }
+    if {[llength $short_nets] > 0} {
+        foreach finger $fingers {
+            lassign $finger device geometry drain gate source
+            foreach net [list $drain $source] {
+                set y [dict get $track_y $net]
+                if {$y - 0.15 < $centre + [dict get $geometry contact_low] - 1e-6 ||
+                    $y + 0.15 > $centre + [dict get $geometry contact_high] + 1e-6} {
+                    error "row $name: the track of $net misses the contacts of $device; draw fewer, wider fingers"
+                }
+            }
+        }
     }
     set top [gate_tracks track_y $gate_nets [expr {$centre + $gate_high + 0.45}]]
 

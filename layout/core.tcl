@@ -8,22 +8,25 @@ units microns
 #   name         type  w      l     fingers
 set sizes {
     xmp_tail     pmos  160    2     16
-    xmp_keepalive pmos 2      8     1
-    xmp_inp      pmos  80     1.5   8
-    xmp_inn      pmos  80     1.5   8
+    xmp_keepalive pmos 1.2    4.8   1
+    xmp_inp      pmos  100    1.5   8
+    xmp_inn      pmos  100    1.5   8
+    xmp_shunt_p  pmos  40     1.5   4
+    xmp_shunt_n  pmos  40     1.5   4
     xmp_switch   pmos  40     1     4
-    xmn_tail_in  nmos  15     2     2
-    xmn_tail     nmos  15     2     2
-    xmn_inp      nmos  40     2     4
-    xmn_inn      nmos  40     2     4
+    xmn_tail_in  nmos  15     3     2
+    xmn_tail     nmos  15     3     2
+    xmn_shunt    nmos  1.2    0.6   1
+    xmn_inp      nmos  50     2.5   4
+    xmn_inn      nmos  50     2.5   4
     xmp_src_in   pmos  97.5   2     10
     xmp_src_out  pmos  97.5   2     10
     xmp_cas_in   pmos  60     0.5   6
     xmp_cas_out  pmos  60     0.5   6
     xmn_cas_in   nmos  60     1     6
     xmn_cas_out  nmos  60     1     6
-    xmn_mir_in   nmos  20     6     2
-    xmn_mir_out  nmos  20     6     2
+    xmn_mir_in   nmos  22     6.6   2
+    xmn_mir_out  nmos  22     6.6   2
 }
 
 # Terminals; every bulk is its row's well or the substrate
@@ -33,9 +36,12 @@ set terminals {
     xmp_keepalive switch_drain ptail         vdd
     xmp_inp      mirror_out    inp           tail_p
     xmp_inn      mirror_in     inn           tail_p
+    xmp_shunt_p  shunt         inp           tail_p
+    xmp_shunt_n  shunt         inn           tail_p
     xmp_switch   switch_drain  vswitch       tail_p
     xmn_tail_in  switch_drain  switch_drain  vss
     xmn_tail     tail_n        switch_drain  vss
+    xmn_shunt    shunt         switch_drain  vss
     xmn_inp      fold_out      inp           tail_n
     xmn_inn      fold_in       inn           tail_n
     xmp_src_in   fold_in       psource       vdd
@@ -54,23 +60,22 @@ set floorplan {
     {ties vss}
     {row mirror {{matched xmn_mir_in xmn_mir_out} {plain xmn_cas_in xmn_cas_out}}}
     {ties vss}
-    {row npair {{matched xmn_inp xmn_inn} {matched xmn_tail_in xmn_tail}}}
+    {row npair {{matched xmn_inp xmn_inn} {matched xmn_tail_in xmn_tail} {plain xmn_shunt}}}
     {ties vss}
     {well tail_p}
     {ties tail_p}
-    {row ppair {{matched xmp_inp xmp_inn} {plain xmp_switch}}}
+    {row ppair {{matched xmp_inp xmp_inn} {plain xmp_shunt_p xmp_shunt_n} {plain xmp_switch}}}
     {endwell}
     {well vdd}
     {ties vdd}
-    {row source {{matched xmp_src_in xmp_src_out}}}
+    {row source {{matched xmp_src_in xmp_src_out} {plain xmp_keepalive}}}
     {ties vdd}
     {row tail {{plain xmp_cas_in xmp_cas_out} {plain xmp_tail}}}
-    {row keep {{plain xmp_keepalive}}}
     {endwell}
 }
 
 set ports {vdd vss inp inn ncas ptail psource pcas vswitch stage1 mirror_out}
-set inner_nets {tail_p tail_n switch_drain fold_in fold_out mirror_in mirror_gate}
+set inner_nets {tail_p tail_n switch_drain shunt fold_in fold_out mirror_in mirror_gate}
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -165,7 +170,7 @@ proc build_core {} {
             row {
                 set name [lindex $band 1]
                 set offset [expr {($width - $row_width($name)) / 2.0}]
-                puts "core.tcl: row $name, [finger_order $row_fingers($name)]"
+                puts "core.tcl: row $name, [finger_order $row_fingers($name)], [format %.2f $row_width($name)] um wide from y = [format %.2f $y]"
                 set y [draw_row $name $row_fingers($name) $row_places($name) $offset $y]
             }
             well {

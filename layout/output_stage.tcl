@@ -23,7 +23,7 @@ set terminals {
 # Miller capacitor in cap_cmim: side in um, top and bottom plate
 #   name          side   top           bottom
 set capacitor {
-    xcc           33     mirror_out    out
+    xcc           35     mirror_out    out
 }
 
 # Sink rows, with a substrate tie strip below, between and above them

@@ -170,7 +170,11 @@ def test_devices_rows_restate_the_device_rows():
     assert not set(rows) & buffer_rows
     assert rows["tail_p_saturation"]["min"] == rows["tail_n_saturation"]["min"] == 50
     assert rows["tail_n_off_share"]["max"] == rows["tail_p_off_share"]["max"] == 0.01
-    assert rows["input_gm_flatness"]["min"] == 0.75
+    assert rows["input_gm_flatness_fast"]["min"] == 0.87
+    assert rows["input_gm_flatness_fast"]["at"] == {"low_power": 0}
+    assert rows["input_gm_flatness_low_power"]["min"] == 0.85
+    assert rows["input_gm_flatness_low_power"]["at"] == {"low_power": 1}
+    assert rows["cascode_gm_ratio"]["min"] == 3
     assert rows["generator_current"]["max"] == 3
     assert (rows["line_ratio"]["min"], rows["line_ratio"]["max"]) == (4.85, 5.15)
     assert rows["output_cascode_current"]["min"] == 1
