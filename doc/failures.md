@@ -635,3 +635,65 @@ The jump is not fixed. A fix must either keep stage1 from falling during the
 edge (for example a limit on the driver's gate drive) or cancel the pairs'
 drain coupling, and it has to hold the loop rows. 50 mV is the aim in both
 modes.
+
+## Phase margin under the locked 55 deg once the handover changes were combined
+
+The handover shunt, the 100u PMOS pair, the 3 um NMOS tail mirror, the
+22u/6.6u NMOS mirror and a 55u/2.75u NMOS pair, put together with Cc at
+1.64 pF, gave 54.8 deg at fast_cold, fast mode, 4 pF, VDD - 0.4 V on the
+schematic loop bench, under the locked phase_margin row, and 54.0 deg at
+1.1 V. Each change alone had cost 1 deg to 3 deg. The larger pairs and the
+mirror add capacitance at the folded nodes and at mirror_gate, which lowers
+the non-dominant poles, while the largest gm1 stayed near 159 uS to
+189 uS.
+
+Cc was raised to 1.84 pF (35 um square), which gives 59.5 deg and 57.8 deg
+there on the schematic. A larger Cc raises the loop gain above crossover at
+0.5 pF through the cascode's feed-forward path, so the least gain margin
+(slow_cold, fast mode, 0.5 pF, VDD - 0.4 V) fell from 12.4 dB to 12.0 dB.
+1.84 pF keeps both margins clear of their rows.
+
+## Offset step yield: a third size of the NMOS pair
+
+After the 151 um² pair, the NMOS pair was tried at 218 um² (66u/3.3u) and
+245 um² (70u/3.5u), both of which reached exactly 38 of 40 at typical and
+slow_cold in both modes on the schematic, and at 304 um² (78u/3.9u), which
+reached 39 and 40 of 40. With the 218 um² pair and Cc at 1.84 pF the gain
+margin fell to 10.6 dB (slow_cold, fast mode, 0.5 pF) and the phase margin
+to 57.1 deg (fast_cold, fast mode, 4 pF) on the schematic, too close to the
+locked 10 dB and 55 deg to hold on the extracted macro. Its 13.2 um
+fingers would also have pushed the core over the macro's area goal.
+
+The pair was drawn at 125 um² (50u/2.5u), which gives the same count as
+the 151 um² pair (36 and 37 of 40) with fingers 1.25 um shorter. The row
+stays open with its best figure in signoff/pending.
+
+## Input gm flatness at slow_cold in fast mode
+
+With the NMOS pair at 125 um² to 151 um², fast mode at slow_cold reads
+0.863 to 0.865 on the schematic devices bench, under the 0.87 row. There
+the PMOS pair gives about 168 uS, the NMOS pair 156 uS just past the
+handover, rising to 161 uS at VDD - 0.2 V, and the cut leaves a peak of
+182 uS. Three changes were tried on the schematic:
+
+- a 95u PMOS pair: 0.870, but the noise at slow_hot, 0.4 V rose from
+  39.67 nV/rtHz to 40.24 nV/rtHz, over its stretch row;
+- a limiter of 1.5u/0.6u or 1.8u/0.6u: 0.871, but low-power mode fell to
+  0.834 to 0.844 at typical, because the stronger cut digs a dip there;
+- a limiter at the same W/L with a longer channel (3.3u/1.5u, 3.6u/1.8u):
+  0.838 to 0.852, since a longer limiter conducts more in weak inversion
+  relative to the diode and cuts less in fast mode.
+
+The 100u pair and the 1.2u/0.6u limiter stay, and the row is open in
+signoff/pending with its best figure.
+
+## Limiter finger too short for its row
+
+The 1.2u/0.6u limiter was first placed in the NMOS pair's row, whose six
+source and drain tracks need a finger at least 3.3 um tall, and the layout
+script refused it. A row of its own cost 4.1 um of core height and took the
+macro over its area goal. The row builder now places a finger shorter than
+the row's tracks on the tracks nearest the row's middle, so the limiter sits
+in the NMOS pair's row and the keep-alive device (now 1.2u/4.8u, at the same
+W/L as before) in the folded sources' row, which removed the keep-alive
+device's own row as well.
