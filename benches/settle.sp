@@ -10,6 +10,12 @@
 .csparam t_end={t_end}
 .option method=gear
 
+* In low-power mode at typical, the switch copy of the vswitch generator is
+* off and its drain is held by leakage alone, so the last gmin step fails and
+* ngspice falls back on its transient operating point. A 1 TOhm shunt on every
+* node holds that drain, draws a few pA, and gives the same operating point.
+.option rshunt=1e12
+
 * supplies, reference and mode
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
