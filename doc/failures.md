@@ -635,3 +635,70 @@ The jump is not fixed. A fix must either keep stage1 from falling during the
 edge (for example a limit on the driver's gate drive) or cancel the pairs'
 drain coupling, and it has to hold the loop rows. 50 mV is the aim in both
 modes.
+
+## Operating points through the transient fallback and a second state of the DC-closed follower
+
+On the circuit with the handover shunt, the initial solution of every bench
+deck was taken alone (the bench's own netlist with a 1 ns transient, or `op`
+for the AC and noise decks) on the extracted macro and on the schematic at all
+four corners and in both modes. The noise bench (fast mode, 0.4 V, VDD/2 and
+VDD − 0.4 V) and the mirror bench converge by gmin stepping everywhere, as
+does a plain follower at typical, fast mode, VDD − 0.4 V with out free and no
+nodeset. The hold bench converges by gmin stepping except at typical in
+low-power mode, where source stepping finishes it. Only settle and
+settle_fine at typical in low-power mode failed gmin and source stepping and
+started from ngspice's transient fallback.
+
+With the follower closed only at DC (inn to out through 1 TOhm, the signal
+on inn through 1 F), ngspice reports a second operating point on the
+extracted macro. At typical in fast mode with the input at 1.80 V, out sits at
+3.2963 V while inn stays at 1.8000 V. The other nodes are tail_p 1.8665 V,
+shunt 0 V, switch_drain 0.8801 V, tail_n 0.9023 V, fold_in 2.9204 V,
+fold_out 2.9190 V, mirror_gate 1.0004 V, mirror_in 0.5825 V, mirror_out
+0.5550 V and stage1 0.6090 V, with every bias line at its normal level. The
+same happens in low-power mode (out 3.2991 V at 1.55 V, 3.2993 V at 1.80 V)
+and at fast_cold in fast mode (3.5972 V), and on the schematic at fast_cold.
+At typical in fast mode at 1.55 V the fallback left inn 2 mV above the input
+and out at 2.7455 V, anywhere the open-loop gain puts it.
+At typical the schematic converges by source stepping to 1.5501 V and
+1.8001 V. In every such case gmin and source stepping had failed and the
+value is the end of the transient fallback, during which the 1 F holds inn at
+the input (a time constant of 10^12 s), so the loop never closes. It is the
+open-loop amplifier at zero differential input: with inn driven by a source at
+1.80 V, out is 3.2958 V and stage1 equals mirror_gate (1.0004 V). It is no
+state of the follower. A transient of the follower started with `.ic` at the
+voltages above leaves it within 50 ns and stays within 1 mV of 1.800 V from
+250 ns on, and a 10 µs supply ramp from 0 V ends at 1.8001 V (typical, both
+modes) and 1.8002 V (fast_cold, fast mode). With `.option gmin=1e-15` the
+DC-closed deck converges by gmin stepping to 1.8001 V, because the 1 TOhm
+loop is then no longer as weak as gmin. No circuit change is needed.
+
+Dynamic gmin stepping reaches 10^-12 S in the failing settle runs and fails
+only on its last step, when the shunt is removed. One 1 TOhm resistor from
+xbias's switch_mid to vss lets gmin stepping finish, and the same resistor on
+any of 28 other named nodes, or a nodeset on any one of them, does not (on
+stage1 even the fallback then stops on a time step too small). In
+low-power mode xmp_switch_copy has its gate at vdd, so switch_mid is held by
+leakage alone. The summing stage itself has no such node, and its voltages
+in the fallback's solution agree with the DC solution to within 0.2 mV.
+Source stepping stalls near 1.5 % of the supplies, and a 1 TOhm resistor on
+any of seven nodes (switch_drain, mirror_gate, mirror_in, nsink and three
+bias nodes) lets it through, so no single node is to blame there.
+
+The settle and settle_fine benches now set `.option rshunt=1e12`, as the
+loop and cmrr benches do. Every initial solution of both benches then
+converges by gmin stepping at every corner in both modes, on the schematic
+and on the extracted macro, and matches the DC solution of `op` without the
+shunt to within 0.03 mV. The fallback had started the low-power run with
+vswitch 1.5 mV low and still settling, the likely cause of the change in
+the rising edge below. In
+`signoff sim signoff/buffer.toml settle --corner typical` on the extracted
+macro, low-power settling went from 608.0 ns to 580.8 ns rising and stayed
+at 732.2 ns falling, and fast mode stayed at 137.4 ns and 154.8 ns.
+In settle_fine at typical in low-power mode, rising went from 633.5 ns to
+606.1 ns and the row's slower direction from 741.9 ns to 742.5 ns. The noise
+bench needs no shunt, and with one its figure at slow_hot in fast mode at
+0.4 V stays at 39.419 nV/rtHz (39.41858 without, 39.41867 with, extracted
+macro). A testbench of an integrator that closes the follower through a
+large resistor should set the same shunt, or close the loop at DC with an
+inductor, as the gain bench does.
