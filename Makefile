@@ -152,4 +152,4 @@ distortion-sweep: $(VENV)/installed
 	$(PYTHON) -m tools.distortion_records sweep $(DISTORTION_RUNS)/sweep/spec/values.csv \
 		--output doc/distortion_sweep.md --command "make distortion-sweep" \
 		--cpu $(DISTORTION_RUNS)/sweep.cpu
-	$(PYTHON) tools/plot_distortion.py doc/distortion_sweep.md doc/distortion.png
+	$(PYTHON) -m tools.plot_distortion doc/distortion_sweep.md doc/distortion.png
