@@ -14,6 +14,10 @@ from tools.results_table import ResultsError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 AREA = CASES / "area"
+DISTORTION = CASES / "distortion"
+RECORDS = (DISTORTION / "records.toml", DISTORTION / "sweep.md", DISTORTION / "mismatch.md")
+STEPS = CASES / "offset_step"
+FOLLOW = (STEPS / "rows.toml", STEPS / "spec")
 AREA_RUNS = [(AREA / f"{name}.toml", AREA / f"{name}_report.json")
              for name in ("macro", "core", "bias", "output_stage")]
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold"]
@@ -192,9 +196,10 @@ def skeleton(folder):
     return path
 
 
-def command(path, model=CASES / "model", values=CASES / "buffer_values.csv", area=AREA_RUNS):
+def command(path, model=CASES / "model", values=CASES / "buffer_values.csv", area=AREA_RUNS, records=RECORDS,
+            follow=FOLLOW):
     arguments = ["--run", str(CASES / "buffer_rows.toml"), str(values), "--model", str(model),
-                 "--datasheet", str(path)]
+                 "--datasheet", str(path), "--records", *map(str, records), "--follow", *map(str, follow)]
     for config, report in area:
         arguments += ["--area", str(config), str(report)]
     return arguments
@@ -208,6 +213,7 @@ def test_command_writes_every_block(tmp_path, monkeypatch):
     assert "stale text" not in text and text.startswith("# Datasheet\n")
     assert "| buffer, the whole macro | 28000 |" in text and "| Supply, vdd to vss |" in text
     assert "(`model_yield_follow`)" in text
+    assert "| 200 | −60 | −25 |" in text and "| slow_cold | fast mode | 3 | −2.167 |" in text
 
 
 def test_check_writes_nothing(tmp_path, monkeypatch):
@@ -296,8 +302,11 @@ def test_named_block_needs_only_its_own_inputs(tmp_path, monkeypatch):
     arguments = command(path, model=tmp_path / "absent") + ["--block", "conditions", "--block", "area"]
     assert datasheet.main(arguments) == 0
     text = path.read_text()
-    assert text.count("stale text") == 2 and "| buffer, the whole macro |" in text
+    assert text.count("stale text") == len(datasheet.BLOCKS) - 2 and "| buffer, the whole macro |" in text
     assert datasheet.main(command(path, model=tmp_path / "absent") + ["--block", "characteristics"]) == 1
+    records_alone = command(path, model=tmp_path / "absent", values=CASES / "absent.csv") + ["--block", "distortion"]
+    assert datasheet.main(records_alone) == 0
+    assert path.read_text().count("stale text") == len(datasheet.BLOCKS) - 3
 
 
 def test_agreement_pairs_each_model_figure_with_its_transistor_run():
@@ -340,3 +349,124 @@ def test_agreement_needs_every_transistor_figure():
                                                    "model_phase_margin_deg", "model_noise_nv", "model_gain_db")}}
     with pytest.raises(ResultsError, match="phase_margin"):
         datasheet.agreement_text({"noise": [], "open_loop_gain": []}, figures, ["typical"])
+
+
+def test_distortion_from_the_records():
+    text = datasheet.distortion_block(*RECORDS)
+    print(text)
+    lines = [cells(line) for line in text.splitlines() if line.startswith("|")]
+    assert lines[0] == ["Frequency (kHz)", "Fast mode (dB)", "Low-power mode (dB)"]
+    assert lines[2:5] == [["1", "−96", "−86"], ["10", "−86", "−70"], ["200", "−60", "−25"]]
+    assert lines[5][:5] == ["Corner", "Samples", "Median (dB)", "Worst (dB)", "Worst sample"]
+    assert lines[7] == ["typical", "3", "−75", "−66", "2", "whole extracted macro",
+                        "`make distortion-mismatch`, 2026-03-04"]
+    assert lines[8][:5] == ["slow_hot", "3", "−80", "−71", "3"]
+    assert "at typical, simulated on the whole extracted macro by `make distortion-sweep` on 2026-03-03" in text
+    assert "(−75 dB) lies above the nominal figure up to 10 kHz in fast mode and up to 1 kHz in low-power mode" in text
+
+
+def test_dominance_in_both_orders():
+    fast, low_power = datasheet.distortion_records.MODES
+    table = {1.0: {fast: -96.0, low_power: -70.0}, 10.0: {fast: -86.0, low_power: -60.0},
+             200.0: {fast: -80.0, low_power: -25.0}}
+    corners = {"typical": (40, -78.0, -70.0, "typical fin=10k low_power=0 sample 1")}
+    text = datasheet.dominance_text(table, corners)
+    print(text)
+    assert text.endswith("figure at every frequency of the sweep in fast mode and at no frequency of the sweep "
+                         "in low-power mode.")
+    swapped = {frequency: {fast: found[low_power], low_power: found[fast]} for frequency, found in table.items()}
+    assert datasheet.dominance_text(swapped, corners).endswith(
+        "figure at no frequency of the sweep in fast mode and at every frequency of the sweep in low-power mode.")
+
+
+def edited_record(folder, index, old, new):
+    paths = list(RECORDS)
+    path = folder / paths[index].name
+    text = paths[index].read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    paths[index] = path
+    return paths
+
+
+@pytest.mark.parametrize("index,old,new,reason", [
+    (1, "| 10 | -86.0 | -70.0 |\n", "", "no Fast mode .* at 10 kHz"),
+    (1, "| -70.0 |", "| |", "no Low-power mode .* at 10 kHz"),
+    (1, "| -70.0 |", "| -7O.0 |", "not a figure"),
+    (1, "from its run of 2026-03-03 ", "", "does not name the run"),
+    (2, "| slow_hot | 3 |", "| slow_cold | 3 |", "no line for slow_hot"),
+    (2, "| typical | 3 |", "| typical | 2 |", "2 samples at typical, not 3"),
+    (2, "Worst (dB)", "Worst", "lacks the columns"),
+])
+def test_garbled_record_fails(tmp_path, index, old, new, reason):
+    print(f"expecting the distortion block to fail with {reason}")
+    with pytest.raises(ResultsError, match=reason):
+        datasheet.distortion_block(*edited_record(tmp_path, index, old, new))
+
+
+def test_missing_record_fails(tmp_path):
+    for index in (1, 2):
+        paths = list(RECORDS)
+        paths[index] = tmp_path / "absent.md"
+        with pytest.raises(ResultsError, match="no distortion record"):
+            datasheet.distortion_block(*paths)
+    with pytest.raises(ResultsError, match="has no row distortion_sweep"):
+        datasheet.distortion_block(CASES / "buffer_rows.toml", *RECORDS[1:])
+
+
+def test_offset_step_spread_of_the_samples():
+    text = datasheet.offset_step_text(*FOLLOW)
+    print(text)
+    lines = [cells(line) for line in text.splitlines()]
+    assert lines[0][:8] == ["Corner", "Mode", "Samples", "Mean (mV)", "Sigma (mV)", "Least (mV)", "Largest (mV)",
+                            "`offset_step_yield`"]
+    assert lines[2][:9] == ["typical", "fast mode", "3", "0", "1.323", "−1.5", "1", "1", "whole macro extracted"]
+    assert lines[3][:8] == ["typical", "low-power mode", "3", "1.5", "1", "0.5", "2.5", "0.6667"]
+    assert lines[4][:8] == ["slow_cold", "fast mode", "3", "−2.167", "1.041", "−3", "−1", "0.3333"]
+    assert lines[5][:8] == ["slow_cold", "low-power mode", "3", "0.5", "0.3606", "0.2", "0.9", "1"]
+    assert lines[2][9].startswith(f"`signoff run {FOLLOW[0]}`, ")
+    assert len(lines) == 6
+
+
+def copied_run(folder):
+    spec = folder / "spec"
+    shutil.copytree(FOLLOW[1], spec)
+    return spec
+
+
+@pytest.mark.parametrize("change,reason", [
+    (lambda spec: (spec / "follow" / "slow_cold_low_power_1_sample_3" / "run.log").unlink(), "no run log"),
+    (lambda spec: shutil.rmtree(spec / "follow" / "typical_low_power_0_sample_1"), "no run log"),
+    (lambda spec: (spec / "follow" / "typical_low_power_1_sample_2" / "run.log").write_text("step_mv = nan\n"),
+     "step_mv is 'nan'"),
+    (lambda spec: (spec / "follow" / "typical_low_power_1_sample_2" / "run.log").write_text("error_mv = 1\n"),
+     "prints no step_mv"),
+    (lambda spec: (spec / "values.csv").write_text((FOLLOW[1] / "values.csv").read_text().replace(
+        "slow_cold low_power=1", "slow_hot low_power=1")), "0 values at slow_cold in low-power mode"),
+    (lambda spec: (spec / "values.csv").unlink(), "no values"),
+])
+def test_offset_step_without_every_sample_fails(tmp_path, change, reason):
+    spec = copied_run(tmp_path)
+    change(spec)
+    print(f"expecting the offset step to fail with {reason}")
+    with pytest.raises(ResultsError, match=reason):
+        datasheet.offset_step_text(FOLLOW[0], spec)
+
+
+def test_offset_step_needs_its_row(tmp_path):
+    with pytest.raises(ResultsError, match="has no row offset_step_yield"):
+        datasheet.offset_step_text(CASES / "buffer_rows.toml", FOLLOW[1])
+    lone = tmp_path / "rows.toml"
+    lone.write_text(FOLLOW[0].read_text().replace("samples = 3", "samples = 1"))
+    with pytest.raises(ResultsError, match="at least two samples"):
+        datasheet.offset_step_text(lone, FOLLOW[1])
+
+
+def test_command_fails_without_a_record(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = skeleton(tmp_path)
+    before = path.read_text()
+    records = (RECORDS[0], tmp_path / "absent.md", RECORDS[2])
+    assert datasheet.main(command(path, records=records)) == 1
+    assert datasheet.main(command(path, follow=(FOLLOW[0], tmp_path / "absent"))) == 1
+    assert path.read_text() == before

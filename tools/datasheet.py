@@ -4,10 +4,11 @@ import argparse
 import json
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
-from tools import model_figures, netlist, results_table
+from tools import distortion_records, model_figures, netlist, results_table
 from tools.results_table import ResultsError, table_line, worst
 
 DATASHEET = "doc/datasheet.md"
@@ -18,7 +19,12 @@ AREA_RUNS = [("signoff/macro.toml", "build/signoff/macro/report.json"),
 FOLLOW_BENCH = "benches/follow.sp"
 SETTLE_BENCH = "benches/settle.sp"
 LOAD_ROW = "phase_margin"
-BLOCKS = ("conditions", "characteristics", "agreement", "area")
+DISTORTION_CONFIG = "records/distortion.toml"
+SWEEP_RECORD = "doc/distortion_sweep.md"
+MISMATCH_RECORD = "doc/distortion_mismatch.md"
+STEP_ROW = "offset_step_yield"
+STEP_FIGURE = "step_mv"
+BLOCKS = ("conditions", "characteristics", "agreement", "distortion", "offset_step", "area")
 
 MODES = {"0": "fast mode", "1": "low-power mode"}
 MODE_PHRASES = {"both modes", "fast mode", "low-power mode"}
@@ -185,6 +191,132 @@ def agreement_block(runs, model_folder, root=None):
     return agreement_text(values, figures, corners)
 
 
+def record_row(config, name, root=None):
+    row = next((row for row in results_table.read_config(config, root)["spec"] if row["name"] == name), None)
+    if row is None:
+        raise ResultsError(f"{config} has no row {name}")
+    return row
+
+
+def as_list(setting):
+    return setting if isinstance(setting, list) else [setting]
+
+
+def sweep_text(record, row):
+    """Return the sweep's table, with every frequency and mode that the row asks for."""
+    print(f"reading the distortion sweep in {record}")
+    source, table = distortion_records.read_sweep(record)
+    settings = row.get("at", {})
+    frequencies = [distortion_records.frequency_hz(str(fin)) / 1e3 for fin in as_list(settings.get("fin", []))]
+    modes = [distortion_records.MODES[int(mode)] for mode in as_list(settings.get("low_power", []))]
+    if not frequencies or not modes:
+        raise ResultsError(f"row {row['name']} sets no frequencies or modes")
+    lines = [table_line(["Frequency (kHz)", "Fast mode (dB)", "Low-power mode (dB)"]), table_line(["---"] * 3)]
+    for frequency in sorted(frequencies):
+        found = table.get(frequency, {})
+        missing = [mode for mode in modes if mode not in found]
+        if missing:
+            raise ResultsError(f"{record} has no {' or '.join(missing)} figure at {frequency:g} kHz")
+        lines.append(table_line([number(frequency)] + [number(found.get(mode)) for mode in distortion_records.MODES]))
+    lines += ["", f"Nominal netlist at {source['corner']}, simulated on the {source['netlist']} by "
+                  f"`{source['command']}` on {source['date']}."]
+    return "\n".join(lines), table
+
+
+def mismatch_text(record, row):
+    """Return the mismatch samples' median and worst at every corner that the row asks for."""
+    print(f"reading the distortion over mismatch samples in {record}")
+    source, corners = distortion_records.read_mismatch(record)
+    lines = [table_line(["Corner", "Samples", "Median (dB)", "Worst (dB)", "Worst sample", "Source", "Run"]),
+             table_line(["---"] * 7)]
+    for corner in row.get("corners", []):
+        if corner not in corners:
+            raise ResultsError(f"{record} has no line for {corner}")
+        samples, median, worst_value, where = corners[corner]
+        if samples != row["samples"]:
+            raise ResultsError(f"{record} holds {samples} samples at {corner}, not {row['samples']}")
+        lines.append(table_line([corner, samples, number(median), number(worst_value), where.split()[-1],
+                                 source["netlist"], f"`{source['command']}`, {source['date']}"]))
+    if len(lines) == 2:
+        raise ResultsError(f"row {row['name']} names no corner")
+    return "\n".join(lines), corners
+
+
+def dominance_text(table, corners):
+    """Return where the typical mismatch median lies above the nominal figure, mode by mode."""
+    if "typical" not in corners:
+        raise ResultsError("the mismatch record has no typical line")
+    median = corners["typical"][1]
+    parts = []
+    for mode, name in zip(distortion_records.MODES, ("fast mode", "low-power mode")):
+        below = [frequency for frequency in sorted(table) if mode in table[frequency]
+                 and table[frequency][mode] < median]
+        if not below:
+            parts.append(f"at no frequency of the sweep in {name}")
+        elif len(below) == len(table):
+            parts.append(f"at every frequency of the sweep in {name}")
+        else:
+            parts.append(f"up to {number(max(below))} kHz in {name}")
+    return (f"At typical the median over the mismatch samples ({number(median)} dB) lies above the nominal "
+            f"figure {parts[0]} and {parts[1]}.")
+
+
+def distortion_block(config=DISTORTION_CONFIG, sweep=SWEEP_RECORD, mismatch=MISMATCH_RECORD, root=None):
+    sweep_lines, table = sweep_text(sweep, record_row(config, distortion_records.SWEEP_ROW, root))
+    mismatch_lines, corners = mismatch_text(mismatch, record_row(config, distortion_records.MISMATCH_ROW, root))
+    return "\n\n".join([sweep_lines, mismatch_lines, dominance_text(table, corners)])
+
+
+def sample_folder(spec, bench, where):
+    """Return the folder of one run, named by signoff from its 'where' text."""
+    return Path(spec) / bench / re.sub(r"[^A-Za-z0-9.\-]", "_", where)
+
+
+def step_of(log):
+    """Return the offset step that one follow run printed, in mV."""
+    if not log.is_file():
+        raise ResultsError(f"no run log at {log}")
+    found = re.findall(rf"^{STEP_FIGURE}\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE)
+    if not found:
+        raise ResultsError(f"{log} prints no {STEP_FIGURE}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ResultsError(f"{log}: {STEP_FIGURE} is {found[-1]!r}") from None
+    if not math.isfinite(value):
+        raise ResultsError(f"{log}: {STEP_FIGURE} is {found[-1]!r}")
+    return value
+
+
+def offset_step_text(config, spec, root=None):
+    """Return the offset step's spread over the row's samples, at each of its corners and modes."""
+    row = record_row(config, STEP_ROW, root)
+    if row.get("samples", 0) < 2 or None in row_modes(row):
+        raise ResultsError(f"row {STEP_ROW} needs at least two samples and its modes")
+    values_path = Path(spec) / "values.csv"
+    print(f"reading the offset step of {row['samples']} samples in {Path(spec) / 'follow'}")
+    _, values = results_table.read_run(config, values_path, root)
+    run = f"`signoff run {config}`, {results_table.run_date(values_path)}"
+    lines = [table_line(["Corner", "Mode", "Samples", "Mean (mV)", "Sigma (mV)", "Least (mV)", "Largest (mV)",
+                         f"`{STEP_ROW}`", "Source", "Run"]),
+             table_line(["---"] * 10)]
+    for corner in row.get("corners", []):
+        for mode in row_modes(row):
+            steps = [step_of(sample_folder(spec, "follow", f"{corner} low_power={mode} sample {sample}") / "run.log")
+                     for sample in range(1, row["samples"] + 1)]
+            found = [item for item in values.get(STEP_ROW, []) if corner_of(item[0]) == corner
+                     and mode_of(item[0]) == mode]
+            if len(found) != 1:
+                raise ResultsError(f"row {STEP_ROW} has {len(found)} values at {corner} in {MODES[mode]}")
+            _, share, source = found[0]
+            lines.append(table_line([corner, MODES[mode], len(steps), number(statistics.mean(steps)),
+                                     number(statistics.stdev(steps)), number(min(steps)), number(max(steps)),
+                                     number(share), source, run]))
+    if len(lines) == 2:
+        raise ResultsError(f"row {STEP_ROW} names no corner")
+    return "\n".join(lines)
+
+
 def drawn_area(report, cell):
     """Return the drawn area of a cell in um2 from a signoff report."""
     report = Path(report)
@@ -292,13 +424,21 @@ def characteristics_block(runs, model_folder, root=None):
     return text
 
 
-def build(runs, model_folder, area_runs, blocks=BLOCKS, root=None):
-    """Return block name -> text for the named generated parts of the datasheet."""
+def build(runs, model_folder, area_runs, blocks=BLOCKS, root=None, records=None, follow=None):
+    """Return block name -> text for the named generated parts of the datasheet.
+
+    records is (configuration, sweep record, mismatch record), and follow is the configuration and the
+    spec folder of the run whose follow samples give the offset step, by default the first run's.
+    """
     root_path = Path(root or ".")
+    records = records or (DISTORTION_CONFIG, SWEEP_RECORD, MISMATCH_RECORD)
+    follow = follow or (runs[0][0], Path(runs[0][1]).parent)
     makers = {"conditions": lambda: conditions_text(runs[0][0], root, root_path / FOLLOW_BENCH,
                                                     root_path / SETTLE_BENCH),
               "characteristics": lambda: characteristics_block(runs, model_folder, root),
               "agreement": lambda: agreement_block(runs, model_folder, root),
+              "distortion": lambda: distortion_block(*records, root=root),
+              "offset_step": lambda: offset_step_text(*follow, root=root),
               "area": lambda: area_block(area_runs, root)}
     return {block: makers[block]() for block in blocks}
 
@@ -325,6 +465,12 @@ def main(argv=None):
     parser.add_argument("--model", default=model_figures.DEFAULT_FOLDER)
     parser.add_argument("--area", nargs=2, action="append", metavar=("CONFIG", "REPORT"),
                         help="a configuration and the report.json of its run, once for each, one drawing the macro")
+    parser.add_argument("--records", nargs=3, metavar=("CONFIG", "SWEEP", "MISMATCH"),
+                        default=(DISTORTION_CONFIG, SWEEP_RECORD, MISMATCH_RECORD),
+                        help="the distortion records' configuration and the two records that its make targets write")
+    parser.add_argument("--follow", nargs=2, metavar=("CONFIG", "SPEC"),
+                        help="a configuration and the spec folder of its run, for the offset step; "
+                             "the first run's by default")
     parser.add_argument("--datasheet", default=DATASHEET)
     parser.add_argument("--block", action="append", choices=BLOCKS,
                         help="write only this part, once for each; every part when none is named")
@@ -332,7 +478,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     runs = args.run or results_table.DEFAULT_RUNS
     try:
-        texts = build(runs, args.model, args.area or AREA_RUNS, args.block or BLOCKS)
+        texts = build(runs, args.model, args.area or AREA_RUNS, args.block or BLOCKS, records=args.records,
+                      follow=args.follow)
         write(args.datasheet, texts, args.check)
     except (ResultsError, model_figures.ModelError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
