@@ -200,6 +200,74 @@ kit's devices make no noise in a transient run.
 | CMRR exceeded by 97.5 % of samples (`model_cmrr_high_lp_db`) | low-power mode, input VDD − 0.4 V | 76.39 | 78.87 | 78.87 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
 <!-- characteristics end -->
 
+## Distortion
+
+The buffer's distortion comes from the handover between its input pairs, in
+two terms. The dynamic term is the follower's input error, which grows with
+the input frequency, turned into current by an input gm that changes along
+the swing, so it rises about 20 dB a decade. The static term is the offset
+step. Across the handover the follower's offset moves from the PMOS pair's
+to the NMOS pair's, and mismatch makes the two differ. A step of height h at
+the handover puts about 0.28 h into harmonics 2 to 5 of a full-scale sine
+whatever its frequency, so a 1 mV step alone gives about −74 dB.
+
+The rows `distortion_fast` (10 kHz) and `distortion_low_power` (2 kHz) in the
+table above are simulated on the nominal netlist, without mismatch, so they
+give the dynamic term alone, and so does the sweep below. On a real part the
+offset step adds its own term, the same at every frequency, and it dominates
+wherever the dynamic term lies below it. The sentence under the mismatch
+table gives that range for each mode. Within it, judge the buffer's
+distortion by the mismatch samples rather than by the nominal rows.
+
+### Against frequency and over mismatch samples
+
+![Distortion against frequency](distortion.png)
+
+The sine runs from 0.2 V to VDD − 0.2 V through the testbench's 1 kOhm into
+4 pF, and the figure is harmonics 2 to 5 against the fundamental.
+`make distortion-sweep` simulates it and draws the plot above, and the first
+table below lists it. In low-power mode the figure rises steeply above
+50 kHz, because the largest slope of a full-scale sine (1.8 V/us at 200 kHz)
+nears that mode's slew rate (`model_slew_lp_vus` above).
+
+The second table gives the median and the worst over the fixed-seed mismatch
+samples of `make distortion-mismatch`, in fast mode at 10 kHz. Worst sample
+is the number of the sample with the highest figure, and the record of that
+target lists every sample.
+
+<!-- distortion begin: written by tools/datasheet.py -->
+| Frequency (kHz) | Fast mode (dB) | Low-power mode (dB) |
+| --- | --- | --- |
+| 1 | −96.7 | −85.6 |
+| 2 | −94.9 | −85.2 |
+| 5 | −91.1 | −83.6 |
+| 10 | −85.9 | −80.1 |
+| 20 | −80.1 | −74.5 |
+| 50 | −72.2 | −63.4 |
+| 100 | −66 | −51.1 |
+| 200 | −59.3 | −23 |
+
+Nominal netlist at typical, simulated on the whole extracted macro by `make distortion-sweep` on 2026-12-26.
+
+| Corner | Samples | Median (dB) | Worst (dB) | Worst sample | Source | Run |
+| --- | --- | --- | --- | --- | --- | --- |
+| typical | 40 | −74.3 | −66.8 | 20 | whole extracted macro | `make distortion-mismatch`, 2026-12-26 |
+| slow_hot | 40 | −73.9 | −66.4 | 20 | whole extracted macro | `make distortion-mismatch`, 2026-12-26 |
+
+At typical the median over the mismatch samples (−74.3 dB) lies above the nominal figure up to 20 kHz in fast mode and up to 20 kHz in low-power mode.
+<!-- distortion end -->
+
+### Offset step
+
+The offset step is the follower error at VDD − 0.4 V minus that at 0.4 V,
+read from the follow testbench's DC sweep on each mismatch sample of the
+`offset_step_yield` row. The table gives its spread over the samples, at
+each corner and mode of that row, and the row's own figure, the share of
+samples whose step lies within the row's bound.
+
+<!-- offset_step begin: written by tools/datasheet.py -->
+<!-- offset_step end -->
+
 ## The model and how far it agrees
 
 The Python model (model/buffer.py) states the buffer as two stages. The first
@@ -397,8 +465,12 @@ digital flow.
 `make datasheet` writes the tables between the marker comments and every
 plot from the last `signoff run` of signoff/buffer.toml and
 signoff/devices.toml, the reports of signoff/macro.toml and of each block's
-own configuration for the areas, and the
-model's figures and curves (build/signoff/buffer/spec/model/CORNER/). It
-fails when a run, a model file or a column is missing or garbled, instead of
-leaving a blank. `python3 -m tools.datasheet --check` reads every input and
+own configuration for the areas, the
+model's figures and curves (build/signoff/buffer/spec/model/CORNER/), and
+the distortion records that `make distortion-sweep` and
+`make distortion-mismatch` write. The offset step comes from the follow
+testbench's mismatch runs in the same `signoff run` of signoff/buffer.toml.
+The plot of distortion against frequency is drawn by `make distortion-sweep`
+alone. `make datasheet` fails when a run, a model file, a record, a sample or
+a column is missing or garbled, instead of leaving a blank. `python3 -m tools.datasheet --check` reads every input and
 writes nothing, and `--block` writes one part alone.
