@@ -283,6 +283,16 @@ each crossing of the specification's ranges that the locked corners leave
 out, on the schematic, and writes doc/crossings.md (about 20 minutes with
 `JOBS=2`).
 
+Two targets record distortion on the whole extracted macro outside CI, and
+their rows gate nothing. `make distortion-sweep` simulates the nominal
+netlist at typical from 1 kHz to 200 kHz in both modes and writes
+doc/distortion_sweep.md and doc/distortion.png. `make distortion-mismatch`
+simulates 40 fixed-seed mismatch samples in fast mode at 10 kHz, at typical
+and slow_hot, and writes doc/distortion_mismatch.md. On the run of
+2026-12-26 each distortion run took 13 s to 26 s, the sweep's 16 runs 4.7 min
+of CPU time (1 min 49 s with `JOBS=3`) and the mismatch target's 80 runs
+20 min (7 min 12 s with `JOBS=3`).
+
 The project needs:
 
 - ngspice 45 with the kit's OSDI models,
@@ -314,6 +324,7 @@ extracted macro in its Netlist column.
 | benches/ | one ngspice deck for each figure group |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the crossings' configuration, run by `make crossings` only |
+| records/ | the distortion records' configuration, run by `make distortion-sweep` and `make distortion-mismatch` only |
 | tests/ | unit tests, their cases and the planted faults |
-| tools/ | netlist reader, results table, datasheet tables and plots, model figure reader, layout plot, EXTBlock marker, crossings record, rules script |
-| doc/ | datasheet, design review, failures, crossings, plots |
+| tools/ | netlist reader, results table, datasheet tables and plots, model figure reader, layout plot, EXTBlock marker, crossings record, distortion records and plot, rules script |
+| doc/ | datasheet, design review, failures, crossings, distortion records, plots |
