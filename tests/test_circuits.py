@@ -156,11 +156,16 @@ def test_devices_configuration_matches_the_buffer():
     assert devices["spice"] == buffer["spice"]
     benches = bench_decks(devices)
     assert set(benches) == {"devices", "cascode"}
+    modes = {}
     for row in devices["spec"]:
         print(f"checking row {row['name']}")
         assert row["figure"].split(".")[0] in benches
-        assert row["at"] == {"low_power": [0, 1]}, "both modes"
+        assert set(row["at"]) == {"low_power"}
+        level = row["at"]["low_power"]
+        modes.setdefault(row["figure"], []).extend(level if isinstance(level, list) else [level])
         assert "corners" not in row and "samples" not in row, "every corner, nominal"
+    for figure, levels in modes.items():
+        assert sorted(levels) == [0, 1], f"{figure}: both modes, each once"
 
 
 def test_devices_rows_restate_the_device_rows():
