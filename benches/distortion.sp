@@ -3,6 +3,12 @@
 .param low_power=0 cload=4p fin=10k halve_step=0
 .param amplitude={vdd/2 - 0.2}
 .param points=1000
+
+* In low-power mode the switch copy of the vswitch generator is off and its
+* drain is held by leakage alone, so the last gmin step fails. A 1 TOhm
+* shunt on every node holds that drain and draws a few pA.
+.option rshunt=1e12
+
 .csparam fin={fin}
 .csparam halve_step={halve_step}
 .csparam points={points}

@@ -7,6 +7,11 @@
 .param window={2u + 3u * low_power}
 .param t_over={lead} t_return={lead + 2u} t_end={lead + 2u + window}
 .param step_limit={2n + 8n * low_power}
+
+* In low-power mode the switch copy of the vswitch generator is off and its
+* drain is held by leakage alone, so the last gmin step fails. A 1 TOhm
+* shunt on every node holds that drain and draws a few pA.
+.option rshunt=1e12
 .csparam side={side}
 .csparam middle={vdd/2}
 .csparam t_away={t_return - 0.5u}

@@ -2,6 +2,11 @@
 .include circuit/buffer.spice
 .param low_power=0 cload=4p
 
+* In low-power mode the switch copy of the vswitch generator is off and its
+* drain is held by leakage alone, so the last gmin step fails. A 1 TOhm
+* shunt on every node holds that drain and draws a few pA.
+.option rshunt=1e12
+
 * supplies, reference and mode; the ripple is on the vdd source itself
 vdd vdd 0 dc {vdd} ac 1
 ven enable 0 {vdd}
