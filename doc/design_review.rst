@@ -324,10 +324,10 @@ buffer row on the flat extraction of the whole macro.
      - Breaks the cascode floor
      - The mirror stays 1:1 by construction. Any cut of the handover peak is
        a current subtracted only while both pairs conduct.
-     - Belongs to the sixth step, which is not built yet. Today's circuit
-       has no expansive mirror, and row output_cascode_current holds at
-       3.48 units or more (fast_cold, low-power mode) with the folded
-       sources at 7.5 units. Open.
+     - The handover shunt draws its current from tail_p through a limiter
+       that copies the switch's current, and the NMOS tail mirror stays a
+       1:1 pair of 15u/3u devices. Row output_cascode_current holds at
+       3.21 units or more (fast_cold, low-power mode). Fixed.
    * - DR14
      - Low-power mode cannot reach a gm ratio of 0.9 with a wider PMOS pair,
        and a single 1 um NMOS tail mirror's current rises 27 % to 37 % with
@@ -336,9 +336,11 @@ buffer row on the flat extraction of the whole macro.
      - Targets of 0.87 (fast mode) and 0.85 (low-power mode), the PMOS pair
        sized from both modes, and a longer NMOS tail mirror with its lag
        checked again.
-     - Belongs to the sixth step, which is not built yet. Row
-       input_gm_flatness holds its present limit of 0.75 at 0.775 or more.
-       Open.
+     - Rows input_gm_flatness_fast (at least 0.87) and
+       input_gm_flatness_low_power (at least 0.85) on the schematic: least
+       0.8655 at slow_cold in fast mode, which misses and stays open in
+       signoff/pending with three attempts in doc/failures.md, and 0.8511 at
+       slow_hot in low-power mode. Open.
    * - DR15
      - With every block drawn, signoff simulates only extracted netlists, so
        a planted fault that patches a schematic alone changes nothing that
@@ -349,12 +351,10 @@ buffer row on the flat extraction of the whole macro.
        into the macro's GDS. The output stage adds a layout fault of its
        own, Cc's plates swapped.
      - Faults check of signoff/buffer.toml on the macro, with Cc on
-       mirror_out: miller_half_area is caught by phase_margin (30.7° at
-       fast_cold, 4 pF, fast mode, VDD − 0.4 V), nbias_held_off by
-       startup_follows (3200 mV at fast_cold, fast mode). The Miller fault
-       moves the model's phase margin at fast_cold from 62.9° to 40.1°
-       (``signoff sim signoff/buffer.toml model --corner fast_cold`` on a
-       patched copy). cc_plates_swapped is caught by LVS in
+       mirror_out: miller_half_area is caught by phase_margin (29.8° at
+       fast_cold, 4 pF, fast mode, VDD − 0.4 V, with Cc at 1.84 pF and the
+       fault at half its area), nbias_held_off by startup_follows (3200 mV
+       at fast_cold, fast mode). cc_plates_swapped is caught by LVS in
        signoff/output_stage.toml. Fixed.
    * - DR16
      - The sink as 20 fingers of 40 um with ties only around it puts the

@@ -12,8 +12,11 @@ Complementary NMOS and PMOS input pairs fold into one cascoded summing stage,
 whose single-ended output drives a class-A common-source output stage. One
 PMOS tail of four units feeds the PMOS pair. As the input rises, a PMOS current
 switch takes that tail away from the pair and hands it through a 1:1 NMOS
-mirror to the NMOS pair, so one pair conducts near each end of the range and
-the input gm stays within 25 % of its largest value across the handover. The
+mirror to the NMOS pair, so one pair conducts near each end of the range.
+While both pairs conduct, a second PMOS pair on the same tail draws off part
+of the tail into a limiter that copies the switch's current, so the input gm
+does not peak at the handover; it stays within 14 % of its largest value
+across the range in fast mode and within 15 % in low-power mode. The
 switch's gate line vswitch is one NMOS VGS plus an offset that is the same in
 both modes. The 5 uA reference flows into a stacked diode of one unit in fast
 mode and of five units in low-power mode, and every bias line is made by a
@@ -212,7 +215,7 @@ two nets that share a track would overlap along it.
 
 | Block | Drawing |
 |---|---|
-| core | one cell per finger, in rows from the bottom up: the NMOS mirror as ABBA with its cascodes, the NMOS pair as ABBA ABBA and the tail mirror as ABBA, the PMOS pair as ABBA ABBA ABBA ABBA with the switch in the n-well on tail_p, the folded sources interleaved, then the cascodes, the PMOS tail and the keep-alive device in the n-well on vdd, dummies at the ends of every matched group |
+| core | one cell per finger, in rows from the bottom up: the NMOS mirror as ABBA with its cascodes, the NMOS pair as ABBA ABBA, the tail mirror as ABBA and the shunt's limiter, the PMOS pair as ABBA ABBA ABBA ABBA with the shunt pair and the switch in the n-well on tail_p, the folded sources interleaved with the keep-alive device beside them, then the cascodes and the PMOS tail in the n-well on vdd, dummies at the ends of every matched group. The limiter and the keep-alive device are shorter than their rows' tracks and take the tracks nearest the row's middle |
 | bias | at the bottom, the vswitch and ncas capacitors with the offset resistor between them, drawn as 20 straight rppd sections that LVS merges; above them the nsink and ptail capacitors, with the Metal2 bus of every line over the nsink capacitor; above that, on the left, one NMOS row with the reference diode's five units and the NMOS copy of every line interdigitated between dummies, their cascodes in the same order, and the nsink diode, and on the right, in the n-well, the psource diode with the nsink and ncas copies, the vswitch parts and the ptail and pcas diodes, each group interdigitated between dummies, with the psource and pcas capacitors; the inverters, mode gates and off switches in short rows at the top. Every capacitor is tied to its own line's rail |
 | output_stage | the sink as two rows of 20 fingers of 20 um around a substrate tie strip, the driver and the clamp in one n-well, and Cc over the sink with its bottom plate on out and its top plate on mirror_out, which runs up its own Metal3 trunk to the port; the driver's and the sink's drains meet on one short out strap |
 

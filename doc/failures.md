@@ -764,3 +764,34 @@ bench needs no shunt, and with one its figure at slow_hot in fast mode at
 macro). A testbench of an integrator that closes the follower through a
 large resistor should set the same shunt, or close the loop at DC with an
 inductor, as the gain bench does.
+
+## Wrong-way jump and falling slew after the input devices grew
+
+On the whole extracted macro the full-range falling step's wrong-way jump
+at fast_cold rose from 25.9 mV to 65.9 mV in fast mode and from 178.1 mV to
+194.0 mV in low-power mode, over the fullstep_jump rows, and the falling
+step itself slowed: fullstep_fast 392 ns against 324 ns, overdrive_fast
+399.9 ns against 313 ns (limits 400 ns). On the schematic at fast_cold the
+jump reads 30.8 mV with the landed input devices and 68.9 mV now. Taking
+one change back at a time gives 55.5 mV with the PMOS pair at 80u, 58.6 mV
+without the shunt pair, 60.0 mV with the NMOS pair at 40u/2u and 69.2 mV
+with Cc at 1.64 pF, so every input device that grew adds to the jump.
+
+The falling slew loses current to the gates on inn. While out falls, the
+PMOS pair's inn device and the shunt pair's inn device are off and in
+accumulation, and their gate-to-well capacitance (about 0.5 pF, the well
+being tail_p) takes C·dV/dt from the tail. At fast_cold, fast mode, the
+PMOS pair's inp device carries 13 uA to 16 uA of the 20.2 uA tail during the
+fall (device currents in a copy of the fullstep deck, schematic).
+
+Three repairs were tried on the schematic at fast_cold, fast mode:
+
+- cross-coupled capacitors from inp to mirror_in and fold_in and from inn
+  to mirror_out and fold_out (80 fF and 40 fF): 56.1 mV;
+- a shunt pair of a quarter of the gate area (20u/0.75u): 61.1 mV, with
+  low-power gm flatness down to 0.79 at fast_cold;
+- 150 fF and 300 fF from stage1 to vdd: 72.6 mV and 72.4 mV, and the
+  falling step slower.
+
+None reaches the rows' 26 mV and 179 mV without giving up the gm flattening
+or the smaller offset step, so both rows stay open in signoff/pending.
