@@ -65,8 +65,8 @@ passives). Two configurations judge the buffer:
 
 | Configuration | Netlist | Rows |
 |---|---|---|
-| signoff/buffer.toml | the whole macro, extracted flat with the capacitance of every device and wire | the specification's rows, the model's agreement, and the project's rows on settling (to 1 mV and to 0.4 mV, and the full-range step), gain margin, supply rejection, overdrive recovery, bias-line excursion, CMRR with mismatch, start-up, hold and the mirror's pole |
-| signoff/devices.toml | schematic | device operating points: the tails at the handover centre, the off pair's share, input gm flatness, generator currents and mode ratio, the output-side cascode current |
+| signoff/buffer.toml | the whole macro, extracted flat with the capacitance of every device and wire | the specification's rows, the model's agreement, and the project's rows on settling (to 1 mV and to 0.4 mV, and the full-range step with its wrong-way jump), gain margin, phase and gain margin across the handover, distortion, the offset step's yield over mismatch, supply rejection, overdrive recovery, bias-line excursion, CMRR with mismatch, start-up, hold and the mirror's pole |
+| signoff/devices.toml | schematic | device operating points: the tails at the handover centre, the off pair's share, input gm flatness in each mode, the output-side cascode's gm against the largest input gm, generator currents and mode ratio, the output-side cascode current |
 
 The benches of signoff/buffer.toml read node voltages and source currents
 only, because the extracted devices are renumbered. A capacitance-only
