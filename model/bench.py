@@ -95,6 +95,13 @@ def fit_rolloff(frequency, transconductance, top):
                         bounds=(np.log(2 * np.pi * 1e5), np.log(2 * np.pi * 1e11)))
 
 
+def rolloff_top(frequency, transconductance, crossover):
+    """Top of the roll-off fit: five times the crossover, or an octave below the notch above it."""
+    above = frequency > crossover
+    notch = frequency[above][np.argmin(np.abs(transconductance[above]))]
+    return min(5 * crossover, notch / 2)
+
+
 def fit_capacitance(frequency, admittance, top=100e6):
     """A capacitance from an admittance that is s C up to top."""
     return fit_response(frequency, admittance, top, lambda s, capacitance: s * capacitance, [1e-12])[0]
@@ -150,11 +157,16 @@ def loop_at(level, core, output, lines, diodes, roles, sink_devices):
     # The loop closes through inn, whose signal passes the NMOS mirror. Above
     # a few times the crossover that Gm / Cc sets, the mirror and cascode
     # nodes add a notch that three parameters cannot follow, so the fit stops
-    # at five times that crossover.
+    # at five times that crossover. In the NMOS pair's range the notch lies
+    # only 4 to 8 times above the crossover, and a window that reaches it
+    # leaves one real pole near 25 MHz with the other at its bound, which
+    # makes the rising step overshoot where the transistors do not. The fit
+    # therefore also stops an octave below the notch.
     core_frequency, _, transconductance = core.transconductance[k]
     gm = transconductance[0].real
     crossover = gm / (2 * np.pi * miller)
-    zero, pole_a, pole_b = fit_rolloff(core_frequency, transconductance, top=5 * crossover)
+    zero, pole_a, pole_b = fit_rolloff(core_frequency, transconductance,
+                                       top=rolloff_top(core_frequency, transconductance, crossover))
     # node capacitances read near that crossover
     core_frequency, core_admittance = core.admittance[k]
     resistance_1 = 1 / core_admittance[0].real

@@ -125,6 +125,15 @@ def test_crossover_needs_a_crossing():
         model.crossover_and_margin(frequency, np.full(10, 10.0 + 0j))
 
 
+def test_rolloff_fit_stops_an_octave_below_a_near_notch():
+    print("checking the roll-off fit's top with a notch at 80 MHz and at 1 GHz, crossover 16 MHz")
+    frequency = np.logspace(4, 9, 101)
+    near = 1 + np.log(frequency / 80e6) ** 2 + 0j
+    far = 1 + np.log(frequency / 1e9) ** 2 + 0j
+    assert bench.rolloff_top(frequency, near, 16e6) == pytest.approx(40e6, rel=0.01)
+    assert bench.rolloff_top(frequency, far, 16e6) == pytest.approx(80e6)
+
+
 # Yields
 
 def test_gaussian_yield_at_three_sigma():

@@ -764,3 +764,42 @@ bench needs no shunt, and with one its figure at slow_hot in fast mode at
 macro). A testbench of an integrator that closes the follower through a
 large resistor should set the same shunt, or close the loop at DC with an
 inductor, as the gain bench does.
+
+## Model overshoot at fast_cold after the handover shunt
+
+After the handover shunt, the wider PMOS pair and Cc of 1.84 pF, the model's
+rising step at fast_cold on the whole extracted macro settled in 130.2 ns
+against the transistors' 103.8 ns (25.5 %, over the model_agreement row),
+while the schematic gave 114.7 ns against 103.7 ns. The model's step
+overshot by 1.3 mV near 120 ns and left the 1 mV band late, where the
+transistors approach from below. A 10 mV step at 1.8 V showed the same in
+the small signal: the model overshot by 0.8 % and the transistors not at
+all. Of every loop parameter at 1.8 V, only the first stage's roll-off moved
+the figure between the extracted and the schematic core (130.2 ns against
+115.6 ns when swapped). In the NMOS pair's range Gm through inn has a notch
+4 to 8 times above the crossover (79 MHz at fast_cold, crossover 16 MHz),
+and the fit window of five times the crossover reached it. The fit then
+left one real pole near 27 MHz with the other at its bound, and the small
+difference between the two netlists near the notch decided which solution
+it found.
+
+The fit now also stops an octave below the notch, the least |Gm| above the
+crossover. Both netlists then give a pole pair near 45 MHz with a zero near
+90 MHz, and the overshoot falls to 0.1 mV. In `signoff sim
+signoff/buffer.toml model` on the whole extracted macro (model against
+transistors):
+
+| Corner | Rising before (ns) | Rising after (ns) | Transistors (ns) | Error before / after |
+|---|---|---|---|---|
+| typical | 140.6 | 148.2 | 137.4 | 2.3 % / 7.8 % |
+| slow_cold | 170.2 | 172.4 | 157.2 | 8.2 % / 9.7 % |
+| slow_hot | 176.1 | 182.5 | 167.2 | 5.3 % / 9.1 % |
+| fast_cold | 130.2 | 118.2 | 103.8 | 25.5 % / 13.9 % |
+
+The falling figures did not move. The model is now slower than the
+transistors at every corner, because it passes the handover about 8 ns
+behind them. Its slewing current comes from a ramp of the held core at
+I_tail/Cc (12 V/µs at fast_cold), while the transistors cross the handover
+near 9 V/µs and finish it at a lower output level, with 3 µA to 4 µA more
+current into Cc between 50 ns and 65 ns after the edge. That part is not
+modelled yet.
