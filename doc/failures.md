@@ -525,6 +525,9 @@ raises this figure but lowers fast mode at the cold corners, where the PMOS
 pair already exceeds the NMOS pair (0.853 at slow_cold with 105u), and a
 4 um tail mirror gained under 0.01.
 
+With the NMOS pair at 125 um² and the 22u/6.6u mirror the same bench gives
+0.851 there, which meets the row with 0.001 to spare.
+
 ## Folded sources' noise set by the psource line
 
 The folded sources give about 47 % of the noise at slow_hot, 0.4 V. Their
@@ -764,6 +767,17 @@ bench needs no shunt, and with one its figure at slow_hot in fast mode at
 macro). A testbench of an integrator that closes the follower through a
 large resistor should set the same shunt, or close the loop at DC with an
 inductor, as the gain bench does.
+
+The full run of signoff/buffer.toml then showed the supply rejection,
+overdrive and distortion benches starting from the transient fallback in
+low-power mode for the same reason, and they set the same shunt. A circuit
+fix was tried on the schematic: an NMOS switch (1u/0.6u, gate on lp) that
+ties switch_mid to switch_ref in low-power mode, where the cascode between
+them carries no current. With it every low-power run of the settle, supply
+rejection, overdrive and distortion benches converged by gmin stepping
+without the shunt. It was not drawn, because the bias block's narrow rows
+took it only with 0.6 um more height, which put the macro at 30,032 um²,
+over its area goal, and its drain was left unconnected in that row.
 
 ## Wrong-way jump and falling slew after the input devices grew
 
