@@ -316,10 +316,16 @@ proc draw_row {name fingers places x_offset y_bottom} {
     set middle [expr {$centre + ($low + $high) / 2.0}]
 
     # Track slots in order, or from the middle outwards with a short
-    # finger's nets first
+    # finger's nets first. A spare slot keeps the short finger's tracks
+    # about the middle when their count and the row's differ in parity.
+    set slot_count $count
+    set tall_room [expr {int(floor(($high - $low - 0.3) / $track_pitch + 1e-6)) + 1}]
+    if {[llength $short_nets] % 2 != $count % 2 && $tall_room > $count} {
+        incr slot_count
+    }
     set slots {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend slots [list $i [expr {abs($i - ($count - 1) / 2.0)}]]
+    for {set i 0} {$i < $slot_count} {incr i} {
+        lappend slots [list $i [expr {abs($i - ($slot_count - 1) / 2.0)}]]
     }
     if {[llength $short_nets] > 0} {
         set slots [lsort -real -index 1 $slots]
@@ -330,8 +336,11 @@ proc draw_row {name fingers places x_offset y_bottom} {
     }
     set track_y [dict create]
     foreach net $ordered slot $slots {
+        if {$net eq ""} {
+            break
+        }
         set i [lindex $slot 0]
-        dict set track_y $net [snap [expr {$middle + ($i - ($count - 1) / 2.0) * $track_pitch}]]
+        dict set track_y $net [snap [expr {$middle + ($i - ($slot_count - 1) / 2.0) * $track_pitch}]]
     }
     if {[llength $short_nets] > 0} {
         foreach finger $fingers {

@@ -848,3 +848,16 @@ I_tail/Cc (12 V/µs at fast_cold), while the transistors cross the handover
 near 9 V/µs and finish it at a lower output level, with 3 µA to 4 µA more
 current into Cc between 50 ns and 65 ns after the edge. That part is not
 modelled yet.
+
+## Planted fault refused by the row builder
+
+With nmos_pair_wrong_side applied, the NMOS pair's row loses fold_out and
+has five source and drain tracks instead of six. The row builder then put
+the limiter's two nets on the middle track and the one beside it, 0.6 um
+off the middle, past the contacts of the 1.2 um limiter, and refused to
+draw the row, so the fault's build failed and the faults check of
+signoff/core.toml reported no catch. When a short finger's track count and
+the row's differ in parity, the builder now leaves a spare slot so that
+the short finger's tracks lie half a pitch either side of the middle. The
+patched core builds and fails LVS, and the unpatched core is drawn as
+before.
