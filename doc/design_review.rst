@@ -13,7 +13,8 @@ crossings, found R1 to R7, and comparing the model with the transistors found
 R8. The plan of the fourth step (the drawn macro) and of the step that
 flattens gm across the handover was reviewed once more (DR13 to DR17), and
 so was the plan for the dynamics that a 12-bit converter needs (DR18 and
-DR19). No limit was eased for any case.
+DR19), and the plan for the pair handover and the model's repair (DR20 to
+DR24). No limit was eased for any case.
 
 Unless a row names another run, figures come from ``signoff run
 signoff/buffer.toml`` with the core extracted from its layout and the bias
@@ -425,3 +426,99 @@ schematic.
        levels, every corner: least 12.5 dB at fast_cold, 4 pF, fast mode,
        0.4 V. Row phase_margin: least 63.8° at fast_cold, 4 pF, fast mode,
        VDD − 0.4 V, above the 60° design target. Fixed.
+
+Sixth step: the pair handover
+-----------------------------
+
+The plan of the sixth step, which flattens the input gm across the handover
+and reduces the offset step there, and of the seventh step's model repair,
+was reviewed by hand with first-order equations and an inversion model
+fitted to the devices bench (DR20 to DR24). DR21 was confirmed by the
+distortion of twelve mismatch samples on the whole extracted macro. Figures
+of this section come from ``signoff run signoff/buffer.toml`` on 2026-12-26
+on the whole extracted macro and from ``signoff run signoff/devices.toml``
+on the schematic, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR20
+     - Flattening gm by moving the pairs toward weak inversion raises the
+       largest gm1 about 1.4 times, which costs about 3 dB of gain margin,
+       and buying it back with cascode current breaks the low-power
+       supply budget.
+     - Breaks a budget
+     - The peak is cut instead: a shunt pair on tail_p, limited to a copy
+       of the switch's current, takes tail current only while both pairs
+       conduct. The PMOS pair is 100u/1.5u, no more than the match of its
+       ends needs. The largest gm1 is 158.9 uS at typical in fast mode
+       against 172.5 uS before, and the cascode under Cc keeps three times
+       it with no added current.
+     - Row cascode_gm_ratio (at least 3): least 3.18 (fast_cold, fast
+       mode). Rows gain_margin least 12.95 dB (fast_cold, fast mode,
+       0.5 pF, VDD/2), phase_margin least 59.86° (fast_cold, fast mode,
+       4 pF, VDD − 0.4 V), supply_fast 230.7 uA and supply_low_power
+       47.38 uA at typical, as before. Gm flatness: see DR14. Fixed.
+   * - DR21
+     - The distortion of a real part is set by the offset step across the
+       handover, which rows on the nominal netlist cannot see. Twelve
+       mismatch samples gave −63.0 dB to −85.5 dB against −86.4 dB nominal
+       (typical, 10 kHz, fast mode).
+     - Misses the intent
+     - The distortion rows are stated as the dynamic term alone. The follow
+       bench prints each sample's offset step, and the NMOS pair, whose
+       share of the step is the largest, grew from 80 um² to 125 um² each,
+       which took the step's sigma from 1.36 mV to 1.13 mV (typical, fast
+       mode). ``make distortion-mismatch`` records 40 samples.
+     - Row offset_step_yield (38 of 40 within 2 mV, typical and slow_cold,
+       both modes): 37 of 40 at three of the four, open in
+       signoff/pending with its three attempts. Rows distortion_fast and
+       distortion_low_power (at most −80 dB, every corner): worst
+       −82.04 dB (slow_hot, fast mode, 10 kHz) and −84.26 dB (fast_cold,
+       low-power mode, 2 kHz). The mismatch record gives a median of
+       −74.3 dB at typical and −73.9 dB at slow_hot (aim −78 dB).
+       Open.
+   * - DR22
+     - The macro had 603 um² left under its 30,000 um² goal, less than the
+       planned changes need.
+     - Breaks a budget
+     - The core grew by 786 um² (5,476 um² to 6,262 um²). The area came
+       from the keep-alive device's own row, which was removed by drawing
+       that device at 1.2u/4.8u beside the folded sources, from the
+       limiter placed in the NMOS pair's row, from the output stage moved
+       to 2.15 um beside the core, and from Cc (1.84 pF) staying over the
+       sink. Cc over the MOS decoupling was not needed. The NMOS pair was
+       held at 125 um² each, because taller fingers would not fit.
+     - The macro configuration's area goal: 29,931 um². Fixed.
+   * - DR23
+     - The loop bench never runs where gm1 is largest, near the handover
+       centre.
+     - Hides a stability fault
+     - The loop bench also runs at 0.9 V, 1.1 V, 1.3 V and 1.5 V, and a run
+       whose phase never falls through −180° below 10 GHz prints the least
+       distance of the loop gain under 0 dB where the phase is beyond −170°.
+     - Rows handover_phase_margin (at least 55°) and handover_gain_margin
+       (at least 10 dB), both modes, 0.5 pF and 4 pF: least 57.85°
+       (fast_cold, fast mode, 4 pF, 1.1 V) and 12.84 dB (slow_cold, fast
+       mode, 0.5 pF, 1.5 V). Fixed.
+   * - DR24
+     - The model's missing slew current is not at the Miller return but in
+       the tails, in Cc's extracted value and in the NMOS tail mirror's
+       decay, which a longer mirror makes larger.
+     - Aims the model's repair at the wrong node
+     - The NMOS tail mirror is 15u/3u (45 um² a side), and its lag is
+       judged on the falling rows. The model's roll-off fit now stops an
+       octave below the notch that the NMOS pair's range shows in gm,
+       which had made the model overshoot at fast_cold. The model's
+       slewing current is left to the seventh step.
+     - Rows fall_fast (worst 154.8 ns at typical), fine_settle_fast (worst
+       177.3 ns at slow_hot) and model_agreement (locked, at most 20 %):
+       13.9 % at fast_cold, where it read 25.5 % before the fit was
+       repaired. The model still runs about 8 ns behind the transistors
+       through the handover. Open.

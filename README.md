@@ -86,51 +86,62 @@ The crossings of the ranges that the locked corners leave out are recorded
 in doc/crossings.md.
 
 <!-- results begin: written by tools/results_table.py -->
-Figures from `signoff run signoff/buffer.toml` on 2026-12-25, simulated on the flat extraction of the whole macro (capacitance), every wire drawn, and from `signoff run signoff/devices.toml` on 2026-12-25, simulated on the schematic netlists. The Model column holds the model's worst over the corners, from its figures of 2026-12-25 in the run of signoff/buffer.toml.
+Figures from `signoff run signoff/buffer.toml` on 2026-12-26, simulated on the flat extraction of the whole macro (capacitance), every wire drawn, and from `signoff run signoff/devices.toml` on 2026-12-26, simulated on the schematic netlists. The Model column holds the model's worst over the corners, from its figures of 2026-12-26 in the run of signoff/buffer.toml.
 
 | Row | Limit | Typical | Worst corner | Model | Status | Netlist | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | ≤ 10 mV | 0.5469 | 0.5469 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| function | ≤ 10 mV | 0.5469 | 0.8554 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| settle_fast | ≤ 400 ns | 115.6 | 141.1 at slow_hot low_power=0 | 159.7 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| settle_low_power | ≤ 2500 ns | 536.1 | 623.2 at slow_hot low_power=1 | 670.1 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| phase_margin | ≥ 55 deg | 69.31 | 63.79 at fast_cold cload=4p low_power=0 vin={vdd-0.4} | 64.91 at fast_cold | met | whole macro extracted | buffer, 2026-12-25 |
-| startup | ≤ 20 us | 5.609 | 6.832 at slow_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| open_loop_gain | ≥ 60 dB | 100.4 | 95.25 at fast_cold low_power=1 | 112.9 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| cmrr | ≥ 55 dB | 91.91 | 88.4 at fast_cold low_power=1 vin=0.4 | | met | whole macro extracted | buffer, 2026-12-25 |
-| follower_error_yield | ≥ 0.975 | | 1 at slow_cold low_power=0, mean of 40 samples | 1 at typical | met | whole macro extracted | buffer, 2026-12-25 |
-| supply_fast | ≤ 250 uA | 230.7 | 230.7 at typical low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| supply_low_power | ≤ 50 uA | 47.38 | 47.38 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| model_agreement | ≤ 20 % | 13.76 | 13.79 at fast_cold | | met | whole macro extracted | buffer, 2026-12-25 |
-| noise | ≤ 40 nV/rtHz | 35.41 | 42.43 at slow_hot low_power=0 vin=0.4 | 42.42 at slow_hot | stretch, unmet | whole macro extracted | buffer, 2026-12-25 |
-| gain_margin | ≥ 10 dB | 14.16 | 12.54 at fast_cold cload=4p low_power=0 vin=0.4 | | met | whole macro extracted | buffer, 2026-12-25 |
-| fall_fast | ≤ 400 ns | 124.3 | 135.1 at slow_hot low_power=0 | 171.1 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| fall_low_power | ≤ 2500 ns | 612.5 | 709 at slow_hot low_power=1 | 787.8 at slow_hot | met | whole macro extracted | buffer, 2026-12-25 |
-| bias_kick | ≤ 20 mV | 12.55 | 14.43 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| fine_settle_fast | ≤ 400 ns | 134.3 | 142.8 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| fine_settle_low_power | ≤ 2500 ns | 626.8 | 732.2 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| fine_window_end | ≤ 0.05 mV | 0.0003397 | 0.0003397 at typical low_power=0 stretch=5 | | met | whole macro extracted | buffer, 2026-12-25 |
-| fine_tolerance | ≤ 2 % | 0.9719 | 0.9719 at typical halve_reltol=1 low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| hold_fast | ≤ 400 ns | 132.2 | 132.2 at typical low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| hold_low_power | ≤ 2500 ns | 480.5 | 485.1 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| mirror_pole | ≥ 47 MHz | 76.93 | 69.5 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| cmrr_mismatch | ≥ 55 dB | 69.65 | 69.65 at typical low_power=0 vin=0.4 sample 2 | | met | whole macro extracted | buffer, 2026-12-25 |
-| startup_follows | ≤ 10 mV | 0.5421 | 0.8504 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| fullstep_fast | ≤ 400 ns | 300.9 | 324.4 at fast_cold low_power=0 | | met | whole macro extracted | buffer, 2026-12-25 |
-| fullstep_low_power | ≤ 2500 ns | 1583 | 1699 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| psrr_100k | ≥ 40 dB | 55.2 | 53.29 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| psrr_1m | ≥ 26 dB | 37.09 | 35.58 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| overdrive_fast | ≤ 400 ns | 313.3 | 313.3 at typical low_power=0 side=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| overdrive_low_power | ≤ 2500 ns | 1422 | 1440 at fast_cold low_power=1 side=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| overdrive_side | ≥ 1 V | 1.647 | 1.345 at slow_hot low_power=0 side=1 | | met | whole macro extracted | buffer, 2026-12-25 |
-| tail_p_saturation | ≥ 50 mV | 1362 | 540 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
-| tail_n_saturation | ≥ 50 mV | 209.9 | 191.9 at fast_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
-| tail_n_off_share | ≤ 0.01 | 0.002168 | 0.002632 at slow_hot low_power=1 | | met | schematic | devices, 2026-12-25 |
-| tail_p_off_share | ≤ 0.01 | 3.094e-07 | 6.167e-06 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
-| input_gm_flatness | ≥ 0.75 | 0.779 | 0.7748 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-25 |
-| generator_current | ≤ 3 % | 0.6865 | 0.8857 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-25 |
-| line_ratio | 4.85 to 5.15 | 5.01 | 5.022 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-25 |
-| output_cascode_current | ≥ 1 units | 3.864 | 3.479 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-25 |
+| function_typical | ≤ 10 mV | 0.5126 | 0.5126 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| function | ≤ 10 mV | 0.5126 | 0.8048 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| settle_fast | ≤ 400 ns | 137.4 | 167.2 at slow_hot low_power=0 | 182.5 at slow_hot | met | whole macro extracted | buffer, 2026-12-26 |
+| settle_low_power | ≤ 2500 ns | 580.8 | 700.4 at slow_hot low_power=1 | 749.7 at slow_hot | met | whole macro extracted | buffer, 2026-12-26 |
+| phase_margin | ≥ 55 deg | 66.58 | 59.86 at fast_cold cload=4p low_power=0 vin={vdd-0.4} | 64.89 at fast_cold | met | whole macro extracted | buffer, 2026-12-26 |
+| startup | ≤ 20 us | 5.708 | 6.864 at slow_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| open_loop_gain | ≥ 60 dB | 100.7 | 95.6 at fast_cold low_power=1 | 113.5 at slow_hot | met | whole macro extracted | buffer, 2026-12-26 |
+| cmrr | ≥ 55 dB | 92.4 | 87.99 at fast_cold low_power=1 vin=0.4 | | met | whole macro extracted | buffer, 2026-12-26 |
+| follower_error_yield | ≥ 0.975 | | 1 at slow_cold low_power=0, mean of 40 samples | 1 at typical | met | whole macro extracted | buffer, 2026-12-26 |
+| supply_fast | ≤ 250 uA | 230.7 | 230.7 at typical low_power=0 | | met | whole macro extracted | buffer, 2026-12-26 |
+| supply_low_power | ≤ 50 uA | 47.38 | 47.38 at typical low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| model_agreement | ≤ 20 % | 7.823 | 13.9 at fast_cold | | met | whole macro extracted | buffer, 2026-12-26 |
+| noise | ≤ 40 nV/rtHz | 32.8 | 39.42 at slow_hot low_power=0 vin=0.4 | 39.41 at slow_hot | met | whole macro extracted | buffer, 2026-12-26 |
+| gain_margin | ≥ 10 dB | 13.46 | 12.95 at fast_cold cload=0.5p low_power=0 vin={vdd/2} | | met | whole macro extracted | buffer, 2026-12-26 |
+| handover_phase_margin | ≥ 55 deg | 62.86 | 57.85 at fast_cold cload=4p low_power=0 vin=1.1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| handover_gain_margin | ≥ 10 dB | 13.46 | 12.84 at slow_cold cload=0.5p low_power=0 vin=1.5 | | met | whole macro extracted | buffer, 2026-12-26 |
+| fall_fast | ≤ 400 ns | 154.8 | 154.8 at typical low_power=0 | 191 at slow_hot | met | whole macro extracted | buffer, 2026-12-26 |
+| fall_low_power | ≤ 2500 ns | 732.2 | 836 at slow_hot low_power=1 | 919.7 at slow_hot | met | whole macro extracted | buffer, 2026-12-26 |
+| bias_kick | ≤ 20 mV | 11.79 | 13.32 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-26 |
+| fine_settle_fast | ≤ 400 ns | 161.8 | 177.3 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-26 |
+| fine_settle_low_power | ≤ 2500 ns | 742.5 | 858.2 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| fine_window_end | ≤ 0.05 mV | 0.0006379 | 0.0006379 at typical low_power=0 stretch=5 | | met | whole macro extracted | buffer, 2026-12-26 |
+| fine_tolerance | ≤ 2 % | 0.3758 | 0.3758 at typical halve_reltol=1 low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| hold_fast | ≤ 400 ns | 155 | 155 at typical low_power=0 | | met | whole macro extracted | buffer, 2026-12-26 |
+| hold_low_power | ≤ 2500 ns | 578 | 588.7 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| mirror_pole | ≥ 47 MHz | 66.35 | 59.98 at slow_hot low_power=0 | | met | whole macro extracted | buffer, 2026-12-26 |
+| cmrr_mismatch | ≥ 55 dB | 77.26 | 77.26 at typical low_power=0 vin=0.4 sample 14 | | met | whole macro extracted | buffer, 2026-12-26 |
+| offset_step_yield | ≥ 0.95 | 0.925 | 0.925 at typical low_power=0, mean of 40 samples | | pending | whole macro extracted | buffer, 2026-12-26 |
+| startup_follows | ≤ 10 mV | 0.5079 | 0.7998 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| fullstep_fast | ≤ 400 ns | 372.7 | 392 at fast_cold low_power=0 | | met | whole macro extracted | buffer, 2026-12-26 |
+| fullstep_low_power | ≤ 2500 ns | 1862 | 2025 at fast_cold low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| fullstep_jump_fast | ≤ 26 mV | 51.66 | 65.9 at fast_cold low_power=0 | | pending | whole macro extracted | buffer, 2026-12-26 |
+| fullstep_jump_low_power | ≤ 179 mV | 189.6 | 194 at fast_cold low_power=1 | | pending | whole macro extracted | buffer, 2026-12-26 |
+| psrr_100k | ≥ 40 dB | 55.11 | 53.19 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| psrr_1m | ≥ 26 dB | 37.18 | 35.79 at slow_hot low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| overdrive_fast | ≤ 400 ns | 390.7 | 399.9 at fast_cold low_power=0 side=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| overdrive_low_power | ≤ 2500 ns | 1803 | 1878 at fast_cold low_power=1 side=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| overdrive_side | ≥ 1 V | 1.647 | 1.345 at slow_hot low_power=0 side=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| distortion_fast | ≤ -80 dB | -85.88 | -82.04 at slow_hot fin=10k low_power=0 | | met | whole macro extracted | buffer, 2026-12-26 |
+| distortion_low_power | ≤ -80 dB | -85.23 | -84.36 at fast_cold fin=2k low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| distortion_tolerance_fast | ≤ 0.1 dB | 0.008035 | 0.008035 at typical fin=10k halve_step=1 low_power=0 | | met | whole macro extracted | buffer, 2026-12-26 |
+| distortion_tolerance_low_power | ≤ 0.1 dB | 0.01918 | 0.01918 at typical fin=2k halve_step=1 low_power=1 | | met | whole macro extracted | buffer, 2026-12-26 |
+| tail_p_saturation | ≥ 50 mV | 1362 | 540 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-26 |
+| tail_n_saturation | ≥ 50 mV | 211.7 | 189.3 at fast_cold low_power=0 | | met | schematic | devices, 2026-12-26 |
+| tail_n_off_share | ≤ 0.01 | 0.002423 | 0.002826 at slow_hot low_power=1 | | met | schematic | devices, 2026-12-26 |
+| tail_p_off_share | ≤ 0.01 | 9.191e-07 | 1.468e-05 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-26 |
+| input_gm_flatness_fast | ≥ 0.87 | 0.9068 | 0.8655 at slow_cold low_power=0 | | pending | schematic | devices, 2026-12-26 |
+| input_gm_flatness_low_power | ≥ 0.85 | 0.8538 | 0.8511 at slow_hot low_power=1 | | met | schematic | devices, 2026-12-26 |
+| cascode_gm_ratio | ≥ 3 | 3.292 | 3.178 at fast_cold low_power=0 | | met | schematic | devices, 2026-12-26 |
+| generator_current | ≤ 3 % | 0.6865 | 0.8857 at slow_cold low_power=0 | | met | schematic | devices, 2026-12-26 |
+| line_ratio | 4.85 to 5.15 | 5.01 | 5.022 at slow_hot low_power=0 | | met | schematic | devices, 2026-12-26 |
+| output_cascode_current | ≥ 1 units | 3.638 | 3.207 at fast_cold low_power=1 | | met | schematic | devices, 2026-12-26 |
 <!-- results end -->
 
 ![Settling error](doc/settling_error.png)

@@ -100,104 +100,118 @@ kit's devices make no noise in a transient run.
 <!-- characteristics begin: written by tools/datasheet.py -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Follower error (`function_typical`) | fast mode, 0.2 V to VDD − 0.2 V, at typical | 0.2057 | 0.2057 | 0.2057 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error (`function_typical`) | low-power mode, 0.2 V to VDD − 0.2 V, at typical | 0.5469 | 0.5469 | 0.5469 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error (`function`) | fast mode, 0.2 V to VDD − 0.2 V | 0.06565 | 0.2057 | 0.3329 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error (`function`) | low-power mode, 0.2 V to VDD − 0.2 V | 0.1742 | 0.5469 | 0.8554 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling (`settle_fast`) | fast mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 93.42 | 115.6 | 141.1 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode settling (`settle_low_power`) | low-power mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 420.8 | 536.1 | 623.2 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`phase_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 63.79 | 69.31 | 77.67 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`phase_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 66.95 | 73.56 | 82.55 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Start-up to 1 mV of the final output (`startup`) | fast mode, after the supply ramp and after enable | 1.72 | 1.983 | 2.28 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Start-up to 1 mV of the final output (`startup`) | low-power mode, after the supply ramp and after enable | 5.545 | 5.609 | 6.832 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain (`open_loop_gain`) | fast mode, least over inputs 0.2 V to VDD − 0.2 V | 97.83 | 108.2 | 116 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain (`open_loop_gain`) | low-power mode, least over inputs 0.2 V to VDD − 0.2 V | 95.25 | 100.4 | 115.1 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz (`cmrr`) | fast mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 91.91 | 91.91 | 108.5 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz (`cmrr`) | low-power mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 88.4 | 95.39 | 124.3 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | fast mode, at slow_cold | 1 | | 1 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | low-power mode, at slow_cold | 1 | | 1 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply current (`supply_fast`) | fast mode, largest over the input range, at typical | 230.7 | 230.7 | 230.7 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply current (`supply_low_power`) | low-power mode, largest over the input range, at typical | 47.38 | 47.38 | 47.38 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling time (`model_agreement`) | model against transistors, difference in percent | 12.78 | 13.76 | 13.79 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Input-referred noise density at 100 kHz (`noise`) | fast mode, estimate from .noise | 24.96 | 35.41 | 42.43 | nV/rtHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Gain margin of the follower loop where its phase first falls through -180 deg (`gain_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 12.54 | 14.16 | 22.4 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Gain margin of the follower loop where its phase first falls through -180 deg (`gain_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 14.49 | 15.65 | 27.13 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling (`fall_fast`) | fast mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 115.6 | 124.3 | 135.1 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode settling (`fall_low_power`) | low-power mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 541.6 | 612.5 | 709 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Largest excursion of any bias line from its value before the edge (`bias_kick`) | fast mode, during both steps | 11.21 | 11.96 | 14.43 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Largest excursion of any bias line from its value before the edge (`bias_kick`) | low-power mode, during both steps | 11.1 | 12.55 | 12.85 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling to 0.4 mV (`fine_settle_fast`) | fast mode, 0.6 V to 1.8 V step and back, 4 pF, the slower direction | 118.8 | 134.3 | 142.8 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode settling to 0.4 mV (`fine_settle_low_power`) | low-power mode, 0.6 V to 1.8 V step and back, 4 pF, the slower direction | 564.9 | 626.8 | 732.2 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Output at the end of each 0.4 mV settling window against its value after a window five times as long (`fine_window_end`) | fast mode, at typical | 0.0003397 | 0.0003397 | 0.0003397 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Output at the end of each 0.4 mV settling window against its value after a window five times as long (`fine_window_end`) | low-power mode, at typical | 1.9e−06 | 1.9e−06 | 1.9e−06 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Change of the 0.4 mV settling times when reltol is halved from 1e-5 (`fine_tolerance`) | fast mode, at typical | 0.9719 | 0.9719 | 0.9719 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Change of the 0.4 mV settling times when reltol is halved from 1e-5 (`fine_tolerance`) | low-power mode, at typical | 0.915 | 0.915 | 0.915 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode recovery of the sampling capacitor after a hold (`hold_fast`) | fast mode, inn tied ahead of the switch, 1 mV | 85.14 | 132.2 | 132.2 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode recovery of the sampling capacitor after a hold (`hold_low_power`) | low-power mode, inn tied ahead of the switch, 1 mV | 342.9 | 480.5 | 485.1 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Pole of the NMOS mirror's diode side (`mirror_pole`) | fast mode, at least twice the largest loop crossover (23.2 MHz, fast_cold, 0.5 pF) | 69.5 | 76.93 | 86.57 | MHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | fast mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 69.65 | 69.65 | 128.6 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | low-power mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 73.51 | 75.14 | 143.8 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Output against the input at the end of each start-up (`startup_follows`) | fast mode, input moved while disabled | 0.0644 | 0.1985 | 0.3273 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Output against the input at the end of each start-up (`startup_follows`) | low-power mode, input moved while disabled | 0.1736 | 0.5421 | 0.8504 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode settling (`fullstep_fast`) | fast mode, 0.2 V to VDD − 0.2 V step and back, 4 pF, 1 mV, slower direction | 230.2 | 300.9 | 324.4 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode settling (`fullstep_low_power`) | low-power mode, 0.2 V to VDD − 0.2 V step and back, 4 pF, 1 mV, slower direction | 1177 | 1583 | 1699 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply rejection at 100 kHz (`psrr_100k`) | fast mode, ripple on the vdd pin, input VDD/2, 4 pF | 62.92 | 65.14 | 66.58 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply rejection at 100 kHz (`psrr_100k`) | low-power mode, ripple on the vdd pin, input VDD/2, 4 pF | 53.29 | 55.2 | 56.02 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply rejection at 1 MHz (`psrr_1m`) | fast mode, ripple on the vdd pin, input VDD/2, 4 pF | 42.99 | 44.07 | 45.61 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Supply rejection at 1 MHz (`psrr_1m`) | low-power mode, ripple on the vdd pin, input VDD/2, 4 pF | 35.58 | 37.09 | 38.61 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Fast-mode recovery to 1 mV after 2 us of the input 0.3 V beyond either rail (`overdrive_fast`) | fast mode, 4 pF | 171.5 | 313.3 | 313.3 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Low-power-mode recovery to 1 mV after 2 us of the input 0.3 V beyond either rail (`overdrive_low_power`) | low-power mode, 4 pF | 758.7 | 1422 | 1440 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Least distance of the output from VDD/2 toward the overdriven rail (`overdrive_side`) | fast mode, last 0.5 us of the overdrive | 1.345 | 1.647 | 1.8 | V | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Least distance of the output from VDD/2 toward the overdriven rail (`overdrive_side`) | low-power mode, last 0.5 us of the overdrive | 1.349 | 1.649 | 1.8 | V | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | fast mode | 540 | 1362 | 1723 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | low-power mode | 738.3 | 1587 | 1913 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | fast mode | 191.9 | 209.9 | 247.3 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | low-power mode | 213.8 | 230.7 | 269.4 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | fast mode | 1.046e−05 | 0.001193 | 0.002058 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | low-power mode | 5.203e−05 | 0.002168 | 0.002632 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | fast mode | 1.858e−10 | 1.874e−08 | 6.502e−07 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | low-power mode | 8.997e−10 | 3.094e−07 | 6.167e−06 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Input gm of both pairs (`input_gm_flatness`) | fast mode, least against largest, 0.2 V to VDD − 0.2 V | 0.7748 | 0.779 | 0.7912 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Input gm of both pairs (`input_gm_flatness`) | low-power mode, least against largest, 0.2 V to VDD − 0.2 V | 0.801 | 0.801 | 0.8502 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Worst error of a bias generator's current against its nominal (`generator_current`) | fast mode | 0.6707 | 0.6865 | 0.8857 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Worst error of a bias generator's current against its nominal (`generator_current`) | low-power mode | 0.6707 | 0.6865 | 0.8857 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Fast-mode against low-power-mode current of each bias line (`line_ratio`) | fast mode, the ratio furthest from 5 | 4.989 | 5.01 | 5.022 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Fast-mode against low-power-mode current of each bias line (`line_ratio`) | low-power mode, the ratio furthest from 5 | 4.989 | 5.01 | 5.022 | | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Least current of the output-side summing cascodes (`output_cascode_current`) | fast mode, from 50 mV of the final output to the next edge, in bias units | 4.158 | 4.418 | 4.563 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Least current of the output-side summing cascodes (`output_cascode_current`) | low-power mode, from 50 mV of the final output to the next edge, in bias units | 3.479 | 3.864 | 4.128 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-25 |
-| Settling, rising step (`model_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 106.3 | 131.6 | 159.7 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step (`model_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 123.5 | 146.1 | 171.1 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, rising step (`model_settle_lp_ns`) | low-power mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 456.2 | 559.5 | 670.1 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step (`model_fall_lp_ns`) | low-power mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 592.9 | 684.2 | 787.8 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, rising step, transistors in the model bench (`tran_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 93.42 | 115.6 | 141.1 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, falling step, transistors in the model bench (`tran_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 115.6 | 124.3 | 135.1 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, model against transistors (`settle_error_pct`) | fast mode, rising step | 12.78 | 13.76 | 13.79 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Settling, model against transistors (`fall_error_pct`) | fast mode, falling step | 6.801 | 17.48 | 26.72 | % | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Slew rate, tail current into Cc (`model_slew_vus`) | fast mode | 11.08 | 12.18 | 13.54 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Slew rate, tail current into Cc (`model_slew_lp_vus`) | low-power mode | 2.216 | 2.437 | 2.709 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Loop crossover, largest (`model_crossover_mhz`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 10.84 | 13.34 | 16.71 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 3.358 | 4.38 | 5.803 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 64.91 | 69.9 | 72.6 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 71.46 | 76.18 | 79.44 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Gain margin, least (`model_gain_margin_db`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 15.42 | 17.35 | 18.56 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Gain margin (`model_gain_margin_lp_db`) | low-power mode, 4 pF, input at VDD/2 | 16.5 | 16.76 | 17.81 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain, least (`model_gain_db`) | fast mode, inputs 0.2 V to VDD − 0.2 V | 112.9 | 116.7 | 119.8 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Open-loop DC gain, least (`model_gain_lp_db`) | low-power mode, inputs 0.2 V to VDD − 0.2 V | 115.1 | 117.6 | 119.9 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_p_mv`) | fast mode, PMOS pair alone conducting | 1.637 | 1.699 | 1.728 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_n_mv`) | fast mode, NMOS pair alone conducting | 1.656 | 1.659 | 1.684 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_p_lp_mv`) | low-power mode, PMOS pair alone conducting | 1.872 | 2.017 | 2.102 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Random offset, sigma (`model_offset_sigma_n_lp_mv`) | low-power mode, NMOS pair alone conducting | 1.779 | 1.801 | 1.817 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Input-referred noise density, largest (`model_noise_nv`) | fast mode, 100 kHz, inputs 0.4 V, VDD/2, VDD − 0.4 V | 27.79 | 35.4 | 42.42 | nV/rtHz | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error yield, within 10 mV (`model_yield_follow`) | fast mode, 0.2 V to VDD − 0.2 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| Follower error yield, within 10 mV (`model_yield_follow_lp`) | low-power mode, 0.2 V to VDD − 0.2 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR yield, at least 55 dB (`model_yield_cmrr_low`) | fast mode, input 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR yield, at least 55 dB (`model_yield_cmrr_high`) | fast mode, input VDD − 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR yield, at least 55 dB (`model_yield_cmrr_low_lp`) | low-power mode, input 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR yield, at least 55 dB (`model_yield_cmrr_high_lp`) | low-power mode, input VDD − 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_db`) | fast mode, input 0.4 V | 74.08 | 74.08 | 101.6 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_db`) | fast mode, input VDD − 0.4 V | 81.5 | 84.72 | 84.72 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_lp_db`) | low-power mode, input 0.4 V | 75.17 | 80.4 | 99.57 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
-| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_lp_db`) | low-power mode, input VDD − 0.4 V | 76.39 | 78.87 | 78.87 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-25 |
+| Follower error (`function_typical`) | fast mode, 0.2 V to VDD − 0.2 V, at typical | 0.184 | 0.184 | 0.184 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Follower error (`function_typical`) | low-power mode, 0.2 V to VDD − 0.2 V, at typical | 0.5126 | 0.5126 | 0.5126 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Follower error (`function`) | fast mode, 0.2 V to VDD − 0.2 V | 0.0575 | 0.184 | 0.3008 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Follower error (`function`) | low-power mode, 0.2 V to VDD − 0.2 V | 0.1591 | 0.5126 | 0.8048 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Fast-mode settling (`settle_fast`) | fast mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 103.8 | 137.4 | 167.2 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Low-power-mode settling (`settle_low_power`) | low-power mode, 0.6 V to 1.8 V step, 4 pF, 1 mV | 465.9 | 580.8 | 700.4 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Phase margin (`phase_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 59.86 | 66.58 | 75.01 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Phase margin (`phase_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 63.92 | 70.89 | 80.98 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Start-up to 1 mV of the final output (`startup`) | fast mode, after the supply ramp and after enable | 1.795 | 2.066 | 2.359 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Start-up to 1 mV of the final output (`startup`) | low-power mode, after the supply ramp and after enable | 5.566 | 5.708 | 6.864 | us | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Open-loop DC gain (`open_loop_gain`) | fast mode, least over inputs 0.2 V to VDD − 0.2 V | 97.95 | 109.1 | 116.1 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Open-loop DC gain (`open_loop_gain`) | low-power mode, least over inputs 0.2 V to VDD − 0.2 V | 95.6 | 100.7 | 115.7 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR at 10 Hz (`cmrr`) | fast mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 92.4 | 92.4 | 109 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR at 10 Hz (`cmrr`) | low-power mode, both inputs driven together, inputs 0.4 V and VDD − 0.4 V | 87.99 | 95.65 | 133.1 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | fast mode, at slow_cold | 1 | | 1 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Share of 40 mismatch samples whose untrimmed follower error stays within 10 mV over the whole range (`follower_error_yield`) | low-power mode, at slow_cold | 1 | | 1 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Supply current (`supply_fast`) | fast mode, largest over the input range, at typical | 230.7 | 230.7 | 230.7 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Supply current (`supply_low_power`) | low-power mode, largest over the input range, at typical | 47.38 | 47.38 | 47.38 | uA | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Fast-mode settling time (`model_agreement`) | model against transistors, difference in percent | 7.823 | 7.823 | 13.9 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Input-referred noise density at 100 kHz (`noise`) | fast mode, estimate from .noise | 24.77 | 32.8 | 39.42 | nV/rtHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Gain margin of the follower loop where its phase first falls through -180 deg (`gain_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 12.95 | 13.46 | 22.72 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Gain margin of the follower loop where its phase first falls through -180 deg (`gain_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 14.55 | 16.36 | 28.24 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Phase margin across the input pairs' handover (`handover_phase_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.9 V, 1.1 V, 1.3 V and 1.5 V (60 deg is the design target) | 57.85 | 62.86 | 75.98 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Phase margin across the input pairs' handover (`handover_phase_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.9 V, 1.1 V, 1.3 V and 1.5 V (60 deg is the design target) | 68.41 | 73.09 | 80.89 | deg | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Gain margin across the input pairs' handover (`handover_gain_margin`) | fast mode, 0.5 pF and 4 pF, inputs 0.9 V, 1.1 V, 1.3 V and 1.5 V, at the first -180 deg crossing or, without one below 10 GHz, the least distance under 0 dB where the phase is beyond -170 deg (gain_margin_kind) | 12.84 | 13.46 | 28.9 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Gain margin across the input pairs' handover (`handover_gain_margin`) | low-power mode, 0.5 pF and 4 pF, inputs 0.9 V, 1.1 V, 1.3 V and 1.5 V, at the first -180 deg crossing or, without one below 10 GHz, the least distance under 0 dB where the phase is beyond -170 deg (gain_margin_kind) | 14.69 | 16.45 | 29.75 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Fast-mode settling (`fall_fast`) | fast mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 140.5 | 154.8 | 154.8 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Low-power-mode settling (`fall_low_power`) | low-power mode, 1.8 V to 0.6 V step, 4 pF, 1 mV | 643.3 | 732.2 | 836 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Largest excursion of any bias line from its value before the edge (`bias_kick`) | fast mode, during both steps | 10.53 | 11.21 | 13.32 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Largest excursion of any bias line from its value before the edge (`bias_kick`) | low-power mode, during both steps | 10.37 | 11.79 | 12.11 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Fast-mode settling to 0.4 mV (`fine_settle_fast`) | fast mode, 0.6 V to 1.8 V step and back, 4 pF, the slower direction | 143.9 | 161.8 | 177.3 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Low-power-mode settling to 0.4 mV (`fine_settle_low_power`) | low-power mode, 0.6 V to 1.8 V step and back, 4 pF, the slower direction | 700 | 742.5 | 858.2 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Output at the end of each 0.4 mV settling window against its value after a window five times as long (`fine_window_end`) | fast mode, at typical | 0.0006379 | 0.0006379 | 0.0006379 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Output at the end of each 0.4 mV settling window against its value after a window five times as long (`fine_window_end`) | low-power mode, at typical | 4.5e−06 | 4.5e−06 | 4.5e−06 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Change of the 0.4 mV settling times when reltol is halved from 1e-5 (`fine_tolerance`) | fast mode, at typical | 0.131 | 0.131 | 0.131 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Change of the 0.4 mV settling times when reltol is halved from 1e-5 (`fine_tolerance`) | low-power mode, at typical | 0.3758 | 0.3758 | 0.3758 | % | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Fast-mode recovery of the sampling capacitor after a hold (`hold_fast`) | fast mode, inn tied ahead of the switch, 1 mV | 85.03 | 155 | 155 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Low-power-mode recovery of the sampling capacitor after a hold (`hold_low_power`) | low-power mode, inn tied ahead of the switch, 1 mV | 339.3 | 578 | 588.7 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Pole of the NMOS mirror's diode side (`mirror_pole`) | fast mode, at least twice the largest loop crossover (23.2 MHz, fast_cold, 0.5 pF) | 59.98 | 66.35 | 74.73 | MHz | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | fast mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 77.26 | 77.26 | 138.3 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR at 10 Hz in every one of 40 mismatch samples (`cmrr_mismatch`) | low-power mode, inputs 0.4 V and VDD − 0.4 V, at typical and slow_hot | 80.96 | 83.47 | 131.3 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Share of 40 mismatch samples whose follower error at VDD − 0.4 V and at 0.4 V differ by at most 2 mV (`offset_step_yield`) | fast mode, read from one DC sweep, at typical and slow_cold | 0.925 | 0.925 | 0.925 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Share of 40 mismatch samples whose follower error at VDD − 0.4 V and at 0.4 V differ by at most 2 mV (`offset_step_yield`) | low-power mode, read from one DC sweep, at typical and slow_cold | 0.925 | 0.925 | 0.95 | | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Output against the input at the end of each start-up (`startup_follows`) | fast mode, input moved while disabled | 0.0563 | 0.177 | 0.2955 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Output against the input at the end of each start-up (`startup_follows`) | low-power mode, input moved while disabled | 0.1585 | 0.5079 | 0.7998 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Fast-mode settling (`fullstep_fast`) | fast mode, 0.2 V to VDD − 0.2 V step and back, 4 pF, 1 mV, slower direction | 288.4 | 372.7 | 392 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Low-power-mode settling (`fullstep_low_power`) | low-power mode, 0.2 V to VDD − 0.2 V step and back, 4 pF, 1 mV, slower direction | 1445 | 1862 | 2025 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Fast-mode wrong-way jump of out after either edge of the full-range step (above its value before the fall (`fullstep_jump_fast`) | fast mode, below it before the rise), 4 pF, no higher than the worst when the row was set (25.9 mV at fast_cold, extracted), with 50 mV as the aim in both modes | 11.34 | 51.66 | 65.9 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Low-power-mode wrong-way jump of out after either edge of the full-range step (above its value before the fall (`fullstep_jump_low_power`) | low-power mode, below it before the rise), 4 pF, no higher than the worst when the row was set (178.1 mV at fast_cold, extracted), with 50 mV as the aim | 147.9 | 189.6 | 194 | mV | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Supply rejection at 100 kHz (`psrr_100k`) | fast mode, ripple on the vdd pin, input VDD/2, 4 pF | 62.88 | 65.1 | 66.45 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Supply rejection at 100 kHz (`psrr_100k`) | low-power mode, ripple on the vdd pin, input VDD/2, 4 pF | 53.19 | 55.11 | 55.94 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Supply rejection at 1 MHz (`psrr_1m`) | fast mode, ripple on the vdd pin, input VDD/2, 4 pF | 42.75 | 43.84 | 45.37 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Supply rejection at 1 MHz (`psrr_1m`) | low-power mode, ripple on the vdd pin, input VDD/2, 4 pF | 35.79 | 37.18 | 38.58 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Fast-mode recovery to 1 mV after 2 us of the input 0.3 V beyond either rail (`overdrive_fast`) | fast mode, 4 pF | 179.8 | 390.7 | 399.9 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Low-power-mode recovery to 1 mV after 2 us of the input 0.3 V beyond either rail (`overdrive_low_power`) | low-power mode, 4 pF | 842.3 | 1803 | 1878 | ns | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Least distance of the output from VDD/2 toward the overdriven rail (`overdrive_side`) | fast mode, last 0.5 us of the overdrive | 1.345 | 1.647 | 1.8 | V | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Least distance of the output from VDD/2 toward the overdriven rail (`overdrive_side`) | low-power mode, last 0.5 us of the overdrive | 1.349 | 1.649 | 1.8 | V | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Harmonics 2 to 5 against the fundamental (`distortion_fast`) | fast mode, 10 kHz sine from 0.2 V to VDD − 0.2 V, 4 pF, nominal netlist, so the dynamic term alone without the offset step of mismatch | −86.51 | −85.88 | −82.04 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Harmonics 2 to 5 against the fundamental (`distortion_low_power`) | low-power mode, 2 kHz sine from 0.2 V to VDD − 0.2 V, 4 pF, nominal netlist, so the dynamic term alone without the offset step of mismatch | −93.89 | −85.23 | −84.36 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Change of the fast-mode distortion at 10 kHz when the time step is halved from 1000 points a period (`distortion_tolerance_fast`) | fast mode, at typical | 0.008035 | 0.008035 | 0.008035 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Change of the low-power distortion at 2 kHz when the time step is halved from 1000 points a period (`distortion_tolerance_low_power`) | low-power mode, at typical | 0.01918 | 0.01918 | 0.01918 | dB | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | fast mode | 540 | 1362 | 1723 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| PMOS tail saturation margin at the handover centre (`tail_p_saturation`) | low-power mode | 738.3 | 1587 | 1913 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | fast mode | 189.3 | 211.7 | 244.2 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| NMOS tail saturation margin at the handover centre (`tail_n_saturation`) | low-power mode | 220.7 | 242.6 | 276.2 | mV | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | fast mode | 1.283e−05 | 0.00135 | 0.002233 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| NMOS pair's share of the tail at 0.4 V (`tail_n_off_share`) | low-power mode | 6.359e−05 | 0.002423 | 0.002826 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | fast mode | 3.962e−10 | 1.464e−07 | 2.373e−06 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| PMOS pair's share of the tail at VDD − 0.4 V (`tail_p_off_share`) | low-power mode | 1.851e−09 | 9.191e−07 | 1.468e−05 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Fast mode: input gm of both pairs (`input_gm_flatness_fast`) | fast mode, least against largest, 0.2 V to VDD − 0.2 V (0.9 is the aim) | 0.8655 | 0.9068 | 0.9068 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Low-power mode: input gm of both pairs (`input_gm_flatness_low_power`) | low-power mode, least against largest, 0.2 V to VDD − 0.2 V (0.9 is the aim) | 0.8511 | 0.8538 | 0.9107 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Output-side NMOS cascode under Cc (`cascode_gm_ratio`) | fast mode, its least gm over the input range against the largest input gm | 3.178 | 3.315 | 3.372 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Output-side NMOS cascode under Cc (`cascode_gm_ratio`) | low-power mode, its least gm over the input range against the largest input gm | 3.244 | 3.292 | 3.457 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Worst error of a bias generator's current against its nominal (`generator_current`) | fast mode | 0.6707 | 0.6865 | 0.8857 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Worst error of a bias generator's current against its nominal (`generator_current`) | low-power mode | 0.6707 | 0.6865 | 0.8857 | % | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Fast-mode against low-power-mode current of each bias line (`line_ratio`) | fast mode, the ratio furthest from 5 | 4.989 | 5.01 | 5.022 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Fast-mode against low-power-mode current of each bias line (`line_ratio`) | low-power mode, the ratio furthest from 5 | 4.989 | 5.01 | 5.022 | | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Least current of the output-side summing cascodes (`output_cascode_current`) | fast mode, from 50 mV of the final output to the next edge, in bias units | 3.889 | 4.217 | 4.456 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Least current of the output-side summing cascodes (`output_cascode_current`) | low-power mode, from 50 mV of the final output to the next edge, in bias units | 3.207 | 3.638 | 3.975 | units | schematic | `signoff run signoff/devices.toml`, 2026-12-26 |
+| Settling, rising step (`model_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 118.2 | 148.2 | 182.5 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Settling, falling step (`model_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 142.5 | 165.3 | 191 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Settling, rising step (`model_settle_lp_ns`) | low-power mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 499 | 616.1 | 749.7 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Settling, falling step (`model_fall_lp_ns`) | low-power mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 711.5 | 809.6 | 919.7 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Settling, rising step, transistors in the model bench (`tran_settle_ns`) | fast mode, 0.6 V to 1.8 V, 4 pF, 1 mV | 103.8 | 137.4 | 167.2 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Settling, falling step, transistors in the model bench (`tran_fall_ns`) | fast mode, 1.8 V to 0.6 V, 4 pF, 1 mV | 140.5 | 154.8 | 154.8 | ns | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Settling, model against transistors (`settle_error_pct`) | fast mode, rising step | 7.823 | 7.823 | 13.9 | % | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Settling, model against transistors (`fall_error_pct`) | fast mode, falling step | 1.403 | 6.759 | 27.06 | % | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Slew rate, tail current into Cc (`model_slew_vus`) | fast mode | 9.851 | 10.84 | 12.04 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Slew rate, tail current into Cc (`model_slew_lp_vus`) | low-power mode | 1.97 | 2.167 | 2.409 | V/us | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Loop crossover, largest (`model_crossover_mhz`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 9.345 | 11.67 | 15.16 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Loop crossover (`model_crossover_lp_mhz`) | low-power mode, 4 pF, input at VDD/2 | 2.937 | 3.792 | 5.04 | MHz | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Phase margin, least (`model_phase_margin_deg`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 64.89 | 69.31 | 72.04 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Phase margin (`model_phase_margin_lp_deg`) | low-power mode, 4 pF, input at VDD/2 | 70.85 | 74.7 | 78.2 | deg | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Gain margin, least (`model_gain_margin_db`) | fast mode, 4 pF, inputs 0.4 V, VDD/2, VDD − 0.4 V | 17.18 | 19.22 | 20.36 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Gain margin (`model_gain_margin_lp_db`) | low-power mode, 4 pF, input at VDD/2 | 18.48 | 18.93 | 19.87 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Open-loop DC gain, least (`model_gain_db`) | fast mode, inputs 0.2 V to VDD − 0.2 V | 113.5 | 117.6 | 120.9 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Open-loop DC gain, least (`model_gain_lp_db`) | low-power mode, inputs 0.2 V to VDD − 0.2 V | 115.7 | 118.3 | 120.7 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Random offset, sigma (`model_offset_sigma_p_mv`) | fast mode, PMOS pair alone conducting | 1.442 | 1.502 | 1.532 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Random offset, sigma (`model_offset_sigma_n_mv`) | fast mode, NMOS pair alone conducting | 1.486 | 1.49 | 1.516 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Random offset, sigma (`model_offset_sigma_p_lp_mv`) | low-power mode, PMOS pair alone conducting | 1.695 | 1.833 | 1.915 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Random offset, sigma (`model_offset_sigma_n_lp_mv`) | low-power mode, NMOS pair alone conducting | 1.616 | 1.636 | 1.653 | mV | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Input-referred noise density, largest (`model_noise_nv`) | fast mode, 100 kHz, inputs 0.4 V, VDD/2, VDD − 0.4 V | 25.66 | 32.8 | 39.41 | nV/rtHz | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Follower error yield, within 10 mV (`model_yield_follow`) | fast mode, 0.2 V to VDD − 0.2 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| Follower error yield, within 10 mV (`model_yield_follow_lp`) | low-power mode, 0.2 V to VDD − 0.2 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR yield, at least 55 dB (`model_yield_cmrr_low`) | fast mode, input 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR yield, at least 55 dB (`model_yield_cmrr_high`) | fast mode, input VDD − 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR yield, at least 55 dB (`model_yield_cmrr_low_lp`) | low-power mode, input 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR yield, at least 55 dB (`model_yield_cmrr_high_lp`) | low-power mode, input VDD − 0.4 V, 100000 samples | 1 | 1 | 1 | | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_db`) | fast mode, input 0.4 V | 75.3 | 75.3 | 102.7 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_db`) | fast mode, input VDD − 0.4 V | 84.56 | 87.99 | 87.99 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_low_lp_db`) | low-power mode, input 0.4 V | 72.67 | 72.67 | 99.8 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| CMRR exceeded by 97.5 % of samples (`model_cmrr_high_lp_db`) | low-power mode, input VDD − 0.4 V | 74.49 | 74.49 | 82.47 | dB | model | `signoff run signoff/buffer.toml`, 2026-12-26 |
 <!-- characteristics end -->
 
 ## Distortion
@@ -266,6 +280,12 @@ each corner and mode of that row, and the row's own figure, the share of
 samples whose step lies within the row's bound.
 
 <!-- offset_step begin: written by tools/datasheet.py -->
+| Corner | Mode | Samples | Mean (mV) | Sigma (mV) | Least (mV) | Largest (mV) | `offset_step_yield` | Source | Run |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typical | fast mode | 40 | −0.03909 | 1.125 | −2.389 | 2.063 | 0.925 | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| typical | low-power mode | 40 | −0.2662 | 1.169 | −2.419 | 2.129 | 0.925 | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| slow_cold | fast mode | 40 | 0.02999 | 1.133 | −2.374 | 2.342 | 0.925 | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
+| slow_cold | low-power mode | 40 | −0.05782 | 1.14 | −2.275 | 2.255 | 0.95 | whole macro extracted | `signoff run signoff/buffer.toml`, 2026-12-26 |
 <!-- offset_step end -->
 
 ## The model and how far it agrees
@@ -299,23 +319,23 @@ mode, 4 pF, least margin and largest noise over the input levels).
 <!-- agreement begin: written by tools/datasheet.py -->
 | Corner | Rising step (ns) | Falling step (ns) | Phase margin (deg) | Noise (nV/rtHz) | Open-loop gain (dB) |
 | --- | --- | --- | --- | --- | --- |
-| typical | 131.6 against 115.6, 13.76 % | 146.1 against 124.3, 17.48 % | 69.9 against 69.31 | 35.4 against 35.41 | 116.7 against 108.2 |
-| slow_cold | 151.4 against 134.2, 12.78 % | 151 against 120.3, 25.51 % | 70.23 against 68.69 | 28.86 against 28.87 | 119.8 against 116 |
-| slow_hot | 159.7 against 141.1, 13.18 % | 171.1 against 135.1, 26.72 % | 72.6 against 71.83 | 42.42 against 42.43 | 112.9 against 111.1 |
-| fast_cold | 106.3 against 93.42, 13.79 % | 123.5 against 115.6, 6.801 % | 64.91 against 63.79 | 27.79 against 27.79 | 119 against 97.83 |
+| typical | 148.2 against 137.4, 7.823 % | 165.3 against 154.8, 6.759 % | 69.31 against 66.58 | 32.8 against 32.8 | 117.6 against 109.1 |
+| slow_cold | 172.4 against 157.2, 9.693 % | 170.8 against 153.5, 11.32 % | 69.88 against 67.18 | 26.61 against 26.61 | 120.9 against 116.1 |
+| slow_hot | 182.5 against 167.2, 9.11 % | 191 against 150.3, 27.06 % | 72.04 against 70.26 | 39.41 against 39.42 | 113.5 against 111.8 |
+| fast_cold | 118.2 against 103.8, 13.9 % | 142.5 against 140.5, 1.403 % | 64.89 against 59.86 | 25.66 against 25.66 | 119.8 against 97.95 |
 
 | Corner | Mode | Figure | Model, 100000 samples | Transistors, 40 samples |
 | --- | --- | --- | --- | --- |
 | slow_cold | fast mode | follower error yield, within 10 mV | 1 | 1 |
-| typical | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 74.08 dB | 1, 69.65 dB |
-| typical | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 84.72 dB | 1, 83.51 dB |
-| slow_hot | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 76.75 dB | 1, 72.25 dB |
-| slow_hot | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 83.25 dB | 1, 81.46 dB |
+| typical | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 75.3 dB | 1, 77.26 dB |
+| typical | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 87.99 dB | 1, 87.97 dB |
+| slow_hot | fast mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 78.36 dB | 1, 80.24 dB |
+| slow_hot | fast mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 86.07 dB | 1, 86.68 dB |
 | slow_cold | low-power mode | follower error yield, within 10 mV | 1 | 1 |
-| typical | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 80.4 dB | 1, 76.02 dB |
-| typical | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 78.87 dB | 1, 75.14 dB |
-| slow_hot | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 90.95 dB | 1, 86.51 dB |
-| slow_hot | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 77.08 dB | 1, 73.51 dB |
+| typical | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 72.67 dB | 1, 83.47 dB |
+| typical | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 74.49 dB | 1, 83.59 dB |
+| slow_hot | low-power mode | CMRR at 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 93.01 dB | 1, 93.85 dB |
+| slow_hot | low-power mode | CMRR at VDD − 0.4 V: yield at 55 dB, and the least (transistors) against the level that 97.5 % exceed (model) | 1, 79.86 dB | 1, 80.96 dB |
 <!-- agreement end -->
 
 The rising step, which the row model_agreement judges, agrees within the
@@ -359,10 +379,10 @@ so it exceeds the sum of the three.
 <!-- area begin: written by tools/datasheet.py -->
 | Block | Area (um²) | Figure | Run |
 | --- | --- | --- | --- |
-| buffer, the whole macro | 29397 | buffer.area_um2 | `signoff run signoff/macro.toml`, 2026-12-25 |
-| core | 5476 | core.area_um2 | `signoff run signoff/core.toml`, 2026-12-25 |
-| bias | 13871 | bias.area_um2 | `signoff run signoff/bias.toml`, 2026-12-25 |
-| output_stage | 5699 | output_stage.area_um2 | `signoff run signoff/output_stage.toml`, 2026-12-25 |
+| buffer, the whole macro | 29931 | buffer.area_um2 | `signoff run signoff/macro.toml`, 2026-12-26 |
+| core | 6262 | core.area_um2 | `signoff run signoff/core.toml`, 2026-12-26 |
+| bias | 13871 | bias.area_um2 | `signoff run signoff/bias.toml`, 2026-12-26 |
+| output_stage | 5699 | output_stage.area_um2 | `signoff run signoff/output_stage.toml`, 2026-12-26 |
 <!-- area end -->
 
 ## Plots
