@@ -133,23 +133,21 @@ crossings: $(VENV)/installed
 DISTORTION_CONFIG := records/distortion.toml
 DISTORTION_RUNS := build/distortion
 
-distortion-mismatch: $(VENV)/installed
+# Run one record's bench and write its record: kind, then the samples to draw
+define distortion_record
 	$(MAKE) layout
 	mkdir -p $(DISTORTION_RUNS)
-	/usr/bin/time -f "%U %S" -o $(DISTORTION_RUNS)/mismatch.cpu \
-		$(SIGNOFF) sim -j $(JOBS) --out $(DISTORTION_RUNS)/mismatch $(DISTORTION_CONFIG) \
-		distortion_mismatch --samples 40
-	$(PYTHON) -m tools.distortion_records mismatch $(DISTORTION_RUNS)/mismatch/spec/values.csv \
-		--output doc/distortion_mismatch.md --command "make distortion-mismatch" \
-		--cpu $(DISTORTION_RUNS)/mismatch.cpu
+	/usr/bin/time -f "%U %S" -o $(DISTORTION_RUNS)/$(1).cpu \
+		$(SIGNOFF) sim -j $(JOBS) --out $(DISTORTION_RUNS)/$(1) $(DISTORTION_CONFIG) \
+		distortion_$(1) --samples $(2)
+	$(PYTHON) -m tools.distortion_records $(1) $(DISTORTION_RUNS)/$(1)/spec/values.csv \
+		--output doc/distortion_$(1).md --command "make distortion-$(1)" \
+		--cpu $(DISTORTION_RUNS)/$(1).cpu
+endef
+
+distortion-mismatch: $(VENV)/installed
+	$(call distortion_record,mismatch,40)
 
 distortion-sweep: $(VENV)/installed
-	$(MAKE) layout
-	mkdir -p $(DISTORTION_RUNS)
-	/usr/bin/time -f "%U %S" -o $(DISTORTION_RUNS)/sweep.cpu \
-		$(SIGNOFF) sim -j $(JOBS) --out $(DISTORTION_RUNS)/sweep $(DISTORTION_CONFIG) \
-		distortion_sweep --samples 0
-	$(PYTHON) -m tools.distortion_records sweep $(DISTORTION_RUNS)/sweep/spec/values.csv \
-		--output doc/distortion_sweep.md --command "make distortion-sweep" \
-		--cpu $(DISTORTION_RUNS)/sweep.cpu
+	$(call distortion_record,sweep,0)
 	$(PYTHON) -m tools.plot_distortion doc/distortion_sweep.md doc/distortion.png
