@@ -339,8 +339,10 @@ mode, 4 pF, least margin and largest noise over the input levels).
 <!-- agreement end -->
 
 The rising step, which the row model_agreement judges, agrees within the
-row's limit at every corner, and the model reads slower than the
-transistors by a similar share at each corner. Its step puts the whole
+row's limit at every corner, and the model reads 8 % to 14 % slower than
+the transistors. Its roll-off is fitted only up to an octave below the notch
+that the inn-side gm shows in the NMOS pair's range, because a fit through
+the notch made the model ring at fast_cold. Its step puts the whole
 first-stage current into stage1 and slews at the tail current over Cc,
 while part of that current enters at the Miller return and the transistors
 slew a little faster. The agreement table above gives the figures. The
