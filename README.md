@@ -317,8 +317,11 @@ The project needs:
   scipy, matplotlib, pytest and klayout into build/venv.
 
 signoff judges the project. Its last line is the verdict, and only SIGNOFF
-PASS is signed off. All six configurations end SIGNOFF PASS, and
-signoff/pending is empty. Note that signoff calls a run of
+PASS is signed off. The core, bias, output_stage and macro configurations
+end SIGNOFF PASS. The devices and buffer configurations end SIGNOFF OPEN,
+because some of the project's own rows in them are not yet met.
+signoff/pending lists those rows and every other open aim, each with its best
+figure, and `make check` prints it. Note that signoff calls a run of
 signoff/buffer.toml "configured" netlists; the table above names the whole
 extracted macro in its Netlist column.
 
